@@ -1,0 +1,49 @@
+# Build every cell from source, then test and sign off.
+VENV ?= .venv
+PYTHON ?= $(VENV)/bin/python
+USTENA ?= $(PYTHON) -m ustena.cli
+OUT ?= build
+
+PRIMITIVES = dev_s dev_m dev_l pair4_n pair8_p pair16_n ring_s ring_m ring_l
+
+.PHONY: venv primitives test signoff clean $(PRIMITIVES)
+
+venv: $(VENV)/bin/ustena
+
+$(VENV)/bin/ustena: pyproject.toml
+	python3.11 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+
+primitives: $(PRIMITIVES)
+
+$(PRIMITIVES): | $(VENV)/bin/ustena
+
+dev_s:
+	$(USTENA) dev nfet_01v8 --w 1 --l 0.15 --nf 2 --name $@ --out $(OUT)
+dev_m:
+	$(USTENA) dev nfet_01v8_lvt --w 2 --l 0.5 --nf 4 --name $@ --out $(OUT)
+dev_l:
+	$(USTENA) dev pfet_01v8 --w 4 --l 1 --nf 8 --name $@ --out $(OUT)
+pair4_n:
+	$(USTENA) pair nfet_01v8 --w 2 --l 0.5 --nf 2 --units 4 --pattern ABBA --dummies 1 --ring psub --name $@ --out $(OUT)
+pair8_p:
+	$(USTENA) pair pfet_01v8_lvt --w 2 --l 0.5 --nf 2 --units 8 --pattern ABAB --dummies 1 --ring nwell --name $@ --out $(OUT)
+pair16_n:
+	$(USTENA) pair nfet_01v8 --w 2 --l 0.5 --nf 2 --units 16 --pattern ABBA/BAAB --dummies 1 --ring psub --name $@ --out $(OUT)
+ring_s:
+	$(USTENA) ring psub --width 4 --height 3 --net vss --name $@ --out $(OUT)
+ring_m:
+	$(USTENA) ring nwell --width 10 --height 6 --net vdd --name $@ --out $(OUT)
+ring_l:
+	$(USTENA) ring psub --width 24 --height 12 --net vss --name $@ --out $(OUT)
+
+test: | $(VENV)/bin/ustena
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+
+signoff:
+	signoff run signoff/primitives.toml
+
+clean:
+	rm -rf $(OUT)

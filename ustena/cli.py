@@ -1,0 +1,79 @@
+"""ustena dev|pair|ring: draw a primitive into build/CELL."""
+
+import argparse
+import sys
+
+from . import build
+from .pair import Pair
+
+
+def positive_float(text):
+    try:
+        return float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}") from None
+
+
+def whole(text):
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a whole number: {text!r}") from None
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="ustena", description="Matched SKY130 layout primitives.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    def common(sub):
+        sub.add_argument("--name", help="cell name (default: from the parameters)")
+        sub.add_argument("--out", default="build", help="folder that receives CELL/ (default: build)")
+
+    def mos(sub):
+        sub.add_argument("device", help="nfet_01v8, nfet_01v8_lvt, pfet_01v8 or pfet_01v8_lvt")
+        sub.add_argument("--w", type=positive_float, required=True, help="finger width, um")
+        sub.add_argument("--l", type=positive_float, required=True, help="length, um")
+        sub.add_argument("--nf", type=whole, default=1, help="fingers")
+
+    dev = commands.add_parser("dev", help="one device with its own tap ring")
+    mos(dev)
+    common(dev)
+
+    pair = commands.add_parser("pair", help="differential pair")
+    mos(pair)
+    pair.add_argument("--units", type=whole, required=True, help="units, A and B together")
+    pair.add_argument("--pattern", default="ABBA", help="ABBA, ABAB or ABBA/BAAB")
+    pair.add_argument("--dummies", type=whole, default=1, help="dummies at each row end")
+    pair.add_argument("--ring", default="psub", help="psub or nwell")
+    common(pair)
+
+    ring = commands.add_parser("ring", help="guard ring alone around a box")
+    ring.add_argument("kind", help="psub or nwell")
+    ring.add_argument("--width", type=positive_float, required=True, help="box width, um")
+    ring.add_argument("--height", type=positive_float, required=True, help="box height, um")
+    ring.add_argument("--net", default=None, help="net of the ring (default vss for psub, vdd for nwell)")
+    common(ring)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        if args.command == "dev":
+            folder = build.dev(args.device, args.w, args.l, args.nf, args.name, args.out)
+        elif args.command == "pair":
+            request = Pair(args.device, args.w, args.l, args.nf, args.units, args.pattern,
+                           args.dummies, args.ring)
+            folder = build.pair(request, args.name, args.out)
+        else:
+            net = args.net or ("vss" if args.kind == "psub" else "vdd")
+            folder = build.ring(args.kind, args.width, args.height, net, args.name, args.out)
+    except (ValueError, RuntimeError) as error:
+        print(f"ustena {args.command}: {error}", file=sys.stderr)
+        return 2
+    print(folder)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

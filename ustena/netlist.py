@@ -1,0 +1,57 @@
+"""The SPICE subcircuit of a cell, written from its request record alone, never from the drawing."""
+
+from . import kit
+from .record import read, check
+
+
+def mos_line(name, drain, gate, source, body, record):
+    model = kit.mos(record["device"]).model
+    # Magic extracts one device a finger and signoff merges them, so the fingers are m.
+    return (f"X{name} {drain} {gate} {source} {body} {model} "
+            f"w={record['w']:g} l={record['l']:g} m={record['nf']}")
+
+
+def device_netlist(record):
+    cell = record["cell"]
+    lines = [f".subckt {cell} d g s b", mos_line("M1", "d", "g", "s", "b", record), ".ends"]
+    return lines
+
+
+def pair_netlist(record):
+    nets = record["nets"]
+    body = nets["body"]
+    ports = [nets[key] for key in ("da", "db", "ga", "gb", "s")] + [body]
+    lines = [f".subckt {record['cell']} {' '.join(ports)}"]
+    count = {"A": 0, "B": 0}
+    dummy = 0
+    for row in record["pattern"].split("/"):
+        for _ in range(record["dummies"]):
+            dummy += 1
+            lines.append(mos_line(f"D{dummy}", body, body, body, body, record))
+        for letter in row:
+            count[letter] += 1
+            side = letter.lower()
+            lines.append(mos_line(f"{letter}{count[letter]}", nets["d" + side], nets["g" + side],
+                                  nets["s"], body, record))
+        for _ in range(record["dummies"]):
+            dummy += 1
+            lines.append(mos_line(f"D{dummy}", body, body, body, body, record))
+    lines.append(".ends")
+    return lines
+
+
+def ring_netlist(record):
+    return [f".subckt {record['cell']} {record['net']}", ".ends"]
+
+
+WRITERS = {"dev": device_netlist, "pair": pair_netlist, "guardring": ring_netlist}
+
+
+def netlist(record):
+    check(record)
+    header = f"* {record['cell']}: written by ustena.netlist from its request record"
+    return "\n".join([header] + WRITERS[record["primitive"]](record)) + "\n"
+
+
+def write_netlist(record_path, spice_path):
+    spice_path.write_text(netlist(read(record_path)))

@@ -1,0 +1,152 @@
+"""A differential pair: equal units A and B in one or two rows, dummies at the row ends, one guard ring."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+from .device import MosCell, MosSize, draw_devices, wire
+from .guardring import TAP_WIDTH, check_kind, draw_ring
+from .layout import Box, Drawing
+from .route import Route
+
+PATTERNS = ("ABBA", "ABAB", "ABBA/BAAB")
+UNIT_GAP = 0.40
+LEAST_PITCH = 0.70
+TRACK_CLEARANCE = 0.55
+ROW_GAP = 0.46
+RING_CLEARANCE = 0.45
+NETS = {"A": ("ga", "da"), "B": ("gb", "db")}
+SOURCE = "s"
+
+
+def body_net(ring):
+    return "vss" if ring == "psub" else "vdd"
+
+
+def expand(pattern, units):
+    """The slot-by-slot pattern string for a base pattern tiled over the units."""
+    if not (isinstance(units, int) and units > 0):
+        raise ValueError(f"the unit count must be a positive whole number (got {units})")
+    base = pattern.upper()
+    if base not in PATTERNS:
+        raise ValueError(f"unknown pattern '{pattern}': use one of {', '.join(PATTERNS)}")
+    rows = base.split("/")
+    per_row = units // len(rows)
+    if units % len(rows) or per_row % len(rows[0]):
+        raise ValueError(f"pattern {base} does not fit {units} units: "
+                         f"each of its {len(rows)} row(s) takes a multiple of {len(rows[0])}")
+    return "/".join(row * (per_row // len(row)) for row in rows)
+
+
+@dataclass(frozen=True)
+class Pair:
+    device: str = "nfet_01v8"
+    w: float = 2.0
+    l: float = 0.5
+    nf: int = 2
+    units: int = 4
+    pattern: str = "ABBA"
+    dummies: int = 1
+    ring: str = "psub"
+
+    def check(self):
+        size = MosSize(self.device, self.w, self.l, self.nf)
+        kind = size.check()
+        slots = expand(self.pattern, self.units)
+        if not (isinstance(self.dummies, int) and 0 <= self.dummies <= 4):
+            raise ValueError(f"dummies per row end must be a whole number from 0 to 4 (got {self.dummies})")
+        check_kind(self.ring)
+        wanted = "psub" if kind.polarity == "n" else "nwell"
+        if self.ring != wanted:
+            raise ValueError(f"{self.device} needs a {wanted} ring, not {self.ring}")
+        return size, slots
+
+    @property
+    def name(self):
+        rows = len(self.pattern.split("/"))
+        return f"pair_{self.device}_u{self.units}_r{rows}_d{self.dummies}"
+
+    def record(self, cell):
+        _, slots = self.check()
+        body = body_net(self.ring)
+        return {
+            "primitive": "pair", "cell": cell, "device": self.device,
+            "w": self.w, "l": self.l, "nf": self.nf, "units": self.units,
+            "pattern": slots, "dummies": self.dummies, "ring": self.ring,
+            "nets": {"ga": "ga", "gb": "gb", "da": "da", "db": "db", "s": SOURCE, "body": body},
+        }
+
+    def draw(self, cell, outdir):
+        size, slots = self.check()
+        body = body_net(self.ring)
+        gds = draw_devices([size], Path(outdir) / "magic", guard=False)[size]
+        drawing = Drawing(cell)
+        mos = MosCell(drawing, gds)
+
+        # the unit's wired outline, from a scratch drawing
+        scratch = Drawing("scratch")
+        outline = wire(scratch, MosCell(scratch, gds), 0.0, 0.0).outline
+        pitch = max(outline.width + UNIT_GAP, LEAST_PITCH)
+
+        route = Route(drawing)
+        rows = slots.split("/")
+        track_nets_top = ["ga", "gb", "da", "db", body]
+        track_nets_bottom = [body, SOURCE]
+        y = 0.0
+        width = pitch * (len(rows[0]) + 2 * self.dummies) - UNIT_GAP
+        rails = []
+        for index, row in enumerate(rows):
+
+            # bottom band, row of units, top band
+            half = kit.MET2_WIDTH / 2
+            bottom = route.band(f"r{index}.bottom", track_nets_bottom, y + half, kit.MET2_PITCH, 0, width)
+            y = bottom[-1].position + half + TRACK_CLEARANCE
+            origin_y = y - outline.y0
+            y += outline.height + TRACK_CLEARANCE + half
+            top = route.band(f"r{index}.top", track_nets_top, y, kit.MET2_PITCH, 0, width)
+            tracks = {track.net: track for track in top}
+            rail_top, rail_bottom = top[-1], bottom[0]
+            rails += [rail_top, rail_bottom]
+
+            # each slot's gate, drain and source down its own stubs
+            row_slots = "D" * self.dummies + row + "D" * self.dummies
+            for slot, letter in enumerate(row_slots):
+                origin_x = slot * pitch - outline.x0
+                pins = wire(drawing, mos, origin_x, origin_y)
+                centre = pins.source.cx
+                gate_x = centre
+                if not pins.gate.x0 + kit.MET1_STUB / 2 <= centre <= pins.gate.x1 - kit.MET1_STUB / 2:
+                    gate_x = pins.gate.cx
+                if letter == "D":
+                    gate_track, drain_track, source_track = rail_top, rail_top, rail_bottom
+                else:
+                    gate_net, drain_net = NETS[letter]
+                    gate_track, drain_track, source_track = tracks[gate_net], tracks[drain_net], bottom[1]
+                route.met1_pin(pins.gate, gate_x, gate_track)
+                route.met2_pin(pins.drain, centre, drain_track)
+                route.met2_pin(pins.source, centre, source_track)
+            y = top[-1].position + half + ROW_GAP
+
+        # columns join the rows' tracks of each signal net
+        right = width
+        if len(rows) > 1:
+            top_y = y - ROW_GAP
+            for index, net in enumerate(["ga", "gb", "da", "db", SOURCE]):
+                x = width + 0.6 + index * kit.MET3_PITCH
+                route.vertical(f"column.{net}", net, x, 0, top_y)
+                right = x + kit.MET3_WIDTH / 2 + 0.3
+        route.join()
+
+        # ring around everything, rails tied to its sides
+        content = Box(0, 0, right, y - ROW_GAP)
+        for track in route.tracks.values():
+            content = content.union(track.box())
+        ring = draw_ring(drawing, self.ring, content.grown(RING_CLEARANCE), body)
+        for rail in rails:
+            for x in (ring.centre.x0, ring.centre.x1):
+                rail.reach(x)
+                drawing.via1(x, rail.position)
+        for track in route.tracks.values():
+            drawing.label(track.layer, track.net, track.box())
+        drawing.label(kit.MET1, body, ring.side("bottom"))
+        return drawing

@@ -1,0 +1,98 @@
+"""Named tracks: horizontal on met2 and vertical on met3 at the kit's pitch, with vias where they meet pins."""
+
+from dataclasses import dataclass
+
+from . import kit
+from .layout import Box
+
+
+@dataclass
+class Track:
+    name: str
+    net: str
+    layer: tuple
+    position: float
+    start: float
+    stop: float
+
+    @property
+    def horizontal(self):
+        return self.layer == kit.MET2
+
+    def box(self):
+        half = (kit.MET2_WIDTH if self.horizontal else kit.MET3_WIDTH) / 2
+        if self.horizontal:
+            return Box(self.start, self.position - half, self.stop, self.position + half)
+        return Box(self.position - half, self.start, self.position + half, self.stop)
+
+    def reach(self, coordinate):
+        margin = 0.25
+        self.start = min(self.start, coordinate - margin)
+        self.stop = max(self.stop, coordinate + margin)
+
+
+class Route:
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.tracks = {}
+
+    def add(self, track):
+        if track.name in self.tracks:
+            raise ValueError(f"track '{track.name}' is named twice")
+        self.tracks[track.name] = track
+        return track
+
+    def horizontal(self, name, net, y, x0, x1):
+        return self.add(Track(name, net, kit.MET2, kit.snap(y), x0, x1))
+
+    def vertical(self, name, net, x, y0, y1):
+        return self.add(Track(name, net, kit.MET3, kit.snap(x), y0, y1))
+
+    def band(self, prefix, nets, y_first, step, x0, x1):
+        """Horizontal tracks for nets at y_first, y_first + step, ... named prefix.net."""
+        return [self.horizontal(f"{prefix}.{net}", net, y_first + index * step, x0, x1)
+                for index, net in enumerate(nets)]
+
+    def met1_pin(self, pin, x, track):
+        """A met1 pin reaches a horizontal track with a met1 stub and a via1."""
+        self.check_horizontal(track)
+        y_pin = pin.cy
+        half = kit.MET1_STUB / 2
+        self.drawing.rect(kit.MET1, Box(x - half, min(y_pin, track.position),
+                                        x + half, max(y_pin, track.position)))
+        self.drawing.via1(x, track.position)
+        track.reach(x)
+
+    def met2_pin(self, pin, x, track):
+        """A met2 pin reaches a horizontal track through via2, a met3 stub and via2."""
+        self.check_horizontal(track)
+        y_pin = pin.cy
+        half = kit.MET3_WIDTH / 2
+        self.drawing.via2(x, y_pin)
+        self.drawing.rect(kit.MET3, Box(x - half, min(y_pin, track.position) - half,
+                                        x + half, max(y_pin, track.position) + half))
+        self.drawing.via2(x, track.position)
+        track.reach(x)
+
+    def check_horizontal(self, track):
+        if not track.horizontal:
+            raise ValueError(f"track '{track.name}' is not horizontal")
+
+    def join(self):
+        """A via2 wherever a vertical track crosses a horizontal one of its net."""
+        verticals = [track for track in self.tracks.values() if not track.horizontal]
+        horizontals = [track for track in self.tracks.values() if track.horizontal]
+        for column in verticals:
+            for row in horizontals:
+                if row.net != column.net:
+                    continue
+                if not column.start <= row.position <= column.stop:
+                    continue
+                row.reach(column.position)
+                self.drawing.via2(column.position, row.position)
+
+    def finish(self):
+        """Join, then draw every track with its net's label."""
+        self.join()
+        for track in self.tracks.values():
+            self.drawing.label(track.layer, track.net, track.box())

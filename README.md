@@ -1,0 +1,46 @@
+# Ustena
+
+Ustena draws matched SKY130 analog layout. A primitive (a device, a differential pair, a guard ring, and later a mirror, a capacitor bank and a resistor string) places kit devices drawn by Magic's generators, wires them with klayout.db on named tracks, and writes three files side by side in `build/CELL/`: the GDS, a SPICE subcircuit written from the request alone, and the request record (JSON). The library will be proven on a fully differential elliptic anti-aliasing filter, signed off after extraction over corners and mismatch.
+
+## Set-up and use
+
+On a fresh machine with the tools below, two commands do everything:
+
+```
+make primitives      # makes .venv/ with the Python packages, then builds every cell into build/
+make test            # pytest, then signoff run on every configuration
+```
+
+`bash .ci/run` does both from scratch, as CI does, and prints the time of each stage. The command is `.venv/bin/ustena`:
+
+```
+ustena dev nfet_01v8 --w 2 --l 0.5 --nf 4
+ustena pair nfet_01v8 --w 2 --l 0.5 --nf 2 --units 8 --pattern ABBA --dummies 1 --ring psub
+ustena ring nwell --width 10 --height 6 --net vdd
+```
+
+| Command | Draws | Ports |
+|---|---|---|
+| `ustena dev` | one device, with the generator's own tap ring | d, g, s, b |
+| `ustena pair` | units A and B in the pattern ABBA, ABAB or ABBA/BAAB (two rows), dummies at each row end on the ring's net, one psub or nwell ring | da, db, ga, gb, s, and vss (psub) or vdd (nwell) |
+| `ustena ring` | a guard ring alone around a box | its net |
+
+Bad input (an unknown device, a size that is not positive or is below the kit's least, a pattern that does not fit the units, an unknown ring kind) is refused with a message and exit code 2, and nothing is written.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`. |
+| Magic 8.3 | device generators (`sky130::*_draw`), in batch |
+| KLayout (klayout.db) | placement, wiring, rings, reading GDS back |
+| netgen | LVS, through `signoff` |
+| xschem 3.4 | schematics of blocks (later) |
+| ngspice 45 | benches (later) |
+| Python 3.11 | klayout, numpy, scipy, sympy, jinja2, pytest |
+
+The kit is sky130A under `$PDK_ROOT`.
+
+## Sign-off
+
+`signoff/primitives.toml` lists the cells that `make primitives` builds and includes the locked specification `signoff/primitives.limits.toml`. The locked files are copies, compared with the lock by `signoff run` itself. Everything that is not met or not built yet stands in `signoff/pending`, which CI prints.
