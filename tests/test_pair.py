@@ -38,6 +38,13 @@ def test_one_tap_loop_16_unit(pair16):
     assert loops(layout, cell, kit.TAP) == [1]
 
 
+def test_one_tap_loop_8_unit_abba(tmp_path):
+    request = Pair("nfet_01v8", 2, 0.5, 2, 8, "ABBA", 1, "psub")
+    folder = build.pair(request, "pair8_n", tmp_path)
+    layout, cell = read_cell(folder / "pair8_n.gds", "pair8_n")
+    assert loops(layout, cell, kit.TAP) == [1]
+
+
 def test_every_device_inside_the_ring(pair16):
     layout, cell = read_cell(pair16 / "pair16.gds", "pair16")
     ring = next(merged(layout, cell, kit.TAP).each())

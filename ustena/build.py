@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import record as records
 from .device import MosSize, build_device
-from .guardring import build_ring, check_kind
+from .guardring import build_ring, check_ring_box
 from .netlist import netlist
 from .pair import Pair
 
@@ -19,34 +19,29 @@ def check_name(name):
         raise ValueError(f"cell name {name!r} must start with a letter and hold only letters, digits and _")
 
 
-def finish(drawing, record, cell, outdir):
-    """Write the three files into a scratch folder, then move it into place whole."""
-    outdir = Path(outdir)
-    target = outdir / cell
-    scratch = Path(drawing.scratch)
-    drawing.write(scratch / f"{cell}.gds")
-    written = records.write(record, scratch / f"{cell}.json")
-    (scratch / f"{cell}.spice").write_text(netlist(written))
+def finish(drawing, record, cell, scratch, outdir):
+    """Write the three files into a folder of the scratch area, then move that folder into place."""
+    target = Path(outdir) / cell
+    staged = Path(scratch) / "cell"
+    staged.mkdir()
+    drawing.write(staged / f"{cell}.gds")
+    written = records.write(record, staged / f"{cell}.json")
+    (staged / f"{cell}.spice").write_text(netlist(written))
     if target.exists():
         shutil.rmtree(target)
-    shutil.move(str(scratch), str(target))
+    shutil.move(str(staged), str(target))
     return target
 
 
-def scratch_dir(outdir):
-    Path(outdir).mkdir(parents=True, exist_ok=True)
-    return tempfile.mkdtemp(prefix=".ustena-", dir=outdir)
-
-
 def run(draw, outdir):
-    scratch = scratch_dir(outdir)
+    """Magic's work and the staged files live in one scratch folder, removed whatever happens."""
+    Path(outdir).mkdir(parents=True, exist_ok=True)
+    scratch = tempfile.mkdtemp(prefix=".ustena-", dir=outdir)
     try:
         drawing, record, cell = draw(scratch)
-        drawing.scratch = scratch
-        return finish(drawing, record, cell, outdir)
+        return finish(drawing, record, cell, scratch, outdir)
     finally:
-        if Path(scratch).exists():
-            shutil.rmtree(scratch)
+        shutil.rmtree(scratch, ignore_errors=True)
 
 
 def dev(device, w, l, nf, name=None, outdir="build"):
@@ -75,9 +70,7 @@ def pair(request, name=None, outdir="build"):
 
 
 def ring(kind, width, height, net, name=None, outdir="build"):
-    check_kind(kind)
-    if not (width > 0 and height > 0):
-        raise ValueError(f"the ring's box must have a positive size (got {width} x {height})")
+    check_ring_box(kind, width, height)
     check_name(net)
     cell = name or f"ring_{kind}_{width:g}x{height:g}".replace(".", "p")
     check_name(cell)

@@ -1,5 +1,6 @@
 """A kit MOS from Magic's generator with its fingers joined on metal, alone or as a unit of a primitive."""
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -18,8 +19,8 @@ class MosSize:
 
     def check(self):
         kind = kit.mos(self.device)
-        if not (self.w > 0 and self.l > 0):
-            raise ValueError(f"W and L must be positive (got W={self.w}, L={self.l})")
+        if not all(math.isfinite(value) and value > 0 for value in (self.w, self.l)):
+            raise ValueError(f"W and L must be positive and finite (got W={self.w}, L={self.l})")
         if not (isinstance(self.nf, int) and self.nf > 0):
             raise ValueError(f"nf must be a positive whole number (got {self.nf})")
         if self.l < kind.lmin - 1e-9:

@@ -1,5 +1,6 @@
 """A closed tap loop with licon, li and met1 along its whole length, tied to one net."""
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -15,6 +16,12 @@ METAL_WIDTH = 0.33
 def check_kind(kind):
     if kind not in KINDS:
         raise ValueError(f"unknown ring kind '{kind}': use psub or nwell")
+
+
+def check_ring_box(kind, width, height):
+    check_kind(kind)
+    if not all(math.isfinite(value) and value > 0 for value in (width, height)):
+        raise ValueError(f"the ring's box must have a positive, finite size (got {width} x {height})")
 
 
 @dataclass
@@ -83,9 +90,7 @@ def draw_ring(drawing, kind, hole, net):
 
 def build_ring(kind, width, height, net, name):
     """A ring alone around a width x height box, labelled on its bottom side."""
-    check_kind(kind)
-    if not (width > 0 and height > 0):
-        raise ValueError(f"the ring's box must have a positive size (got {width} x {height})")
+    check_ring_box(kind, width, height)
     drawing = Drawing(name)
     ring = draw_ring(drawing, kind, Box(0, 0, width, height), net)
     drawing.label(kit.MET1, net, ring.side("bottom"))

@@ -1,5 +1,7 @@
 """The SPICE subcircuit of a cell, written from its request record alone, never from the drawing."""
 
+from pathlib import Path
+
 from . import kit
 from .record import read, check
 
@@ -54,4 +56,4 @@ def netlist(record):
 
 
 def write_netlist(record_path, spice_path):
-    spice_path.write_text(netlist(read(record_path)))
+    Path(spice_path).write_text(netlist(read(record_path)))

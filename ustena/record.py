@@ -1,6 +1,7 @@
 """The request record: what the caller asked for, stored as JSON beside the GDS."""
 
 import json
+import math
 from pathlib import Path
 
 FORMAT = 1
@@ -36,6 +37,11 @@ def check(record):
         accepted = (int, float) if kind is float else kind
         if isinstance(value, bool) or not isinstance(value, accepted):
             raise RecordError(f"'{key}' must be {kind.__name__}, not {value!r}")
+        least = 0 if key == "dummies" else 1
+        if kind is float and not (math.isfinite(value) and value > 0):
+            raise RecordError(f"'{key}' must be positive and finite, not {value!r}")
+        if kind is int and value < least:
+            raise RecordError(f"'{key}' must be at least {least}, not {value!r}")
     if primitive == "pair":
         check_pair(record)
     return record
