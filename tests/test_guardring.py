@@ -3,14 +3,15 @@ import pytest
 
 from ustena import build, kit
 from ustena.geometry import GeometryError, ring_problems
+from ustena.guardring import GuardRing
 
 
 @pytest.fixture(scope="module")
 def rings(tmp_path_factory):
     out = tmp_path_factory.mktemp("rings")
     return {
-        "psub": build.ring("psub", 4, 3, "vss", "ring_p", out) / "ring_p.gds",
-        "nwell": build.ring("nwell", 10, 6, "vdd", "ring_n", out) / "ring_n.gds",
+        "psub": build.cell(GuardRing("psub", 4, 3, "vss"), "ring_p", out) / "ring_p.gds",
+        "nwell": build.cell(GuardRing("nwell", 10, 6, "vdd"), "ring_n", out) / "ring_n.gds",
     }
 
 

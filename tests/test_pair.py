@@ -12,14 +12,14 @@ from ustena.pair import Pair, expand
 def pair16(tmp_path_factory):
     out = tmp_path_factory.mktemp("pair16")
     request = Pair("nfet_01v8", 2, 0.5, 2, 16, "ABBA/BAAB", 1, "psub")
-    return build.pair(request, "pair16", out)
+    return build.cell(request, "pair16", out)
 
 
 @pytest.fixture(scope="module")
 def pair8_p(tmp_path_factory):
     out = tmp_path_factory.mktemp("pair8")
     request = Pair("pfet_01v8_lvt", 2, 0.5, 2, 8, "ABAB", 1, "nwell")
-    return build.pair(request, "pair8_p", out)
+    return build.cell(request, "pair8_p", out)
 
 
 def devices(layout, cell):
@@ -40,7 +40,7 @@ def test_one_tap_loop_16_unit(pair16):
 
 def test_one_tap_loop_8_unit_abba(tmp_path):
     request = Pair("nfet_01v8", 2, 0.5, 2, 8, "ABBA", 1, "psub")
-    folder = build.pair(request, "pair8_n", tmp_path)
+    folder = build.cell(request, "pair8_n", tmp_path)
     layout, cell = read_cell(folder / "pair8_n.gds", "pair8_n")
     assert loops(layout, cell, kit.TAP) == [1]
 

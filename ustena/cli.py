@@ -4,6 +4,8 @@ import argparse
 import sys
 
 from . import build
+from .device import Device
+from .guardring import GuardRing
 from .pair import Pair
 
 
@@ -58,16 +60,16 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
+    if args.command == "dev":
+        request = Device(args.device, args.w, args.l, args.nf)
+    elif args.command == "pair":
+        request = Pair(args.device, args.w, args.l, args.nf, args.units, args.pattern,
+                       args.dummies, args.ring)
+    else:
+        net = args.net or ("vss" if args.kind == "psub" else "vdd")
+        request = GuardRing(args.kind, args.width, args.height, net)
     try:
-        if args.command == "dev":
-            folder = build.dev(args.device, args.w, args.l, args.nf, args.name, args.out)
-        elif args.command == "pair":
-            request = Pair(args.device, args.w, args.l, args.nf, args.units, args.pattern,
-                           args.dummies, args.ring)
-            folder = build.pair(request, args.name, args.out)
-        else:
-            net = args.net or ("vss" if args.kind == "psub" else "vdd")
-            folder = build.ring(args.kind, args.width, args.height, net, args.name, args.out)
+        folder = build.cell(request, args.name, args.out)
     except (ValueError, RuntimeError) as error:
         print(f"ustena {args.command}: {error}", file=sys.stderr)
         return 2

@@ -11,11 +11,11 @@ from .layout import Box, Drawing
 
 
 @dataclass(frozen=True)
-class MosSize:
-    device: str
-    w: float
-    l: float
-    nf: int
+class Device:
+    device: str = "nfet_01v8"
+    w: float = 2.0
+    l: float = 0.5
+    nf: int = 1
 
     def check(self):
         kind = kit.mos(self.device)
@@ -42,6 +42,29 @@ class MosSize:
     @property
     def generator(self):
         return kit.mos(self.device).model
+
+    @property
+    def name(self):
+        return f"dev_{self.device}_w{self.w:g}_l{self.l:g}_nf{self.nf}".replace(".", "p")
+
+    def record(self, cell):
+        return {"primitive": "dev", "cell": cell, "device": self.device,
+                "w": self.w, "l": self.l, "nf": self.nf}
+
+    def draw(self, cell, scratch):
+        """Alone, with the generator's own tap ring; ports d g s b labelled on metal."""
+        self.check()
+        gds = draw_devices([self], Path(scratch) / "magic", guard=True)[self]
+        drawing = Drawing(cell)
+        mos = MosCell(drawing, gds)
+        if mos.ring is None or not mos.ring_metal:
+            raise RuntimeError(f"{cell}: the generator drew no tap ring with metal")
+        pins = wire(drawing, mos, 0.0, 0.0)
+        drawing.label(kit.MET1, "g", pins.gate)
+        drawing.label(kit.MET2, "s", pins.source)
+        drawing.label(kit.MET2, "d", pins.drain)
+        drawing.label(kit.MET1, "b", pins.body)
+        return drawing
 
 
 @dataclass
@@ -169,7 +192,7 @@ def widen_for_via2(strap):
 
 
 def draw_devices(sizes, workdir, guard):
-    """Magic draws each distinct size once; returns {MosSize: GDS path}."""
+    """Magic draws each distinct Device once; returns {Device: GDS path}."""
     requests, keys = [], {}
     for index, size in enumerate(dict.fromkeys(sizes)):
         key = f"device{index}"
@@ -178,20 +201,3 @@ def draw_devices(sizes, workdir, guard):
     drawn = magic.draw(requests, workdir)
     return {size: drawn[key] for size, key in keys.items()}
 
-
-def build_device(size, name, outdir):
-    """A lone device with the generator's own tap ring, ports d g s b labelled on metal."""
-    size.check()
-    workdir = Path(outdir) / "magic"
-    gds = draw_devices([size], workdir, guard=True)[size]
-
-    drawing = Drawing(name)
-    mos = MosCell(drawing, gds)
-    if mos.ring is None or not mos.ring_metal:
-        raise RuntimeError(f"{name}: the generator drew no tap ring with metal")
-    pins = wire(drawing, mos, 0.0, 0.0)
-    drawing.label(kit.MET1, "g", pins.gate)
-    drawing.label(kit.MET2, "s", pins.source)
-    drawing.label(kit.MET2, "d", pins.drain)
-    drawing.label(kit.MET1, "b", pins.body)
-    return drawing

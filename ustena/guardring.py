@@ -88,10 +88,29 @@ def draw_ring(drawing, kind, hole, net):
     return ring
 
 
-def build_ring(kind, width, height, net, name):
+
+@dataclass(frozen=True)
+class GuardRing:
     """A ring alone around a width x height box, labelled on its bottom side."""
-    check_ring_box(kind, width, height)
-    drawing = Drawing(name)
-    ring = draw_ring(drawing, kind, Box(0, 0, width, height), net)
-    drawing.label(kit.MET1, net, ring.side("bottom"))
-    return drawing
+    kind: str = "psub"
+    width: float = 5.0
+    height: float = 5.0
+    net: str = "vss"
+
+    def check(self):
+        check_ring_box(self.kind, self.width, self.height)
+
+    @property
+    def name(self):
+        return f"ring_{self.kind}_{self.width:g}x{self.height:g}".replace(".", "p")
+
+    def record(self, cell):
+        return {"primitive": "guardring", "cell": cell, "kind": self.kind,
+                "width": self.width, "height": self.height, "net": self.net}
+
+    def draw(self, cell, scratch):
+        self.check()
+        drawing = Drawing(cell)
+        ring = draw_ring(drawing, self.kind, Box(0, 0, self.width, self.height), self.net)
+        drawing.label(kit.MET1, self.net, ring.side("bottom"))
+        return drawing

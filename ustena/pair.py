@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
-from .device import MosCell, MosSize, draw_devices, wire
+from .device import Device, MosCell, draw_devices, wire
 from .guardring import TAP_WIDTH, check_kind, draw_ring
 from .layout import Box, Drawing
 from .route import Route
@@ -50,7 +50,7 @@ class Pair:
     ring: str = "psub"
 
     def check(self):
-        size = MosSize(self.device, self.w, self.l, self.nf)
+        size = Device(self.device, self.w, self.l, self.nf)
         kind = size.check()
         slots = expand(self.pattern, self.units)
         if not (isinstance(self.dummies, int) and 0 <= self.dummies <= 4):
