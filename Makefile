@@ -6,7 +6,7 @@ OUT ?= build
 
 PRIMITIVES = dev_s dev_m dev_l pair4_n pair8_p pair16_n ring_s ring_m ring_l
 
-.PHONY: venv primitives test signoff clean $(PRIMITIVES)
+.PHONY: venv primitives pictures test signoff clean $(PRIMITIVES)
 
 venv: $(VENV)/bin/ustena
 
@@ -37,6 +37,12 @@ ring_m:
 	$(USTENA) ring nwell --width 10 --height 6 --net vdd --name $@ --out $(OUT)
 ring_l:
 	$(USTENA) ring psub --width 24 --height 12 --net vss --name $@ --out $(OUT)
+
+# one PNG a cell, beside its GDS, for looking at a change
+pictures:
+	for cell in $(PRIMITIVES); do \
+		klayout -zz -r views/picture.py -rd gds=$(OUT)/$$cell/$$cell.gds -rd png=$(OUT)/$$cell/$$cell.png || exit 1; \
+	done
 
 test: | $(VENV)/bin/ustena
 	$(PYTHON) -m pytest -q tests

@@ -11,7 +11,7 @@ make primitives      # makes .venv/ with the Python packages, then builds every 
 make test            # pytest, then signoff run on every configuration
 ```
 
-`bash .ci/run` does both from scratch, as CI does, and prints the time of each stage. The command is `.venv/bin/ustena`:
+`make pictures` writes a PNG beside each GDS for review. `bash .ci/run` does the two commands from scratch, as CI does, and prints the time of each stage. The command is `.venv/bin/ustena`:
 
 ```
 ustena dev nfet_01v8 --w 2 --l 0.5 --nf 4
