@@ -33,7 +33,7 @@ BAD = [
     pytest.param("pair nfet_01v8 --w 2 --l 0.5 --units 4 --ring pwell", "unknown ring kind 'pwell'",
                  id="pair-ring-kind"),
     pytest.param("ring pwell --width 3 --height 2", "unknown ring kind 'pwell'", id="ring-kind"),
-    pytest.param("pair pfet_01v8 --w 2 --l 0.5 --units 4 --ring psub", "needs a nwell ring",
+    pytest.param("pair pfet_01v8 --w 2 --l 0.5 --units 4 --ring psub", "takes the ring kind nwell",
                  id="pmos-psub"),
     pytest.param("ring psub --width 0 --height 2", "must have a positive, finite size", id="ring-width-zero"),
     pytest.param("dev nfet_01v8 --w 0.5 --l 0.15", "W=0.5 is below 1.0", id="w-below-wired"),

@@ -58,7 +58,7 @@ class Pair:
         check_kind(self.ring)
         wanted = "psub" if kind.polarity == "n" else "nwell"
         if self.ring != wanted:
-            raise ValueError(f"{self.device} needs a {wanted} ring, not {self.ring}")
+            raise ValueError(f"{self.device} takes the ring kind {wanted}, not {self.ring}")
         return size, slots
 
     @property
