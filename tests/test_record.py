@@ -70,3 +70,10 @@ def test_out_of_range_value_fails(key, value):
               "w": 2.0, "l": 0.5, "nf": 4, key: value}
     with pytest.raises(RecordError, match=key):
         check(record)
+
+
+def test_unknown_device_fails():
+    record = {"format": 1, "primitive": "dev", "cell": "d", "device": "nokit",
+              "w": 2.0, "l": 0.5, "nf": 4}
+    with pytest.raises(RecordError, match="unknown device 'nokit'"):
+        check(record)

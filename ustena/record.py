@@ -4,6 +4,8 @@ import json
 import math
 from pathlib import Path
 
+from . import kit
+
 FORMAT = 1
 
 FIELDS = {
@@ -42,6 +44,8 @@ def check(record):
             raise RecordError(f"'{key}' must be positive and finite, not {value!r}")
         if kind is int and value < least:
             raise RecordError(f"'{key}' must be at least {least}, not {value!r}")
+    if "device" in record and record["device"] not in kit.MOS:
+        raise RecordError(f"unknown device {record['device']!r}")
     if primitive == "pair":
         check_pair(record)
     return record
