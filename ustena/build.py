@@ -1,28 +1,17 @@
 """From a request to a cell folder holding CELL.gds, CELL.spice and CELL.json, or to nothing at all."""
 
-import re
 import shutil
 import tempfile
 from pathlib import Path
 
-from . import record as records
+from . import kit, record as records
 from .netlist import netlist
-
-NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
-
-
-def check_name(name):
-    if not NAME.match(name or ""):
-        raise ValueError(f"name {name!r} must start with a letter and hold only letters, digits and _")
-
 
 def cell(request, name=None, outdir="build"):
     """Check the request, draw it, and move the finished folder into outdir/CELL."""
     request.check()
     name = name or request.name
-    check_name(name)
-    if getattr(request, "net", None) is not None:
-        check_name(request.net)
+    kit.check_name(name)
 
     Path(outdir).mkdir(parents=True, exist_ok=True)
     scratch = Path(tempfile.mkdtemp(prefix=".ustena-", dir=outdir))

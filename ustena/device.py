@@ -1,6 +1,5 @@
 """A kit MOS from Magic's generator with its fingers joined on metal, alone or as a unit of a primitive."""
 
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,7 +18,7 @@ class Device:
 
     def check(self):
         kind = kit.mos(self.device)
-        if not all(math.isfinite(value) and value > 0 for value in (self.w, self.l)):
+        if not kit.positive_finite(self.w, self.l):
             raise ValueError(f"W and L must be positive and finite (got W={self.w}, L={self.l})")
         if not (isinstance(self.nf, int) and self.nf > 0):
             raise ValueError(f"nf must be a positive whole number (got {self.nf})")

@@ -1,6 +1,5 @@
 """A closed tap loop with licon, li and met1 along its whole length, tied to one net."""
 
-import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -20,7 +19,7 @@ def check_kind(kind):
 
 def check_ring_box(kind, width, height):
     check_kind(kind)
-    if not all(math.isfinite(value) and value > 0 for value in (width, height)):
+    if not kit.positive_finite(width, height):
         raise ValueError(f"the ring's box must have a positive, finite size (got {width} x {height})")
 
 
@@ -88,7 +87,6 @@ def draw_ring(drawing, kind, hole, net):
     return ring
 
 
-
 @dataclass(frozen=True)
 class GuardRing:
     """A ring alone around a width x height box, labelled on its bottom side."""
@@ -99,6 +97,7 @@ class GuardRing:
 
     def check(self):
         check_ring_box(self.kind, self.width, self.height)
+        kit.check_name(self.net)
 
     @property
     def name(self):

@@ -1,6 +1,8 @@
 """SKY130 layers, the few design rules the drawing code needs, and the MOS devices it accepts."""
 
+import math
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -79,6 +81,19 @@ MOS = {
 # The unit's source and drain straps sit one above the other across the fingers,
 # so a finger must be tall enough for two via rows and their spacing.
 WIRED_WMIN = 1.0
+
+
+NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+
+
+def check_name(name):
+    """Cell and net names: a letter, then letters, digits and _."""
+    if not NAME.match(name or ""):
+        raise ValueError(f"name {name!r} must start with a letter and hold only letters, digits and _")
+
+
+def positive_finite(*values):
+    return all(math.isfinite(value) and value > 0 for value in values)
 
 
 def snap(value):
