@@ -1,0 +1,8 @@
+"""Matched SKY130 layout primitives drawn with Magic's device generators and klayout.db."""
+
+from .device import Device
+from .guardring import GuardRing
+from .pair import Pair
+from .route import Route
+
+__all__ = ["Device", "Pair", "GuardRing", "Route"]

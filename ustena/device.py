@@ -8,13 +8,19 @@ import klayout.db as db
 from . import kit, magic
 from .layout import Box, Drawing
 
+# A matched unit: L well above the least to cut Vt mismatch, and two fingers
+# so the drain sits in the middle between two sources.
+UNIT_W = 2.0
+UNIT_L = 0.5
+UNIT_NF = 2
+
 
 @dataclass(frozen=True)
 class Device:
     device: str = "nfet_01v8"
-    w: float = 2.0
-    l: float = 0.5
-    nf: int = 1
+    w: float = UNIT_W
+    l: float = UNIT_L
+    nf: int = UNIT_NF
 
     def check(self):
         kind = kit.mos(self.device)

@@ -12,6 +12,11 @@ TAP_WIDTH = kit.LICON_SIZE + 2 * kit.TAP_OVER_LICON
 METAL_WIDTH = 0.33
 
 
+def well_kind(device):
+    """The ring kind of a MOS device's own well: psub for NMOS, nwell for PMOS."""
+    return "psub" if kit.mos(device).polarity == "n" else "nwell"
+
+
 def check_kind(kind):
     if kind not in KINDS:
         raise ValueError(f"unknown ring kind '{kind}': use psub or nwell")

@@ -4,8 +4,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
-from .device import Device, MosCell, draw_devices, wire
-from .guardring import TAP_WIDTH, check_kind, draw_ring
+from .device import UNIT_L, UNIT_NF, UNIT_W, Device, MosCell, draw_devices, wire
+from .guardring import check_kind, draw_ring, well_kind
 from .layout import Box, Drawing
 from .route import Route
 
@@ -40,31 +40,37 @@ def expand(pattern, units):
 
 @dataclass(frozen=True)
 class Pair:
+    """ring=None takes the device's own well kind."""
     device: str = "nfet_01v8"
-    w: float = 2.0
-    l: float = 0.5
-    nf: int = 2
+    w: float = UNIT_W
+    l: float = UNIT_L
+    nf: int = UNIT_NF
     units: int = 4
     pattern: str = "ABBA"
     dummies: int = 1
-    ring: str = "psub"
+    ring: str | None = None
+
+    def __post_init__(self):
+        if self.ring is None and self.device in kit.MOS:
+            object.__setattr__(self, "ring", well_kind(self.device))
 
     def check(self):
         size = Device(self.device, self.w, self.l, self.nf)
-        kind = size.check()
+        size.check()
         slots = expand(self.pattern, self.units)
         if not (isinstance(self.dummies, int) and 0 <= self.dummies <= 4):
             raise ValueError(f"dummies per row end must be a whole number from 0 to 4 (got {self.dummies})")
         check_kind(self.ring)
-        wanted = "psub" if kind.polarity == "n" else "nwell"
+        wanted = well_kind(self.device)
         if self.ring != wanted:
             raise ValueError(f"{self.device} takes the ring kind {wanted}, not {self.ring}")
         return size, slots
 
     @property
     def name(self):
-        rows = len(self.pattern.split("/"))
-        return f"pair_{self.device}_u{self.units}_r{rows}_d{self.dummies}"
+        size = Device(self.device, self.w, self.l, self.nf).name.removeprefix("dev_")
+        pattern = self.pattern.lower().replace("/", "_")
+        return f"pair_{size}_u{self.units}_{pattern}_d{self.dummies}"
 
     def record(self, cell):
         _, slots = self.check()
