@@ -1,10 +1,13 @@
 """The ustena command: refused requests leave nothing behind, good ones leave one cell folder."""
 
+import dataclasses
 import json
 
 import pytest
 
-from ustena.cli import main
+from ustena.cli import main, parser
+from ustena.device import Device
+from ustena.pair import Pair
 
 
 def call(argv, out):
@@ -39,6 +42,9 @@ BAD = [
     pytest.param("dev nfet_01v8 --w 0.5 --l 0.15", "W=0.5 is below 1.0", id="w-below-wired"),
     pytest.param("dev pfet_01v8_lvt --w 1 --l 0.15", "least L of 0.35", id="l-below-kit"),
     pytest.param("dev nfet_01v8 --w abc --l 0.15", "not a number: 'abc'", id="w-text"),
+    pytest.param("pair nfet_01v8 --dummies 5", "from 0 to 4 (got 5)", id="dummies-past-4"),
+    pytest.param("pair nfet_01v8 --dummies -1", "from 0 to 4 (got -1)", id="dummies-negative"),
+    pytest.param("pair --dummies nfet_01v8", "not a whole number: 'nfet_01v8'", id="dummies-eats-device"),
 ]
 
 
@@ -126,3 +132,72 @@ def test_dev_twice_replaces_folder(tmp_path):
     assert call(DEV, out) == 0
     assert names(out) == ["d1"]
     assert not (out / "d1" / "stale.txt").exists()
+
+
+# defaults, as a user types the command
+
+def parsed(line):
+    return parser().parse_args(line.split())
+
+
+@pytest.mark.parametrize("line, dummies", [
+    ("pair nfet_01v8", 1),
+    ("pair nfet_01v8 --dummies", 1),
+    ("pair nfet_01v8 --dummies --ring psub", 1),
+    ("pair nfet_01v8 --dummies 0", 0),
+    ("pair nfet_01v8 --dummies 3", 3),
+])
+def test_dummies_option(line, dummies):
+    assert parsed(line).dummies == dummies
+
+
+@pytest.mark.parametrize("command, request_class", [("dev", Device), ("pair", Pair)])
+def test_size_defaults_are_the_class_defaults(command, request_class):
+    args = parsed(f"{command} nfet_01v8")
+    fields = {field.name: field.default for field in dataclasses.fields(request_class)}
+    assert (args.w, args.l, args.nf) == (fields["w"], fields["l"], fields["nf"]) == (2.0, 0.5, 2)
+
+
+@pytest.mark.parametrize("command", ["dev", "pair"])
+def test_help_shows_the_defaults(command, capsys):
+    with pytest.raises(SystemExit):
+        parser().parse_args([command, "--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    for shown in ("--w W finger width, um (default: 2)", "--l L length, um (default: 0.5)",
+                  "--nf NF fingers (default: 2)"):
+        assert shown in text
+
+
+@pytest.mark.parametrize("device, ring", [
+    ("nfet_01v8", "psub"), ("nfet_01v8_lvt", "psub"), ("pfet_01v8", "nwell"), ("pfet_01v8_lvt", "nwell"),
+])
+def test_ring_defaults_to_the_devices_well(device, ring):
+    assert Pair(device).ring == ring
+    assert Pair(device).check()
+
+
+def test_ring_given_is_kept():
+    assert Pair("pfet_01v8", ring="psub").ring == "psub"
+    with pytest.raises(ValueError, match="takes the ring kind nwell"):
+        Pair("pfet_01v8", ring="psub").check()
+
+
+def test_ring_of_an_unknown_device_is_refused_for_the_device():
+    with pytest.raises(ValueError, match="unknown device 'nokit'"):
+        Pair("nokit").check()
+
+
+def test_pmos_pair_without_ring_option(tmp_path):
+    out = tmp_path / "out"
+    assert call("pair pfet_01v8 --units 4 --name p4".split(), out) == 0
+    record = json.loads((out / "p4" / "p4.json").read_text())
+    assert (record["ring"], record["nets"]["body"]) == ("nwell", "vdd")
+
+
+@pytest.mark.parametrize("other", [
+    {"w": 3.0}, {"l": 1.0}, {"nf": 4}, {"pattern": "ABAB"}, {"units": 8}, {"dummies": 2},
+    {"device": "nfet_01v8_lvt"},
+])
+def test_pair_names_follow_every_parameter(other):
+    assert Pair().name != Pair(**other).name
+    assert Pair(**other).name == Pair(**other).name

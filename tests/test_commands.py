@@ -1,0 +1,175 @@
+"""The README's commands and Python lines, run as written in a fresh folder."""
+
+import json
+import os
+import re
+import shlex
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ustena.cli import parser
+from ustena.record import read
+
+ROOT = Path(__file__).resolve().parents[1]
+README = ROOT / "README.md"
+PENDING = ROOT / "signoff" / "pending"
+BIN = Path(sys.executable).parent
+
+
+def blocks(text, language):
+    """Bodies of the fenced blocks that open with ```language."""
+    return re.findall(rf"^```{language}\n(.*?)^```", text, re.M | re.S)
+
+
+def usage_lines(text):
+    """Every line of the README's usage list, in order."""
+    found = [line for block in blocks(text, "") for line in block.splitlines()
+             if line.startswith("ustena ")]
+    if not found:
+        raise ValueError("the README has no usage list of ustena command lines")
+    return found
+
+
+def python_names(text):
+    """Names imported from ustena in the README's Python blocks."""
+    found = []
+    for block in blocks(text, "python"):
+        for names in re.findall(r"^from ustena import (.+)$", block, re.M):
+            found += [name.strip() for name in names.split(",")]
+    if not found:
+        raise ValueError("the README's Python section imports nothing from ustena")
+    return found
+
+
+def built_commands():
+    commands = parser()._subparsers._group_actions[0].choices
+    return set(commands)
+
+
+def pending_keys():
+    return {line.split()[0] for line in PENDING.read_text().splitlines() if line.strip()}
+
+
+def run(line, folder):
+    env = dict(os.environ, PATH=f"{BIN}{os.pathsep}{os.environ['PATH']}")
+    return subprocess.run(line, shell=True, cwd=folder, env=env, capture_output=True, text=True,
+                          timeout=300)
+
+
+TEXT = README.read_text()
+LINES = usage_lines(TEXT)
+BUILT = [line for line in LINES if line.split()[1] in built_commands()]
+NOT_BUILT = [line for line in LINES if line.split()[1] not in built_commands()]
+
+
+def test_ustena_on_path():
+    assert (BIN / "ustena").is_file(), f"no ustena command beside {sys.executable}"
+
+
+@pytest.fixture(scope="module")
+def readme_runs(tmp_path_factory):
+    """Each built line, in the README's order, in one fresh folder: {line: (result, folder)}."""
+    folder = tmp_path_factory.mktemp("readme")
+    return {line: (run(line, folder), folder) for line in BUILT}
+
+
+@pytest.mark.parametrize("line", BUILT)
+def test_readme_line_exits_0(line, readme_runs):
+    result, _ = readme_runs[line]
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("line", BUILT)
+def test_readme_line_writes_three_files(line, readme_runs):
+    result, folder = readme_runs[line]
+    cell = Path(result.stdout.splitlines()[-1])
+    assert cell.parent == Path("build")
+    name = cell.name
+    assert sorted(path.name for path in (folder / cell).iterdir()) == \
+        [f"{name}.gds", f"{name}.json", f"{name}.spice"]
+    assert read(folder / cell / f"{name}.json")["cell"] == name
+    assert f".subckt {name} " in (folder / cell / f"{name}.spice").read_text()
+
+
+@pytest.mark.parametrize("line", BUILT)
+def test_readme_line_record_holds_its_options(line, readme_runs):
+    result, folder = readme_runs[line]
+    cell = Path(result.stdout.splitlines()[-1])
+    record = json.loads((folder / cell / f"{cell.name}.json").read_text())
+    given = vars(parser().parse_args(shlex.split(line)[1:]))
+    shared = {key for key, value in given.items() if key in record and value is not None}
+    assert shared - {"pattern"}
+    assert {key: record[key] for key in shared - {"pattern"}} == \
+        {key: given[key] for key in shared - {"pattern"}}
+
+
+def test_readme_pair_line_record(readme_runs):
+    line = "ustena pair nfet_01v8 --units 8 --pattern ABBA --dummies 1 --ring psub"
+    result, folder = readme_runs[line]
+    cell = Path(result.stdout.splitlines()[-1])
+    record = read(folder / cell / f"{cell.name}.json")
+    assert (record["w"], record["l"], record["nf"]) == (2.0, 0.5, 2)
+    assert (record["units"], record["pattern"], record["dummies"], record["ring"]) == \
+        (8, "ABBAABBA", 1, "psub")
+
+
+@pytest.mark.parametrize("line", NOT_BUILT)
+def test_readme_line_not_built_is_pending(line):
+    assert f"ustena:cli:{line.split()[1]}" in pending_keys()
+
+
+@pytest.mark.parametrize("command", sorted(built_commands()))
+def test_built_command_is_not_pending(command):
+    assert f"ustena:cli:{command}" not in pending_keys()
+
+
+def test_the_pair_line_as_a_user_types_it():
+    assert "ustena pair nfet_01v8 --units 8 --pattern ABBA --dummies 1 --ring psub" in LINES
+
+
+def test_check_line_names_a_folder_the_list_draws(readme_runs):
+    drawn = {result.stdout.splitlines()[-1] for result, _ in readme_runs.values()}
+    for line in LINES:
+        if line.split()[1] == "check":
+            assert line.split()[-1] in drawn
+
+
+def test_python_names_import():
+    namespace = {}
+    exec(f"from ustena import {', '.join(python_names(TEXT))}", namespace)
+    assert {"Device", "Pair", "GuardRing", "Route"} <= set(namespace)
+
+
+def test_python_block_runs(tmp_path):
+    for block in blocks(TEXT, "python"):
+        result = subprocess.run([sys.executable, "-c", block], cwd=tmp_path, capture_output=True,
+                                text=True, timeout=300)
+        assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in (tmp_path / "build" / "pair8_n").iterdir()) == \
+        ["pair8_n.gds", "pair8_n.json", "pair8_n.spice"]
+
+
+def test_import_in_a_fresh_process(tmp_path):
+    result = subprocess.run([sys.executable, "-c", "from ustena import Pair, GuardRing, Route"],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+
+
+# the readers themselves
+
+def test_usage_lines_refuse_a_readme_without_them():
+    with pytest.raises(ValueError, match="no usage list"):
+        usage_lines("# Ustena\n\n```\nmake test\n```\n")
+
+
+def test_python_names_refuse_a_readme_without_them():
+    with pytest.raises(ValueError, match="imports nothing"):
+        python_names("```python\nimport ustena\n```\n")
+
+
+def test_usage_lines_keep_order():
+    text = "```\nustena b x\nmake y\nustena a z\n```\n"
+    assert usage_lines(text) == ["ustena b x", "ustena a z"]
