@@ -4,7 +4,7 @@ PYTHON ?= $(VENV)/bin/python
 USTENA ?= $(PYTHON) -m ustena.cli
 OUT ?= build
 
-PRIMITIVES = dev_s dev_m dev_l pair4_n pair8_p pair16_n ring_s ring_m ring_l
+PRIMITIVES = dev_s dev_m dev_l pair4_n pair8_n pair8_p pair16_n ring_s ring_m ring_l
 
 .PHONY: venv primitives pictures test signoff clean $(PRIMITIVES)
 
@@ -27,6 +27,8 @@ dev_l:
 	$(USTENA) dev pfet_01v8 --w 4 --l 1 --nf 8 --name $@ --out $(OUT)
 pair4_n:
 	$(USTENA) pair nfet_01v8 --w 2 --l 0.5 --nf 2 --units 4 --pattern ABBA --dummies 1 --ring psub --name $@ --out $(OUT)
+pair8_n:
+	$(USTENA) pair nfet_01v8 --units 8 --pattern ABBA --dummies 1 --ring psub --name $@ --out $(OUT)
 pair8_p:
 	$(USTENA) pair pfet_01v8_lvt --w 2 --l 0.5 --nf 2 --units 8 --pattern ABAB --dummies 1 --ring nwell --name $@ --out $(OUT)
 pair16_n:
