@@ -1,8 +1,11 @@
 Review of the plan
 ==================
 
-This table holds the faults found by reading the plan (*Ustena architecture*) before any design work, fourteen from the first review (*Design review*) and three filed later.
-Each row gives the failing case, its severity, the fix and the test or run that covers it now.
+The plan (*Ustena architecture*) was reviewed before any design work, and the findings below are taken from the project's review document (*Design review*).
+Table 1 holds the fourteen findings of the first review.
+Table 2 holds the five later findings, 15 to 19, which came from a second reading of the plan and of the plan as changed after it (*Design review*, section Later review).
+Each row gives the failing case, its severity, the fix and what covers it now.
+The failing cases are the review's figures.
 Step numbers are those of *Ustena architecture*, section Build order.
 
 .. list-table:: Table 1. First review
@@ -43,7 +46,7 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - The RC spread is 2.75:1, not 2.3:1.
      - MiM dw moves the 2 µm unit by +21.6 % and -18.7 %. With the card's resistor tc the RC product spans 0.605 to 1.661. The bank first planned (24 + 31 Cu) sits at code 0 with RC 14 % high at ss cold.
      - serious
-     - Cfix near 17 Cu and near 29 Cu typical, with every corner on a code from 1 to 30 (a new locked row). Table 2, case 1 shows that these values still fall short.
+     - Every corner lands on a code from 1 to 30 (a new locked row). The first sizing, Cfix near 17 Cu and 29 Cu typical, still fell short (finding 15).
      - not built yet: build steps 4 and 7. Tuner tests with the replica resistor scaled by the card's tc at -40 °C and 85 °C (step 4) and the tuning_code row at every corner (step 7) will cover it.
    * - 6
      - ngspice gives res_xhigh_po no temperature coefficient.
@@ -95,34 +98,51 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - not built yet: build step 5. The OTA op and loop benches loaded with 10 kΩ plus the feedback resistor on each side will cover it.
    * - 14
      - The OTA's load moves with the bank code.
-     - Off bits hang 326 fF on the output at code 2 and 23 fF at code 28, which moves the Q enhancement by about ±15 %.
+     - Off bits hang (31 - code) × Cu on the output, about 240 fF at code 5 and 65 fF at code 24 with the bank of finding 15, so the Q enhancement moves with the corner.
      - minor
      - Run the loop bench at each corner's code.
-     - not built yet: build step 5. The loop bench printing the loaded unity-gain frequency at codes 2, 12 and 28 will cover it.
+     - not built yet: build step 5. The loop bench printing the loaded unity-gain frequency at the lowest, typical and highest simulated codes will cover it.
 
-Three more cases were filed against the plan later, also found by reading the plan. None of them has been simulated yet.
-
-.. list-table:: Table 2. Second review
+.. list-table:: Table 2. Later review
    :header-rows: 1
-   :widths: 3 16 36 15 30
+   :widths: 3 14 26 6 25 26
 
    * - No.
-     - Case
-     - Hand calculation
-     - Status
-     - Rule for the part when it is built
-   * - 1
-     - Bank code range. Spec row ``tuning_code``, pending row ``ustena:tune:search``.
-     - The card's RC spread is 0.605 to 1.661 (2.75:1). With Cfix = 17 Cu and 29 Cu typical, ss_cold needs 29/1.661 = 17.5 Cu (code 0 after rounding) and ff_hot needs 29/0.605 = 47.9 Cu (code 31). Codes 1 to 30 span only 47/18 = 2.61:1. The simulator's corners (0.691 to 1.398) stay inside that range because ngspice gives res_xhigh_po no temperature coefficient, so they will not show the fault. The hand calculation bears the case out.
-     - not built yet; listed in signoff/pending under the row named
-     - Size the bank so that codes 1 to 30 cover the card's spread. Cfix, with the fixed parasitics counted in it, is at most 15 Cu, and the typical value is about 27 Cu. Then 27/1.661 = 16.3 Cu is code 1.3, 27/0.605 = 44.6 Cu is code 29.6, and 16 to 45 Cu is 2.81:1. The temperature study fails outside codes 1 to 30.
-   * - 2
-     - Output stage loop. Pending row ``filter:*``.
-     - The summing stage has resistive feedback only. With 270 fF banks R is about 36 kΩ, and the summing weights 0.30, 0.70 and 0.09 leave about 17 kΩ at its virtual ground. 100 fF of OTA input and wiring puts a pole near 1/(2π × 17 kΩ × 100 fF) = 94 MHz, and a 1 GHz OTA then crosses unity loop gain near 200 MHz with about 25° of phase margin. The loop bench probes only the first-order section, the ac bench stops at 100 MHz and SNDR counts only 0.5 to 50 MHz, so no bench would see it.
-     - not built yet; listed in signoff/pending under the row named
-     - Probe the output stage's loop with its real load in the extracted filter at every corner. The sndr bench fails on sustained differential or common-mode oscillation above 50 MHz.
-   * - 3
-     - Dummy audit for capacitor banks. Pending row ``ustena:audit:dummy``.
-     - A 6 by 8 bank that has lost its whole top and bottom dummy rows still has a tied dummy at each row end, and its pattern string names only the active units. Both the dummy and the pattern audit pass.
-     - not built yet; listed in signoff/pending under the row named
-     - For capacitor banks the dummy audit requires a correctly tied dummy in every slot of the surrounding ring, corners included. A test removes one dummy from the middle of the top row, and the audit must fail.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Codes 1 to 30 do not cover the card's RC spread.
+     - With Cfix = 17 Cu and 29 Cu typical, ss cold (RC 1.661) needs 29/1.661 = 17.5 Cu, which is code 0, and ff hot (RC 0.605) needs 29/0.605 = 47.9 Cu, which is code 31. Codes 1 to 30 span only 47/18 = 2.61:1 against the card's 2.75:1. The simulated corners (0.691 to 1.398) stay inside the range because ngspice gives res_xhigh_po no temperature coefficient, so no row shows the fault.
+     - serious
+     - Codes 1 to 30 must cover the card's spread with half a step to spare at each end. That needs 1.661 (Cfix + 0.5) ≤ 0.605 (Cfix + 30.5), so Cfix can be at most 16.7 Cu. The bank uses Cfix = 14 Cu with its parasitics counted and 26 Cu typical (code 12). The card then asks for codes 1.7 to 29.0 and the simulated corners for codes 4.6 to 23.6. The temperature study fails when any of its cases needs a code outside 1 to 30.
+     - not built yet: build steps 4 and 7. The temperature study, which tunes with the card's tc at -40 °C and 85 °C and fails outside codes 1 to 30 (step 4), and the tuning_code row at every corner (step 7) will cover it. Pending rows ``ustena:study:resistor_tc`` and ``ustena:tune:search``.
+   * - 16
+     - The summing output stage can ring near 200 MHz while every row passes.
+     - The stage has resistive feedback only. About 17 kΩ at its virtual ground against 100 fF of OTA input and wiring capacitance is a pole near 1/(2π × 17 kΩ × 100 fF) = 94 MHz inside the loop, and a 1 GHz OTA then crosses unity loop gain near 200 MHz with about 25° of phase margin. The loop bench probes only the first-order section, the ac bench stops at 100 MHz and SNDR counts only 0.5 to 50 MHz, so no bench would see the ringing.
+     - serious
+     - Two locked rows are added to the filter table. stage_margin holds loop.stage_pm_deg at 30° or more, the least margin of the differential and common-mode loops of the four stages, probed in the extracted filter at each corner's code. out_of_band_power holds sndr.hf_dbc, the output power from 50 MHz to 1 GHz, at -40 dBc or less.
+     - not built yet: build steps 7 and 8. The filter loop bench and the sndr bench at every corner will cover it, with a copy of the filter whose summing stage's OTA is slowed until its margin falls below 30°, which must fail stage_margin. Both rows are already in the project's copy of the locked filter table (``signoff/filter.limits.toml``) and stand under the pending row ``filter:*`` until the filter is built.
+   * - 17
+     - The dummy audit passes a bank whose top and bottom dummy rows are missing.
+     - A 6 × 8 bank drawn without both dummy rows still has a tied dummy at every row end, and a pattern string that names only the active units still matches. Both the dummy and the pattern audit pass.
+     - serious
+     - The bank's pattern string names every slot of the grid, the dummy ring included. The dummy audit requires a tied dummy at every slot of the ring, corners included.
+     - not built yet: build step 3, where the audit learns the bank (the audit itself comes with step 2). A copy of a bank with one dummy removed from the middle of its top row will cover it, and it must fail both the dummy and the pattern audit. Pending row ``ustena:audit:dummy``.
+   * - 18
+     - A common-mode probe at the OTA's output pins cannot see CMFB2.
+     - The divider and its error amplifier sit inside the OTA cell. The only common-mode path through a probe at the pins runs through the feedback network into the input pair, which rejects it. In the review's behavioural run that probe never crossed 0 dB, even with CMFB2 set unstable on its control line.
+     - serious
+     - Each CMFB loop is probed on its own control net inside the cell, by moving the load gates onto a new node of the netlist. A loop with no 0 dB crossing fails the bench.
+     - not built yet: build steps 5, 7 and 8. The OTA loop bench's cm_pm_deg (step 5) and the filter loop bench's stage_margin (steps 7 and 8) will cover it, with a copy of the filter whose CMFB2 error amplifier is slowed below 30°, which must fail stage_margin. The probe's margin is compared once with the margin on the control line of a schematic. Pending rows ``ota:*`` and ``filter:*``.
+   * - 19
+     - The bank's pattern audit only compares the drawing with a string that CapArray writes itself.
+     - ``ustena caparray --bits 5 --dummies`` takes no pattern, so a placement that gathers bit 4 into a 4 × 4 block at one corner of the 5 × 9 core is written into the record too. GDS and string agree and every ring slot holds a dummy, so all three audits pass with bit 4's centroid about 2.5 pitches off centre. The plan's own example string for a 3-bit bank gave bit 2 one unit instead of four.
+     - serious
+     - A bank's string must obey the bank's rules. Bit k holds exactly 2^k units, the core has an odd number of rows and of columns with bit 0 on its centre slot, and everything else comes in point-symmetric pairs. The centroid of each bit and of the fixed part, computed from the GDS, lies on the centre within 5 nm. CapArray refuses a core with no centre slot. We counted the plan's new example, ``DDDDD/D212D/DF0FD/D212D/DDDDD``, against these rules. Bit 2 holds four units on the core's corners, bit 1 holds two above and below the centre, and bit 0 holds the centre slot alone. The two fixed units sit left and right of the centre, and all 16 ring slots are dummies.
+     - not built yet: build step 3. CapArray with the audit's bank rules will cover it, together with a patch to CapArray's placement that gathers bit 4 into one corner, so that string and drawing move together. The patched bank must fail the pattern audit. Pending rows ``ustena:cli:caparray`` and ``ustena:audit:pattern``.
+
+An earlier version of this document gave the bank rule of finding 15 as Cfix at most 15 Cu and about 27 Cu typical.
+That rule is replaced by the plan's figures above (Cfix = 14 Cu and 26 Cu typical).
