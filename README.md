@@ -15,7 +15,7 @@ make test            # pytest, then signoff run on every configuration
 
 ## Commands
 
-The command is `.venv/bin/ustena`. Each line below draws one cell into `build/CELL/` and prints that folder, where CELL follows from the parameters unless `--name` gives it:
+The command is `.venv/bin/ustena`. Each line below but the last draws one cell into `build/CELL/` and prints that folder, where CELL follows from the parameters unless `--name` gives it. The last, once it is built, runs the audit and then DRC and LVS through `signoff` on the pair that the second line draws.
 
 ```
 ustena dev nfet_01v8 --w 2 --l 0.5 --nf 4
