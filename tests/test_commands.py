@@ -126,6 +126,11 @@ def test_built_command_is_not_pending(command):
     assert f"ustena:cli:{command}" not in pending_keys()
 
 
+@pytest.mark.parametrize("command", sorted(built_commands()))
+def test_built_command_has_a_readme_line(command):
+    assert any(line.split()[1] == command for line in LINES)
+
+
 def test_the_pair_line_as_a_user_types_it():
     assert "ustena pair nfet_01v8 --units 8 --pattern ABBA --dummies 1 --ring psub" in LINES
 
