@@ -61,8 +61,9 @@ def run(line, folder):
 
 TEXT = README.read_text()
 LINES = usage_lines(TEXT)
-BUILT = [line for line in LINES if line.split()[1] in built_commands()]
-NOT_BUILT = [line for line in LINES if line.split()[1] not in built_commands()]
+COMMANDS = built_commands()
+BUILT = [line for line in LINES if line.split()[1] in COMMANDS]
+NOT_BUILT = [line for line in LINES if line.split()[1] not in COMMANDS]
 
 
 def test_ustena_on_path():
@@ -76,6 +77,11 @@ def readme_runs(tmp_path_factory):
     return {line: (run(line, folder), folder) for line in BUILT}
 
 
+def printed_cell(result):
+    """The cell folder that the command printed last, relative to where it ran."""
+    return Path(result.stdout.splitlines()[-1])
+
+
 @pytest.mark.parametrize("line", BUILT)
 def test_readme_line_exits_0(line, readme_runs):
     result, _ = readme_runs[line]
@@ -85,7 +91,7 @@ def test_readme_line_exits_0(line, readme_runs):
 @pytest.mark.parametrize("line", BUILT)
 def test_readme_line_writes_three_files(line, readme_runs):
     result, folder = readme_runs[line]
-    cell = Path(result.stdout.splitlines()[-1])
+    cell = printed_cell(result)
     assert cell.parent == Path("build")
     name = cell.name
     assert sorted(path.name for path in (folder / cell).iterdir()) == \
@@ -97,19 +103,19 @@ def test_readme_line_writes_three_files(line, readme_runs):
 @pytest.mark.parametrize("line", BUILT)
 def test_readme_line_record_holds_its_options(line, readme_runs):
     result, folder = readme_runs[line]
-    cell = Path(result.stdout.splitlines()[-1])
+    cell = printed_cell(result)
     record = json.loads((folder / cell / f"{cell.name}.json").read_text())
     given = vars(parser().parse_args(shlex.split(line)[1:]))
-    shared = {key for key, value in given.items() if key in record and value is not None}
-    assert shared - {"pattern"}
-    assert {key: record[key] for key in shared - {"pattern"}} == \
-        {key: given[key] for key in shared - {"pattern"}}
+    shared = {key for key, value in given.items()
+              if key in record and key != "pattern" and value is not None}
+    assert shared
+    assert {key: record[key] for key in shared} == {key: given[key] for key in shared}
 
 
 def test_readme_pair_line_record(readme_runs):
     line = "ustena pair nfet_01v8 --units 8 --pattern ABBA --dummies 1 --ring psub"
     result, folder = readme_runs[line]
-    cell = Path(result.stdout.splitlines()[-1])
+    cell = printed_cell(result)
     record = read(folder / cell / f"{cell.name}.json")
     assert (record["w"], record["l"], record["nf"]) == (2.0, 0.5, 2)
     assert (record["units"], record["pattern"], record["dummies"], record["ring"]) == \
@@ -121,12 +127,12 @@ def test_readme_line_not_built_is_pending(line):
     assert f"ustena:cli:{line.split()[1]}" in pending_keys()
 
 
-@pytest.mark.parametrize("command", sorted(built_commands()))
+@pytest.mark.parametrize("command", sorted(COMMANDS))
 def test_built_command_is_not_pending(command):
     assert f"ustena:cli:{command}" not in pending_keys()
 
 
-@pytest.mark.parametrize("command", sorted(built_commands()))
+@pytest.mark.parametrize("command", sorted(COMMANDS))
 def test_built_command_has_a_readme_line(command):
     assert any(line.split()[1] == command for line in LINES)
 
@@ -136,7 +142,7 @@ def test_the_pair_line_as_a_user_types_it():
 
 
 def test_check_line_names_a_folder_the_list_draws(readme_runs):
-    drawn = {result.stdout.splitlines()[-1] for result, _ in readme_runs.values()}
+    drawn = {str(printed_cell(result)) for result, _ in readme_runs.values()}
     for line in LINES:
         if line.split()[1] == "check":
             assert line.split()[-1] in drawn
