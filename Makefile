@@ -4,7 +4,8 @@ PYTHON ?= $(VENV)/bin/python
 USTENA ?= $(PYTHON) -m ustena.cli
 OUT ?= build
 
-PRIMITIVES = dev_s dev_m dev_l pair4_n pair8_n pair8_p pair16_n ring_s ring_m ring_l
+PRIMITIVES = dev_s dev_m dev_l pair4_n pair8_n pair8_p pair16_n mirror11_n mirror122_p mirror144_n \
+	ring_s ring_m ring_l
 
 .PHONY: venv primitives pictures test signoff clean $(PRIMITIVES)
 
@@ -33,6 +34,12 @@ pair8_p:
 	$(USTENA) pair pfet_01v8_lvt --w 2 --l 0.5 --nf 2 --units 8 --pattern ABAB --dummies 1 --ring nwell --name $@ --out $(OUT)
 pair16_n:
 	$(USTENA) pair nfet_01v8 --w 2 --l 0.5 --nf 2 --units 16 --pattern ABBA/BAAB --dummies 1 --ring psub --name $@ --out $(OUT)
+mirror11_n:
+	$(USTENA) mirror nfet_01v8 --ratio 1:1 --dummies 1 --name $@ --out $(OUT)
+mirror122_p:
+	$(USTENA) mirror pfet_01v8 --ratio 1:2:2 --centroid --name $@ --out $(OUT)
+mirror144_n:
+	$(USTENA) mirror nfet_01v8 --ratio 1:4:4 --centroid --dummies 2 --name $@ --out $(OUT)
 ring_s:
 	$(USTENA) ring psub --width 4 --height 3 --net vss --name $@ --out $(OUT)
 ring_m:

@@ -11,7 +11,7 @@ DEV = {"format": 1, "primitive": "dev", "cell": "d4", "device": "nfet_01v8", "w"
 NETS = {"ga": "ga", "gb": "gb", "da": "da", "db": "db", "s": "s", "body": "vss"}
 PAIR = {
     "format": 1, "primitive": "pair", "cell": "p8", "device": "nfet_01v8", "w": 2.0, "l": 0.5,
-    "nf": 2, "units": 8, "pattern": "ABBA/BAAB", "dummies": 1, "ring": "psub", "nets": NETS,
+    "nf": 2, "units": 8, "pattern": "ABBA/BAAB", "centroid": True, "dummies": 1, "ring": "psub", "nets": NETS,
 }
 RING = {"format": 1, "primitive": "guardring", "cell": "r1", "kind": "psub", "width": 3.0,
         "height": 2.0, "net": "vss"}

@@ -10,8 +10,13 @@ from ustena.record import RecordError, check, read, write
 DEV = {"format": 1, "primitive": "dev", "cell": "d4", "device": "nfet_01v8", "w": 2.0, "l": 0.5, "nf": 4}
 PAIR = {
     "format": 1, "primitive": "pair", "cell": "p4", "device": "nfet_01v8", "w": 2.0, "l": 0.5,
-    "nf": 2, "units": 4, "pattern": "ABBA", "dummies": 1, "ring": "psub",
+    "nf": 2, "units": 4, "pattern": "ABBA", "centroid": True, "dummies": 1, "ring": "psub",
     "nets": {"ga": "ga", "gb": "gb", "da": "da", "db": "db", "s": "s", "body": "vss"},
+}
+MIRROR = {
+    "format": 1, "primitive": "mirror", "cell": "m4", "device": "nfet_01v8", "w": 2.0, "l": 0.5,
+    "nf": 2, "ratio": "1:2:2", "pattern": "CBRBC", "centroid": True, "dummies": 1, "ring": "psub",
+    "nets": {"ref": "ref", "db": "db", "dc": "dc", "s": "s", "body": "vss"},
 }
 RING = {"format": 1, "primitive": "guardring", "cell": "r1", "kind": "psub", "width": 3.0,
         "height": 2.0, "net": "vss"}
@@ -22,7 +27,7 @@ def save(path, data):
     return path
 
 
-@pytest.mark.parametrize("record", [DEV, PAIR, RING], ids=["dev", "pair", "guardring"])
+@pytest.mark.parametrize("record", [DEV, PAIR, MIRROR, RING], ids=["dev", "pair", "mirror", "guardring"])
 def test_write_then_read(record, tmp_path):
     path = tmp_path / "cell.json"
     write(record, path)
@@ -44,7 +49,7 @@ def test_file_cut_off(tmp_path):
 
 BAD = [
     pytest.param([DEV], "must be a JSON object", id="list"),
-    pytest.param(dict(DEV, primitive="mirror"), "unknown primitive 'mirror'", id="primitive"),
+    pytest.param(dict(DEV, primitive="bank"), "unknown primitive 'bank'", id="primitive"),
     pytest.param({key: value for key, value in DEV.items() if key != "nf"}, "dev record lacks 'nf'",
                  id="missing-nf"),
     pytest.param(dict(DEV, w="2"), "'w' must be float", id="string-w"),
@@ -54,6 +59,12 @@ BAD = [
     pytest.param(dict(PAIR, pattern="AABA"), "'AABA' does not hold 4 units, half A and half B",
                  id="unequal"),
     pytest.param(dict(PAIR, units=8), "'ABBA' does not hold 8 units", id="unit-count"),
+    pytest.param(dict(PAIR, centroid="yes"), "'centroid' must be bool", id="string-centroid"),
+    pytest.param(dict(PAIR, centroid=0), "'centroid' must be bool", id="int-centroid"),
+    pytest.param({key: value for key, value in PAIR.items() if key != "centroid"},
+                 "pair record lacks 'centroid'", id="missing-centroid"),
+    pytest.param(dict(MIRROR, pattern="CBRBB"), "does not hold the ratio 1:2:2", id="mirror-count"),
+    pytest.param(dict(MIRROR, ratio="1"), "must be 2 to 5 whole numbers", id="mirror-ratio"),
 ]
 
 

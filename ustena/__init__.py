@@ -2,7 +2,8 @@
 
 from .device import Device
 from .guardring import GuardRing
+from .mirror import Mirror
 from .pair import Pair
 from .route import Route
 
-__all__ = ["Device", "Pair", "GuardRing", "Route"]
+__all__ = ["Device", "Pair", "Mirror", "GuardRing", "Route"]

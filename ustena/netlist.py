@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from . import kit
-from .record import read, check
+from .record import check, mirror_counts, mirror_drain_keys, mirror_letters, read
 
 
 def mos_line(name, drain, gate, source, body, record):
@@ -42,11 +42,36 @@ def pair_netlist(record):
     return lines
 
 
+def mirror_netlist(record):
+    nets = record["nets"]
+    body = nets["body"]
+    drains = {letter: nets[key] for letter, key in
+              mirror_drain_keys(mirror_letters(len(mirror_counts(record["ratio"])))).items()}
+    gate = drains["R"]
+    ports = list(drains.values()) + [nets["s"], body]
+    lines = [f".subckt {record['cell']} {' '.join(ports)}"]
+    count = dict.fromkeys(drains, 0)
+    dummy = 0
+    for row in record["pattern"].split("/"):
+        for _ in range(record["dummies"]):
+            dummy += 1
+            lines.append(mos_line(f"D{dummy}", body, body, body, body, record))
+        for letter in row:
+            count[letter] += 1
+            lines.append(mos_line(f"{letter}{count[letter]}", drains[letter], gate, nets["s"], body, record))
+        for _ in range(record["dummies"]):
+            dummy += 1
+            lines.append(mos_line(f"D{dummy}", body, body, body, body, record))
+    lines.append(".ends")
+    return lines
+
+
 def ring_netlist(record):
     return [f".subckt {record['cell']} {record['net']}", ".ends"]
 
 
-WRITERS = {"dev": device_netlist, "pair": pair_netlist, "guardring": ring_netlist}
+WRITERS = {"dev": device_netlist, "pair": pair_netlist, "mirror": mirror_netlist,
+           "guardring": ring_netlist}
 
 
 def netlist(record):

@@ -10,6 +10,8 @@ from .layout import Box, Drawing
 from .route import Route
 
 PATTERNS = ("ABBA", "ABAB", "ABBA/BAAB")
+# ABAB interleaves the units but leaves the centroids one pitch apart
+COMMON_CENTROID = ("ABBA", "ABBA/BAAB")
 UNIT_GAP = 0.40
 LEAST_PITCH = 0.70
 TRACK_CLEARANCE = 0.55
@@ -78,81 +80,89 @@ class Pair:
         return {
             "primitive": "pair", "cell": cell, "device": self.device,
             "w": self.w, "l": self.l, "nf": self.nf, "units": self.units,
-            "pattern": slots, "dummies": self.dummies, "ring": self.ring,
+            "pattern": slots, "centroid": self.pattern.upper() in COMMON_CENTROID,
+            "dummies": self.dummies, "ring": self.ring,
             "nets": {"ga": "ga", "gb": "gb", "da": "da", "db": "db", "s": SOURCE, "body": body},
         }
 
     def draw(self, cell, outdir):
         size, slots = self.check()
-        body = body_net(self.ring)
-        gds = draw_devices([size], Path(outdir) / "magic", guard=False)[size]
-        drawing = Drawing(cell)
-        mos = MosCell(drawing, gds)
+        return draw_rows(cell, outdir, size, slots.split("/"), self.dummies, self.ring, NETS,
+                         ["ga", "gb", "da", "db"])
 
-        # the unit's wired outline, from a scratch drawing
-        scratch = Drawing("scratch")
-        outline = wire(scratch, MosCell(scratch, gds), 0.0, 0.0).outline
-        pitch = max(outline.width + UNIT_GAP, LEAST_PITCH)
 
-        route = Route(drawing)
-        rows = slots.split("/")
-        track_nets_top = ["ga", "gb", "da", "db", body]
-        track_nets_bottom = [body, SOURCE]
-        y = 0.0
-        width = pitch * (len(rows[0]) + 2 * self.dummies) - UNIT_GAP
-        rails = []
-        for index, row in enumerate(rows):
+def draw_rows(cell, outdir, size, rows, dummies, ring_kind, letters, signal_nets):
+    """Rows of equal units with dummies at each row end, tracks above and below each row, one ring.
 
-            # bottom band, row of units, top band
-            half = kit.MET2_WIDTH / 2
-            bottom = route.band(f"r{index}.bottom", track_nets_bottom, y + half, kit.MET2_PITCH, 0, width)
-            y = bottom[-1].position + half + TRACK_CLEARANCE
-            origin_y = y - outline.y0
-            y += outline.height + TRACK_CLEARANCE + half
-            top = route.band(f"r{index}.top", track_nets_top, y, kit.MET2_PITCH, 0, width)
-            tracks = {track.net: track for track in top}
-            rail_top, rail_bottom = top[-1], bottom[0]
-            rails += [rail_top, rail_bottom]
+    letters maps a slot letter to its (gate net, drain net); signal_nets orders the top band."""
+    body = body_net(ring_kind)
+    gds = draw_devices([size], Path(outdir) / "magic", guard=False)[size]
+    drawing = Drawing(cell)
+    mos = MosCell(drawing, gds)
 
-            # each slot's gate, drain and source down its own stubs
-            row_slots = "D" * self.dummies + row + "D" * self.dummies
-            for slot, letter in enumerate(row_slots):
-                origin_x = slot * pitch - outline.x0
-                pins = wire(drawing, mos, origin_x, origin_y)
-                centre = pins.source.cx
-                gate_x = centre
-                if not pins.gate.x0 + kit.MET1_STUB / 2 <= centre <= pins.gate.x1 - kit.MET1_STUB / 2:
-                    gate_x = pins.gate.cx
-                if letter == "D":
-                    gate_track, drain_track, source_track = rail_top, rail_top, rail_bottom
-                else:
-                    gate_net, drain_net = NETS[letter]
-                    gate_track, drain_track, source_track = tracks[gate_net], tracks[drain_net], bottom[1]
-                route.met1_pin(pins.gate, gate_x, gate_track)
-                route.met2_pin(pins.drain, centre, drain_track)
-                route.met2_pin(pins.source, centre, source_track)
-            y = top[-1].position + half + ROW_GAP
+    # the unit's wired outline, from a scratch drawing
+    scratch = Drawing("scratch")
+    outline = wire(scratch, MosCell(scratch, gds), 0.0, 0.0).outline
+    pitch = max(outline.width + UNIT_GAP, LEAST_PITCH)
 
-        # columns join the rows' tracks of each signal net
-        right = width
-        if len(rows) > 1:
-            top_y = y - ROW_GAP
-            for index, net in enumerate(["ga", "gb", "da", "db", SOURCE]):
-                x = width + 0.6 + index * kit.MET3_PITCH
-                route.vertical(f"column.{net}", net, x, 0, top_y)
-                right = x + kit.MET3_WIDTH / 2 + 0.3
-        route.join()
+    route = Route(drawing)
+    track_nets_top = list(signal_nets) + [body]
+    track_nets_bottom = [body, SOURCE]
+    y = 0.0
+    width = pitch * (len(rows[0]) + 2 * dummies) - UNIT_GAP
+    rails = []
+    for index, row in enumerate(rows):
 
-        # ring around everything, rails tied to its sides
-        content = Box(0, 0, right, y - ROW_GAP)
-        for track in route.tracks.values():
-            content = content.union(track.box())
-        ring = draw_ring(drawing, self.ring, content.grown(RING_CLEARANCE), body)
-        for rail in rails:
-            for x in (ring.centre.x0, ring.centre.x1):
-                rail.reach(x)
-                drawing.via1(x, rail.position)
-        for track in route.tracks.values():
-            drawing.label(track.layer, track.net, track.box())
-        drawing.label(kit.MET1, body, ring.side("bottom"))
-        return drawing
+        # bottom band, row of units, top band
+        half = kit.MET2_WIDTH / 2
+        bottom = route.band(f"r{index}.bottom", track_nets_bottom, y + half, kit.MET2_PITCH, 0, width)
+        y = bottom[-1].position + half + TRACK_CLEARANCE
+        origin_y = y - outline.y0
+        y += outline.height + TRACK_CLEARANCE + half
+        top = route.band(f"r{index}.top", track_nets_top, y, kit.MET2_PITCH, 0, width)
+        tracks = {track.net: track for track in top}
+        rail_top, rail_bottom = top[-1], bottom[0]
+        rails += [rail_top, rail_bottom]
+
+        # each slot's gate, drain and source down its own stubs
+        row_slots = "D" * dummies + row + "D" * dummies
+        for slot, letter in enumerate(row_slots):
+            origin_x = slot * pitch - outline.x0
+            pins = wire(drawing, mos, origin_x, origin_y)
+            centre = pins.source.cx
+            gate_x = centre
+            if not pins.gate.x0 + kit.MET1_STUB / 2 <= centre <= pins.gate.x1 - kit.MET1_STUB / 2:
+                gate_x = pins.gate.cx
+            if letter == "D":
+                gate_track, drain_track, source_track = rail_top, rail_top, rail_bottom
+            else:
+                gate_net, drain_net = letters[letter]
+                gate_track, drain_track, source_track = tracks[gate_net], tracks[drain_net], bottom[1]
+            route.met1_pin(pins.gate, gate_x, gate_track)
+            route.met2_pin(pins.drain, centre, drain_track)
+            route.met2_pin(pins.source, centre, source_track)
+        y = top[-1].position + half + ROW_GAP
+
+    # columns join the rows' tracks of each signal net
+    right = width
+    if len(rows) > 1:
+        top_y = y - ROW_GAP
+        for index, net in enumerate(list(signal_nets) + [SOURCE]):
+            x = width + 0.6 + index * kit.MET3_PITCH
+            route.vertical(f"column.{net}", net, x, 0, top_y)
+            right = x + kit.MET3_WIDTH / 2 + 0.3
+    route.join()
+
+    # ring around everything, rails tied to its sides
+    content = Box(0, 0, right, y - ROW_GAP)
+    for track in route.tracks.values():
+        content = content.union(track.box())
+    ring = draw_ring(drawing, ring_kind, content.grown(RING_CLEARANCE), body)
+    for rail in rails:
+        for x in (ring.centre.x0, ring.centre.x1):
+            rail.reach(x)
+            drawing.via1(x, rail.position)
+    for track in route.tracks.values():
+        drawing.label(track.layer, track.net, track.box())
+    drawing.label(kit.MET1, body, ring.side("bottom"))
+    return drawing

@@ -11,10 +11,13 @@ FORMAT = 1
 FIELDS = {
     "dev": {"device": str, "w": float, "l": float, "nf": int},
     "pair": {"device": str, "w": float, "l": float, "nf": int, "units": int, "pattern": str,
-             "dummies": int, "ring": str, "nets": dict},
+             "centroid": bool, "dummies": int, "ring": str, "nets": dict},
+    "mirror": {"device": str, "w": float, "l": float, "nf": int, "ratio": str, "pattern": str,
+               "centroid": bool, "dummies": int, "ring": str, "nets": dict},
     "guardring": {"kind": str, "width": float, "height": float, "net": str},
 }
 PAIR_NETS = ("ga", "gb", "da", "db", "s", "body")
+MIRROR_OUTPUTS = "BCEF"
 
 
 class RecordError(ValueError):
@@ -37,7 +40,7 @@ def check(record):
             raise RecordError(f"{primitive} record lacks '{key}'")
         value = record[key]
         accepted = (int, float) if kind is float else kind
-        if isinstance(value, bool) or not isinstance(value, accepted):
+        if isinstance(value, bool) != (kind is bool) or not isinstance(value, accepted):
             raise RecordError(f"'{key}' must be {kind.__name__}, not {value!r}")
         least = 0 if key == "dummies" else 1
         if kind is float and not (math.isfinite(value) and value > 0):
@@ -48,6 +51,8 @@ def check(record):
         raise RecordError(f"unknown device {record['device']!r}")
     if primitive == "pair":
         check_pair(record)
+    if primitive == "mirror":
+        check_mirror(record)
     return record
 
 
@@ -61,6 +66,42 @@ def check_pair(record):
         raise RecordError(f"pattern {record['pattern']!r} holds slots other than A and B")
     if len(slots) != record["units"] or slots.count("A") != slots.count("B"):
         raise RecordError(f"pattern {record['pattern']!r} does not hold {record['units']} units, half A and half B")
+
+
+def mirror_counts(ratio):
+    """Units of the reference and of each output, from a ratio such as 1:2:2."""
+    parts = ratio.split(":")
+    if not 2 <= len(parts) <= 1 + len(MIRROR_OUTPUTS) or not all(part.isdigit() for part in parts):
+        raise RecordError(f"ratio {ratio!r} must be 2 to {1 + len(MIRROR_OUTPUTS)} whole numbers "
+                          "joined by ':', the reference first")
+    counts = [int(part) for part in parts]
+    if min(counts) < 1:
+        raise RecordError(f"ratio {ratio!r} gives a branch no unit")
+    return counts
+
+
+def mirror_letters(count):
+    """R for the reference, then one letter an output (D stands for a dummy)."""
+    return "R" + MIRROR_OUTPUTS[:count - 1]
+
+
+def mirror_drain_keys(letters):
+    return {letter: "ref" if letter == "R" else "d" + letter.lower() for letter in letters}
+
+
+def check_mirror(record):
+    counts = mirror_counts(record["ratio"])
+    letters = mirror_letters(len(counts))
+    keys = ["s", "body"] + list(mirror_drain_keys(letters).values())
+    nets = record["nets"]
+    missing = [key for key in keys if not isinstance(nets.get(key), str)]
+    if missing:
+        raise RecordError(f"mirror record lacks the nets {', '.join(missing)}")
+    slots = record["pattern"].replace("/", "")
+    found = [slots.count(letter) for letter in letters]
+    if set(slots) - set(letters) or found != counts:
+        raise RecordError(f"pattern {record['pattern']!r} does not hold the ratio {record['ratio']} "
+                          f"as {', '.join(letters)}")
 
 
 def write(record, path):

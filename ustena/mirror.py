@@ -1,0 +1,111 @@
+"""A current mirror: a diode-connected reference R and outputs B, C, E, F of whole units on one common gate."""
+
+from dataclasses import dataclass
+
+from . import kit
+from .device import UNIT_L, UNIT_NF, UNIT_W, Device
+from .guardring import check_kind, well_kind
+from .pair import SOURCE, body_net, draw_rows
+from .record import RecordError, mirror_counts, mirror_drain_keys, mirror_letters
+
+MAX_UNITS = 32
+GATE = "ref"
+
+
+def parse_ratio(ratio):
+    try:
+        return mirror_counts(ratio)
+    except RecordError as error:
+        raise ValueError(str(error)) from None
+
+
+def place(counts, centroid):
+    """The slot string of one row: branches in order, or point-symmetric about the row's centre.
+
+    For a common centroid each branch's units are set in pairs at equal distances either side
+    of the centre, working outwards and giving the next pair to the branch with the most left.
+    A branch with an odd count takes the centre slot, so one such branch at most fits."""
+    letters = mirror_letters(len(counts))
+    if not centroid:
+        return "".join(letter * count for letter, count in zip(letters, counts))
+
+    odd = [letter for letter, count in zip(letters, counts) if count % 2]
+    if len(odd) > 1:
+        raise ValueError(f"a common centroid in one row takes at most one branch with an odd unit "
+                         f"count, and {', '.join(odd)} are odd")
+    total = sum(counts)
+    slots = [None] * total
+    pairs = {letter: count // 2 for letter, count in zip(letters, counts)}
+    if odd:
+        slots[total // 2] = odd[0]
+        left, right = total // 2 - 1, total // 2 + 1
+    else:
+        left, right = total // 2 - 1, total // 2
+    while left >= 0:
+        letter = max(letters, key=lambda name: (pairs[name], -letters.index(name)))
+        slots[left] = slots[right] = letter
+        pairs[letter] -= 1
+        left, right = left - 1, right + 1
+    return "".join(slots)
+
+
+@dataclass(frozen=True)
+class Mirror:
+    """ring=None takes the device's own well kind."""
+    device: str = "nfet_01v8"
+    w: float = UNIT_W
+    l: float = UNIT_L
+    nf: int = UNIT_NF
+    ratio: str = "1:1"
+    centroid: bool = False
+    dummies: int = 1
+    ring: str | None = None
+
+    def __post_init__(self):
+        if self.ring is None and self.device in kit.MOS:
+            object.__setattr__(self, "ring", well_kind(self.device))
+
+    def check(self):
+        size = Device(self.device, self.w, self.l, self.nf)
+        size.check()
+        counts = parse_ratio(self.ratio)
+        if sum(counts) > MAX_UNITS:
+            raise ValueError(f"ratio {self.ratio} takes {sum(counts)} units, more than {MAX_UNITS}")
+        if not isinstance(self.centroid, bool):
+            raise ValueError(f"centroid must be True or False (got {self.centroid!r})")
+        slots = place(counts, self.centroid)
+        if not (isinstance(self.dummies, int) and 0 <= self.dummies <= 4):
+            raise ValueError(f"dummies per row end must be a whole number from 0 to 4 (got {self.dummies})")
+        check_kind(self.ring)
+        wanted = well_kind(self.device)
+        if self.ring != wanted:
+            raise ValueError(f"{self.device} takes the ring kind {wanted}, not {self.ring}")
+        return size, slots
+
+    @property
+    def name(self):
+        size = Device(self.device, self.w, self.l, self.nf).name.removeprefix("dev_")
+        ratio = self.ratio.replace(":", "_")
+        centroid = "_centroid" if self.centroid else ""
+        return f"mirror_{size}_r{ratio}{centroid}_d{self.dummies}"
+
+    def nets(self):
+        letters = mirror_letters(len(parse_ratio(self.ratio)))
+        nets = {key: key for key in mirror_drain_keys(letters).values()}
+        return dict(nets, s=SOURCE, body=body_net(self.ring))
+
+    def record(self, cell):
+        _, slots = self.check()
+        return {
+            "primitive": "mirror", "cell": cell, "device": self.device,
+            "w": self.w, "l": self.l, "nf": self.nf, "ratio": self.ratio, "pattern": slots,
+            "centroid": self.centroid, "dummies": self.dummies, "ring": self.ring, "nets": self.nets(),
+        }
+
+    def draw(self, cell, outdir):
+        size, slots = self.check()
+        nets = self.nets()
+        keys = mirror_drain_keys(mirror_letters(len(parse_ratio(self.ratio))))
+        letters = {letter: (GATE, nets[key]) for letter, key in keys.items()}
+        return draw_rows(cell, outdir, size, [slots], self.dummies, self.ring, letters,
+                         [nets[key] for key in keys.values()])
