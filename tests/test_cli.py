@@ -7,6 +7,7 @@ import pytest
 
 from ustena.cli import main, parser
 from ustena.device import Device
+from ustena.mirror import Mirror
 from ustena.pair import Pair
 
 
@@ -45,6 +46,15 @@ BAD = [
     pytest.param("pair nfet_01v8 --dummies 5", "from 0 to 4 (got 5)", id="dummies-past-4"),
     pytest.param("pair nfet_01v8 --dummies -1", "from 0 to 4 (got -1)", id="dummies-negative"),
     pytest.param("pair --dummies nfet_01v8", "not a whole number: 'nfet_01v8'", id="dummies-eats-device"),
+    pytest.param("mirror nfet_01v8 --ratio 1", "must be 2 to 5 whole numbers", id="ratio-one-branch"),
+    pytest.param("mirror nfet_01v8 --ratio 1:2:2:2:2:2", "must be 2 to 5 whole numbers", id="ratio-six-branches"),
+    pytest.param("mirror nfet_01v8 --ratio 1:x", "must be 2 to 5 whole numbers", id="ratio-text"),
+    pytest.param("mirror nfet_01v8 --ratio 1:-2", "must be 2 to 5 whole numbers", id="ratio-negative"),
+    pytest.param("mirror nfet_01v8 --ratio 1:0", "gives a branch no unit", id="ratio-zero"),
+    pytest.param("mirror nfet_01v8 --ratio 1:16:16", "takes 33 units, more than 32", id="ratio-33-units"),
+    pytest.param("mirror nfet_01v8 --ratio 1:1 --centroid", "R, B are odd", id="centroid-two-odd"),
+    pytest.param("mirror pfet_01v8 --ring psub", "takes the ring kind nwell", id="mirror-pmos-psub"),
+    pytest.param("mirror nfet_01v8 --dummies 5", "from 0 to 4 (got 5)", id="mirror-dummies-past-4"),
 ]
 
 
@@ -151,14 +161,14 @@ def test_dummies_option(line, dummies):
     assert parsed(line).dummies == dummies
 
 
-@pytest.mark.parametrize("command, request_class", [("dev", Device), ("pair", Pair)])
+@pytest.mark.parametrize("command, request_class", [("dev", Device), ("pair", Pair), ("mirror", Mirror)])
 def test_size_defaults_are_the_class_defaults(command, request_class):
     args = parsed(f"{command} nfet_01v8")
     fields = {field.name: field.default for field in dataclasses.fields(request_class)}
     assert (args.w, args.l, args.nf) == (fields["w"], fields["l"], fields["nf"]) == (2.0, 0.5, 2)
 
 
-@pytest.mark.parametrize("command", ["dev", "pair"])
+@pytest.mark.parametrize("command", ["dev", "pair", "mirror"])
 def test_help_shows_the_defaults(command, capsys):
     with pytest.raises(SystemExit):
         parser().parse_args([command, "--help"])
@@ -201,3 +211,93 @@ def test_pmos_pair_without_ring_option(tmp_path):
 def test_pair_names_follow_every_parameter(other):
     assert Pair().name != Pair(**other).name
     assert Pair(**other).name == Pair(**other).name
+
+
+@pytest.mark.parametrize("other", [
+    {"w": 3.0}, {"l": 1.0}, {"nf": 4}, {"ratio": "1:2"}, {"centroid": True}, {"dummies": 2},
+    {"device": "nfet_01v8_lvt"},
+])
+def test_mirror_names_follow_every_parameter(other):
+    base = Mirror(ratio="2:2")
+    assert base.name != Mirror(**dict({"ratio": "2:2"}, **other)).name
+
+
+def test_mirror_defaults():
+    args = parsed("mirror pfet_01v8")
+    assert (args.ratio, args.centroid, args.dummies, args.ring) == ("1:1", False, 1, None)
+    assert Mirror("pfet_01v8").ring == "nwell"
+
+
+# ustena check
+
+def check(argv, cwd, monkeypatch):
+    monkeypatch.chdir(cwd)
+    try:
+        return main(["check"] + argv)
+    except SystemExit as exit:
+        return exit.code
+
+
+@pytest.fixture(scope="module")
+def pair_out(tmp_path_factory):
+    out = tmp_path_factory.mktemp("pair") / "build"
+    assert call("pair nfet_01v8 --name p4".split(), out) == 0
+    return out
+
+
+def test_check_audit_only_passes(pair_out, monkeypatch, capsys):
+    assert check(["--audit-only", "build/p4"], pair_out.parent, monkeypatch) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "AUDIT PASS p4"
+
+
+def test_check_audit_only_fails_on_an_open_ring(pair_out, tmp_path, monkeypatch, capsys):
+    import shutil
+
+    import klayout.db as db
+
+    from ustena import kit
+    copy = tmp_path / "build" / "p4"
+    shutil.copytree(pair_out / "p4", copy)
+    layout = db.Layout()
+    layout.read(str(copy / "p4.gds"))
+    top = layout.top_cell()
+    index = layout.layer(*kit.TAP)
+    box = top.bbox()
+    kept = db.Region(top.shapes(index)) - db.Region(db.Box(box.center().x, box.bottom - 1,
+                                                           box.center().x + 1000, box.bottom + 600))
+    top.shapes(index).clear()
+    top.shapes(index).insert(kept)
+    layout.write(str(copy / "p4.gds"))
+    assert check(["--audit-only", "build/p4"], tmp_path, monkeypatch) == 1
+    out = capsys.readouterr().out
+    assert "the ring is open" in out and out.splitlines()[-1] == "AUDIT FAIL p4"
+
+
+@pytest.mark.parametrize("folder, problem", [
+    ("build/absent", "no request record at build/absent/absent.json"),
+])
+def test_check_of_a_missing_cell_exits_2(folder, problem, tmp_path, monkeypatch, capsys):
+    assert check(["--audit-only", folder], tmp_path, monkeypatch) == 2
+    assert problem in capsys.readouterr().err
+
+
+def test_check_needs_a_configuration_listing_the_cell(pair_out, monkeypatch, capsys):
+    (pair_out.parent / "signoff").mkdir(exist_ok=True)
+    assert check(["build/p4"], pair_out.parent, monkeypatch) == 2
+    assert "no configuration under signoff takes its layout of p4" in capsys.readouterr().err
+
+
+def test_configuration_is_found_by_its_layout_path(tmp_path):
+    from ustena.cli import configuration
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "prims.limits.toml").write_text('kind = "analog"\n')
+    (tmp_path / "signoff" / "prims.toml").write_text(
+        '[library]\ncells = ["p4", "q4"]\nlayout = "build/{cell}/{cell}.gds"\n')
+    (tmp_path / "signoff" / "other.toml").write_text(
+        '[library]\ncells = ["q4"]\nlayout = "elsewhere/{cell}.gds"\n')
+    assert configuration(tmp_path / "build" / "p4", tmp_path) == tmp_path / "signoff" / "prims.toml"
+    with pytest.raises(ValueError, match="no configuration"):
+        configuration(tmp_path / "build" / "r4", tmp_path)
+    (tmp_path / "signoff" / "garbled.toml").write_text("[library\n")
+    with pytest.raises(ValueError, match="cannot be read"):
+        configuration(tmp_path / "build" / "p4", tmp_path)

@@ -1,13 +1,20 @@
-"""ustena dev|pair|ring: draw a primitive into build/CELL."""
+"""ustena dev|pair|mirror|ring: draw a primitive into build/CELL; ustena check: audit it and sign it off."""
 
 import argparse
 import dataclasses
+import shutil
+import subprocess
 import sys
+import tomllib
+from pathlib import Path
 
 from . import build, kit
+from .audit import AuditError, GeometryError, audit
 from .device import Device
 from .guardring import GuardRing
+from .mirror import Mirror
 from .pair import Pair
+from .record import RecordError
 
 
 def positive_float(text):
@@ -63,22 +70,95 @@ def parser():
                       help="psub or nwell (default: the device's own well, psub for NMOS, nwell for PMOS)")
     common(pair)
 
+    mirror = commands.add_parser("mirror", help="current mirror")
+    mos(mirror, Mirror)
+    ratio, dummies = default(Mirror, "ratio"), default(Mirror, "dummies")
+    mirror.add_argument("--ratio", default=ratio,
+                        help=f"units of the reference, then of each output (default: {ratio})")
+    mirror.add_argument("--centroid", action="store_true",
+                        help="place every branch point-symmetric about the row's centre")
+    mirror.add_argument("--dummies", type=whole, nargs="?", const=1, default=dummies,
+                        help=f"dummies at each row end; bare --dummies means 1 (default: {dummies})")
+    mirror.add_argument("--ring", default=None,
+                        help="psub or nwell (default: the device's own well, psub for NMOS, nwell for PMOS)")
+    common(mirror)
+
     ring = commands.add_parser("ring", help="guard ring alone around a box")
     ring.add_argument("kind", help="psub or nwell")
     ring.add_argument("--width", type=positive_float, required=True, help="box width, um")
     ring.add_argument("--height", type=positive_float, required=True, help="box height, um")
     ring.add_argument("--net", default=None, help="net of the ring (default: vss for psub, vdd for nwell)")
     common(ring)
+
+    check = commands.add_parser("check", help="audit a built cell, then DRC and LVS through signoff")
+    check.add_argument("folder", help="the cell's folder, build/CELL")
+    check.add_argument("--audit-only", action="store_true", help="run the ring, dummy and pattern audit alone")
     return top
+
+
+def configuration(folder, root=Path(".")):
+    """The signoff configuration under root/signoff/ whose layout for the cell is folder/CELL.gds."""
+    name = Path(folder).name
+    gds = (Path(folder) / f"{name}.gds").resolve()
+    found = []
+    for path in sorted((root / "signoff").glob("*.toml")):
+        if path.name.endswith(".limits.toml"):
+            continue
+        try:
+            config = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise ValueError(f"{path} cannot be read: {error}") from None
+        library = config.get("library", {})
+        layouts = {cell: library.get("layout", "") for cell in library.get("cells", [])}
+        for entry in config.get("cell", []):
+            layouts[entry.get("name")] = entry.get("layout", library.get("layout", ""))
+        if name in layouts and layouts[name] and \
+                (root / layouts[name].format(cell=name)).resolve() == gds:
+            found.append(path)
+    if not found:
+        raise ValueError(f"no configuration under {root / 'signoff'} takes its layout of {name} from {gds}; "
+                         "list the cell in one, or run --audit-only")
+    if len(found) > 1:
+        raise ValueError(f"{name} is listed by {len(found)} configurations ({', '.join(map(str, found))})")
+    return found[0]
+
+
+def check(args):
+    folder = Path(args.folder)
+    verdicts = audit(folder)
+    for verdict in verdicts:
+        for line in verdict.lines():
+            print(line)
+    passed = all(verdict.passed for verdict in verdicts)
+    print(f"AUDIT {'PASS' if passed else 'FAIL'} {folder.name}", flush=True)
+    if args.audit_only:
+        return 0 if passed else 1
+
+    config = configuration(folder)
+    if shutil.which("signoff") is None:
+        raise ValueError("signoff is not on PATH")
+    command = ["signoff", "run", str(config), "--only", "drc,lvs", "-v"]
+    print(" ".join(command), flush=True)
+    status = subprocess.run(command).returncode
+    return status if passed else 1
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
+    if args.command == "check":
+        try:
+            return check(args)
+        except (AuditError, GeometryError, RecordError, ValueError) as error:
+            print(f"ustena check: {error}", file=sys.stderr)
+            return 2
     if args.command == "dev":
         request = Device(args.device, args.w, args.l, args.nf)
     elif args.command == "pair":
         request = Pair(args.device, args.w, args.l, args.nf, args.units, args.pattern,
                        args.dummies, args.ring)
+    elif args.command == "mirror":
+        request = Mirror(args.device, args.w, args.l, args.nf, args.ratio, args.centroid,
+                         args.dummies, args.ring)
     else:
         net = args.net or ("vss" if args.kind == "psub" else "vdd")
         request = GuardRing(args.kind, args.width, args.height, net)
