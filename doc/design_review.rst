@@ -41,7 +41,7 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - A 1:2:2 mirror has one gate net, so R B B C C reads as one device and passes. AA/BB and AABB/AABB land within one pitch of the centroid. MiM and resistor dummies have no gate.
      - serious
      - Units are told apart by drain (mirror), bit plate (bank) and terminals (string). The drawn sequence must equal the requested pattern slot for slot, and centroids must coincide within 5 nm. Dummy rules depend on the class.
-     - not built yet: build step 2. Patched copies will cover it, with a mirror at R B B C C, a pair at AA/BB and a bank with bit 4 in one corner. Each must fail the audit.
+     - ``tests/test_audit_patched.py`` applies deliberate test bugs to a copy of the package and draws with the copy: a 1:2:2 mirror at R B B C C, a pair at AAAA/BBBB (the AA/BB case with 8 units), and a pair at AABB. Each fails the pattern audit, and ``signoff run --only lvs`` on the AABB copy passes, which is why the audit exists. The bank with bit 4 in one corner is not built yet (build step 3, pending row ``ustena:audit:pattern``).
    * - 5
      - The RC spread is 2.75:1, not 2.3:1.
      - MiM dw moves the 2 µm unit by +21.6 % and -18.7 %. With the card's resistor tc the RC product spans 0.605 to 1.661. The bank first planned (24 + 31 Cu) sits at code 0 with RC 14 % high at ss cold.
@@ -71,7 +71,7 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - About 125 to 150 CPU minutes, from 5 tuning runs per sample at 4 s per ngspice start, audit faults that repeat DRC and LVS through ``ustena check``, long SNDR transients and two extractions of about 540 MiM units.
      - serious
      - Tuning and AC share one ngspice session, audit faults use ``--audit-only``, and the SNDR transient is fixed at 5 µs with a 0.5 ns step. CI is timed under ``taskset -c 0,1`` against a 50-minute target, with the stage times printed.
-     - ``.ci/run`` prints the time of each stage, and the CI time under ``taskset -c 0,1`` is given in the closing note of this change. The rest is not built yet. The ``--audit-only`` faults come with build step 2, and tuning with AC in one session and the SNDR window with build step 7.
+     - ``.ci/run`` prints the time of each stage, and the CI time under ``taskset -c 0,1`` is given in the closing note of this change. The faults ``ring_segment_deleted`` and ``dummy_removed`` in ``signoff/primitives.toml`` run ``ustena check --audit-only`` on a rebuilt ``pair4_n``, which takes about 2 s each and repeats neither DRC nor LVS. Tuning with AC in one session and the SNDR window are not built yet (build step 7).
    * - 10
      - trnoise does not repeat under a fixed seed.
      - Over 50 bins the noise estimate scatters by 0.6 dB, so a 1 dB match fails one run in ten and an SNDR row that is met can fail at random.

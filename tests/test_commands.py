@@ -64,6 +64,9 @@ LINES = usage_lines(TEXT)
 COMMANDS = built_commands()
 BUILT = [line for line in LINES if line.split()[1] in COMMANDS]
 NOT_BUILT = [line for line in LINES if line.split()[1] not in COMMANDS]
+DRAWING = [line for line in BUILT if line.split()[1] != "check"]
+AUDITS = [line for line in BUILT if line.split()[1] == "check" and "--audit-only" in line.split()]
+CHECKS = [line for line in BUILT if line.split()[1] == "check" and "--audit-only" not in line.split()]
 
 
 def test_ustena_on_path():
@@ -72,9 +75,9 @@ def test_ustena_on_path():
 
 @pytest.fixture(scope="module")
 def readme_runs(tmp_path_factory):
-    """Each built line, in the README's order, in one fresh folder: {line: (result, folder)}."""
+    """Each drawing line and audit, in the README's order, in one fresh folder: {line: (result, folder)}."""
     folder = tmp_path_factory.mktemp("readme")
-    return {line: (run(line, folder), folder) for line in BUILT}
+    return {line: (run(line, folder), folder) for line in DRAWING + AUDITS}
 
 
 def printed_cell(result):
@@ -82,13 +85,32 @@ def printed_cell(result):
     return Path(result.stdout.splitlines()[-1])
 
 
-@pytest.mark.parametrize("line", BUILT)
+@pytest.mark.parametrize("line", DRAWING + AUDITS)
 def test_readme_line_exits_0(line, readme_runs):
     result, _ = readme_runs[line]
     assert result.returncode == 0, result.stderr
 
 
-@pytest.mark.parametrize("line", BUILT)
+@pytest.mark.parametrize("line", AUDITS)
+def test_readme_audit_passes(line, readme_runs):
+    result, _ = readme_runs[line]
+    assert result.stdout.splitlines()[-1] == f"AUDIT PASS {Path(line.split()[-1]).name}"
+
+
+@pytest.mark.parametrize("line", CHECKS)
+def test_readme_check_in_the_project_root(line):
+    """The full check needs the project's configuration and its built cells."""
+    folder = ROOT / line.split()[-1]
+    assert folder.is_dir(), f"{folder} is not built; run make primitives first"
+    result = run(line, ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert f"AUDIT PASS {folder.name}" in lines
+    assert f"pass {folder.name}: no violation" in [line.strip() for line in lines]
+    assert lines[-1].startswith("SIGNOFF ")
+
+
+@pytest.mark.parametrize("line", DRAWING)
 def test_readme_line_writes_three_files(line, readme_runs):
     result, folder = readme_runs[line]
     cell = printed_cell(result)
@@ -100,7 +122,7 @@ def test_readme_line_writes_three_files(line, readme_runs):
     assert f".subckt {name} " in (folder / cell / f"{name}.spice").read_text()
 
 
-@pytest.mark.parametrize("line", BUILT)
+@pytest.mark.parametrize("line", DRAWING)
 def test_readme_line_record_holds_its_options(line, readme_runs):
     result, folder = readme_runs[line]
     cell = printed_cell(result)
@@ -141,17 +163,24 @@ def test_the_pair_line_as_a_user_types_it():
     assert "ustena pair nfet_01v8 --units 8 --pattern ABBA --dummies 1 --ring psub" in LINES
 
 
-def test_check_line_names_a_folder_the_list_draws(readme_runs):
-    drawn = {str(printed_cell(result)) for result, _ in readme_runs.values()}
-    for line in LINES:
-        if line.split()[1] == "check":
-            assert line.split()[-1] in drawn
+def test_audit_line_names_a_folder_the_list_draws(readme_runs):
+    drawn = {str(printed_cell(readme_runs[line][0])) for line in DRAWING}
+    assert AUDITS
+    for line in AUDITS:
+        assert line.split()[-1] in drawn
+
+
+def test_check_line_names_a_cell_the_makefile_builds():
+    makefile = (ROOT / "Makefile").read_text()
+    assert CHECKS
+    for line in CHECKS:
+        assert re.search(rf"^{Path(line.split()[-1]).name}:$", makefile, re.M)
 
 
 def test_python_names_import():
     namespace = {}
     exec(f"from ustena import {', '.join(python_names(TEXT))}", namespace)
-    assert {"Device", "Pair", "GuardRing", "Route"} <= set(namespace)
+    assert {"Device", "Pair", "Mirror", "GuardRing", "Route"} <= set(namespace)
 
 
 def test_python_block_runs(tmp_path):
@@ -159,8 +188,9 @@ def test_python_block_runs(tmp_path):
         result = subprocess.run([sys.executable, "-c", block], cwd=tmp_path, capture_output=True,
                                 text=True, timeout=300)
         assert result.returncode == 0, result.stderr
-    assert sorted(path.name for path in (tmp_path / "build" / "pair8_n").iterdir()) == \
-        ["pair8_n.gds", "pair8_n.json", "pair8_n.spice"]
+    for name in ("pair8_n", "mirror122_p"):
+        assert sorted(path.name for path in (tmp_path / "build" / name).iterdir()) == \
+            [f"{name}.gds", f"{name}.json", f"{name}.spice"]
 
 
 def test_import_in_a_fresh_process(tmp_path):
