@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 from . import kit
 from .device import UNIT_L, UNIT_NF, UNIT_W, Device
-from .guardring import check_kind, well_kind
-from .pair import SOURCE, body_net, draw_rows
+from .guardring import well_kind
+from .pair import SOURCE, body_net, check_units, draw_rows
 from .record import RecordError, mirror_counts, mirror_drain_keys, mirror_letters
 
 MAX_UNITS = 32
@@ -66,21 +66,13 @@ class Mirror:
             object.__setattr__(self, "ring", well_kind(self.device))
 
     def check(self):
-        size = Device(self.device, self.w, self.l, self.nf)
-        size.check()
+        size = check_units(self)
         counts = parse_ratio(self.ratio)
         if sum(counts) > MAX_UNITS:
             raise ValueError(f"ratio {self.ratio} takes {sum(counts)} units, more than {MAX_UNITS}")
         if not isinstance(self.centroid, bool):
             raise ValueError(f"centroid must be True or False (got {self.centroid!r})")
-        slots = place(counts, self.centroid)
-        if not (isinstance(self.dummies, int) and 0 <= self.dummies <= 4):
-            raise ValueError(f"dummies per row end must be a whole number from 0 to 4 (got {self.dummies})")
-        check_kind(self.ring)
-        wanted = well_kind(self.device)
-        if self.ring != wanted:
-            raise ValueError(f"{self.device} takes the ring kind {wanted}, not {self.ring}")
-        return size, slots
+        return size, place(counts, self.centroid)
 
     @property
     def name(self):

@@ -19,51 +19,37 @@ def device_netlist(record):
     return lines
 
 
-def pair_netlist(record):
-    nets = record["nets"]
-    body = nets["body"]
-    ports = [nets[key] for key in ("da", "db", "ga", "gb", "s")] + [body]
+def rows_netlist(record, ports, terminals):
+    """Units slot by slot, with the dummies at each row end; terminals(letter) gives (drain, gate)."""
+    body = record["nets"]["body"]
     lines = [f".subckt {record['cell']} {' '.join(ports)}"]
-    count = {"A": 0, "B": 0}
+    count = {}
     dummy = 0
     for row in record["pattern"].split("/"):
-        for _ in range(record["dummies"]):
-            dummy += 1
-            lines.append(mos_line(f"D{dummy}", body, body, body, body, record))
-        for letter in row:
-            count[letter] += 1
-            side = letter.lower()
-            lines.append(mos_line(f"{letter}{count[letter]}", nets["d" + side], nets["g" + side],
-                                  nets["s"], body, record))
-        for _ in range(record["dummies"]):
-            dummy += 1
-            lines.append(mos_line(f"D{dummy}", body, body, body, body, record))
+        for letter in "D" * record["dummies"] + row + "D" * record["dummies"]:
+            if letter == "D":
+                dummy += 1
+                lines.append(mos_line(f"D{dummy}", body, body, body, body, record))
+                continue
+            count[letter] = count.get(letter, 0) + 1
+            drain, gate = terminals(letter)
+            lines.append(mos_line(f"{letter}{count[letter]}", drain, gate, record["nets"]["s"], body, record))
     lines.append(".ends")
     return lines
+
+
+def pair_netlist(record):
+    nets = record["nets"]
+    ports = [nets[key] for key in ("da", "db", "ga", "gb", "s", "body")]
+    return rows_netlist(record, ports, lambda letter: (nets["d" + letter.lower()], nets["g" + letter.lower()]))
 
 
 def mirror_netlist(record):
     nets = record["nets"]
-    body = nets["body"]
     drains = {letter: nets[key] for letter, key in
               mirror_drain_keys(mirror_letters(len(mirror_counts(record["ratio"])))).items()}
-    gate = drains["R"]
-    ports = list(drains.values()) + [nets["s"], body]
-    lines = [f".subckt {record['cell']} {' '.join(ports)}"]
-    count = dict.fromkeys(drains, 0)
-    dummy = 0
-    for row in record["pattern"].split("/"):
-        for _ in range(record["dummies"]):
-            dummy += 1
-            lines.append(mos_line(f"D{dummy}", body, body, body, body, record))
-        for letter in row:
-            count[letter] += 1
-            lines.append(mos_line(f"{letter}{count[letter]}", drains[letter], gate, nets["s"], body, record))
-        for _ in range(record["dummies"]):
-            dummy += 1
-            lines.append(mos_line(f"D{dummy}", body, body, body, body, record))
-    lines.append(".ends")
-    return lines
+    ports = list(drains.values()) + [nets["s"], nets["body"]]
+    return rows_netlist(record, ports, lambda letter: (drains[letter], drains["R"]))
 
 
 def ring_netlist(record):

@@ -40,6 +40,19 @@ def expand(pattern, units):
     return "/".join(row * (per_row // len(row)) for row in rows)
 
 
+def check_units(request):
+    """The unit, dummy count and ring kind that a pair and a mirror share; returns the unit."""
+    size = Device(request.device, request.w, request.l, request.nf)
+    size.check()
+    if not (isinstance(request.dummies, int) and 0 <= request.dummies <= 4):
+        raise ValueError(f"dummies per row end must be a whole number from 0 to 4 (got {request.dummies})")
+    check_kind(request.ring)
+    wanted = well_kind(request.device)
+    if request.ring != wanted:
+        raise ValueError(f"{request.device} takes the ring kind {wanted}, not {request.ring}")
+    return size
+
+
 @dataclass(frozen=True)
 class Pair:
     """ring=None takes the device's own well kind."""
@@ -57,16 +70,8 @@ class Pair:
             object.__setattr__(self, "ring", well_kind(self.device))
 
     def check(self):
-        size = Device(self.device, self.w, self.l, self.nf)
-        size.check()
-        slots = expand(self.pattern, self.units)
-        if not (isinstance(self.dummies, int) and 0 <= self.dummies <= 4):
-            raise ValueError(f"dummies per row end must be a whole number from 0 to 4 (got {self.dummies})")
-        check_kind(self.ring)
-        wanted = well_kind(self.device)
-        if self.ring != wanted:
-            raise ValueError(f"{self.device} takes the ring kind {wanted}, not {self.ring}")
-        return size, slots
+        size = check_units(self)
+        return size, expand(self.pattern, self.units)
 
     @property
     def name(self):
