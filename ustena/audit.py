@@ -7,7 +7,7 @@ import klayout.db as db
 
 from . import kit, record as records
 from .geometry import GeometryError, read_cell
-from .record import mirror_counts, mirror_drain_keys, mirror_letters
+from .record import mirror_drain_keys
 
 # a ring's contacts and metal may leave no stretch of the loop bare for longer than this
 RING_GAP_LIMIT = kit.LICON_PITCH
@@ -270,7 +270,7 @@ def namer(record):
                 return letter
             return None
         return by_gate_net
-    drains = mirror_drain_keys(mirror_letters(len(mirror_counts(record["ratio"]))))
+    drains = mirror_drain_keys(record["ratio"])
     by_drain = {nets[key]: letter for letter, key in drains.items()}
 
     def by_drain_net(gates, ends):

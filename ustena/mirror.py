@@ -6,17 +6,10 @@ from . import kit
 from .device import UNIT_L, UNIT_NF, UNIT_W, Device
 from .guardring import well_kind
 from .pair import SOURCE, body_net, check_units, draw_rows
-from .record import RecordError, mirror_counts, mirror_drain_keys, mirror_letters
+from .record import mirror_counts, mirror_drain_keys, mirror_letters
 
 MAX_UNITS = 32
 GATE = "ref"
-
-
-def parse_ratio(ratio):
-    try:
-        return mirror_counts(ratio)
-    except RecordError as error:
-        raise ValueError(str(error)) from None
 
 
 def place(counts, centroid):
@@ -67,7 +60,8 @@ class Mirror:
 
     def check(self):
         size = check_units(self)
-        counts = parse_ratio(self.ratio)
+        # a bad ratio raises RecordError, which is a ValueError like every other refusal
+        counts = mirror_counts(self.ratio)
         if sum(counts) > MAX_UNITS:
             raise ValueError(f"ratio {self.ratio} takes {sum(counts)} units, more than {MAX_UNITS}")
         if not isinstance(self.centroid, bool):
@@ -82,8 +76,7 @@ class Mirror:
         return f"mirror_{size}_r{ratio}{centroid}_d{self.dummies}"
 
     def nets(self):
-        letters = mirror_letters(len(parse_ratio(self.ratio)))
-        nets = {key: key for key in mirror_drain_keys(letters).values()}
+        nets = {key: key for key in mirror_drain_keys(self.ratio).values()}
         return dict(nets, s=SOURCE, body=body_net(self.ring))
 
     def record(self, cell):
@@ -97,7 +90,7 @@ class Mirror:
     def draw(self, cell, outdir):
         size, slots = self.check()
         nets = self.nets()
-        keys = mirror_drain_keys(mirror_letters(len(parse_ratio(self.ratio))))
+        keys = mirror_drain_keys(self.ratio)
         letters = {letter: (GATE, nets[key]) for letter, key in keys.items()}
         return draw_rows(cell, outdir, size, [slots], self.dummies, self.ring, letters,
                          [nets[key] for key in keys.values()])

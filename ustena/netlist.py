@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from . import kit
-from .record import check, mirror_counts, mirror_drain_keys, mirror_letters, read
+from .record import check, mirror_drain_keys, read
 
 
 def mos_line(name, drain, gate, source, body, record):
@@ -46,8 +46,7 @@ def pair_netlist(record):
 
 def mirror_netlist(record):
     nets = record["nets"]
-    drains = {letter: nets[key] for letter, key in
-              mirror_drain_keys(mirror_letters(len(mirror_counts(record["ratio"])))).items()}
+    drains = {letter: nets[key] for letter, key in mirror_drain_keys(record["ratio"]).items()}
     ports = list(drains.values()) + [nets["s"], nets["body"]]
     return rows_netlist(record, ports, lambda letter: (drains[letter], drains["R"]))
 

@@ -85,14 +85,16 @@ def mirror_letters(count):
     return "R" + MIRROR_OUTPUTS[:count - 1]
 
 
-def mirror_drain_keys(letters):
+def mirror_drain_keys(ratio):
+    """{letter: key of its drain net in the record's nets}, the reference's drain being ref."""
+    letters = mirror_letters(len(mirror_counts(ratio)))
     return {letter: "ref" if letter == "R" else "d" + letter.lower() for letter in letters}
 
 
 def check_mirror(record):
     counts = mirror_counts(record["ratio"])
     letters = mirror_letters(len(counts))
-    keys = ["s", "body"] + list(mirror_drain_keys(letters).values())
+    keys = ["s", "body"] + list(mirror_drain_keys(record["ratio"]).values())
     nets = record["nets"]
     missing = [key for key in keys if not isinstance(nets.get(key), str)]
     if missing:
