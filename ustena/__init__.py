@@ -1,9 +1,10 @@
 """Matched SKY130 layout primitives drawn with Magic's device generators and klayout.db."""
 
+from .caparray import CapArray
 from .device import Device
 from .guardring import GuardRing
 from .mirror import Mirror
 from .pair import Pair
 from .route import Route
 
-__all__ = ["Device", "Pair", "Mirror", "GuardRing", "Route"]
+__all__ = ["Device", "Pair", "Mirror", "CapArray", "GuardRing", "Route"]

@@ -415,9 +415,11 @@ def audit(folder):
     if record["cell"] != name:
         raise AuditError(f"the record in {folder} names the cell {record['cell']}, not {name}")
     layout, cell = read_cell(folder / f"{name}.gds", name)
-    extraction = Extraction(layout, cell)
-
     primitive = record["primitive"]
+    if primitive == "caparray":
+        from .audit_bank import audit_bank
+        return audit_bank(layout, cell, record)
+    extraction = Extraction(layout, cell)
     if primitive == "guardring":
         return [ring(extraction, record["net"]),
                 Verdict("dummy", summary="a ring alone holds no units", judged=False),

@@ -1,4 +1,4 @@
-"""ustena dev|pair|mirror|ring: draw a primitive into build/CELL; ustena check: audit it and sign it off."""
+"""ustena dev|pair|mirror|caparray|ring: draw a primitive into build/CELL; ustena check: audit it and sign it off."""
 
 import argparse
 import dataclasses
@@ -10,6 +10,7 @@ from pathlib import Path
 
 from . import build, kit
 from .audit import AuditError, GeometryError, audit
+from .caparray import CapArray
 from .device import Device
 from .guardring import GuardRing
 from .mirror import Mirror
@@ -82,6 +83,19 @@ def parser():
     mirror.add_argument("--ring", default=None,
                         help="psub or nwell (default: the device's own well, psub for NMOS, nwell for PMOS)")
     common(mirror)
+
+    bank = commands.add_parser("caparray", help="binary-weighted MiM capacitor bank")
+    bank.add_argument("device", help="kit capacitor: cap_mim_m3_1")
+    for key, text in (("w", "unit width, um"), ("l", "unit length, um")):
+        value = default(CapArray, key)
+        bank.add_argument(f"--{key}", type=positive_float, default=value, help=f"{text} (default: {value:g})")
+    bits = default(CapArray, "bits")
+    bank.add_argument("--bits", type=whole, default=bits, help=f"bits of the code (default: {bits})")
+    bank.add_argument("--fixed", type=whole, default=None,
+                      help="units of the fixed part, an even number (default: those that fill the core)")
+    bank.add_argument("--dummies", type=whole, nargs="?", const=1, default=default(CapArray, "dummies"),
+                      help="rings of dummy units round the core, 0 or 1; bare --dummies means 1 (default: 1)")
+    common(bank)
 
     ring = commands.add_parser("ring", help="guard ring alone around a box")
     ring.add_argument("kind", help="psub or nwell")
@@ -159,6 +173,8 @@ def main(argv=None):
     elif args.command == "mirror":
         request = Mirror(args.device, args.w, args.l, args.nf, args.ratio, args.centroid,
                          args.dummies, args.ring)
+    elif args.command == "caparray":
+        request = CapArray(args.device, args.bits, args.w, args.l, args.fixed, args.dummies)
     else:
         net = args.net or ("vss" if args.kind == "psub" else "vdd")
         request = GuardRing(args.kind, args.width, args.height, net)

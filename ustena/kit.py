@@ -24,9 +24,12 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
 
-LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
-PIN = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
+LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+PIN = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 
 # contacts and vias: size, least spacing, pitch used when placing rows of them
 LICON_SIZE = 0.17
@@ -37,6 +40,7 @@ VIA1_SIZE = 0.15
 VIA1_PITCH = 0.32
 VIA2_SIZE = 0.20
 VIA2_PITCH = 0.41
+VIA3_SIZE = 0.20
 
 # enclosures
 TAP_OVER_LICON = 0.12
@@ -46,6 +50,8 @@ MET1_OVER_VIA1 = 0.085
 MET2_OVER_VIA1 = 0.085
 MET2_OVER_VIA2 = 0.085
 MET3_OVER_VIA2 = 0.065
+MET3_OVER_VIA3 = 0.06
+MET4_OVER_VIA3 = 0.065
 IMPLANT_OVER_TAP = 0.125
 NWELL_OVER_TAP = 0.18
 
@@ -56,6 +62,10 @@ MET2_PITCH = 0.46
 MET3_WIDTH = 0.33
 MET3_PITCH = 0.68
 MET3_SPACE = 0.30
+# met3 next to a plate wider than 3 um keeps the wide-metal spacing
+MET3_WIDE_SPACE = 0.40
+MET4_WIDTH = 0.30
+MET4_SPACE = 0.30
 MET1_STUB = VIA1_SIZE + 2 * 0.055
 
 

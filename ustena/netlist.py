@@ -51,12 +51,33 @@ def mirror_netlist(record):
     return rows_netlist(record, ports, lambda letter: (drains[letter], drains["R"]))
 
 
+def caparray_netlist(record):
+    """Every slot of the grid, ring included; a MiM's top plate is its first terminal."""
+    nets = record["nets"]
+    ports = [nets[key] for key in ("com", "fix") if key in nets]
+    ports += [nets[f"b{bit}"] for bit in range(record["bits"])] + [nets["body"]]
+    lines = [f".subckt {record['cell']} {' '.join(ports)}"]
+    model = "sky130_fd_pr__" + record["device"]
+    count = {}
+    for letter in record["pattern"].replace("/", ""):
+        if letter == "D":
+            top, bottom, name = nets["body"], nets["body"], "D"
+        elif letter == "F":
+            top, bottom, name = nets["fix"], nets["com"], "F"
+        else:
+            top, bottom, name = nets[f"b{letter}"], nets["com"], f"B{letter}_"
+        count[name] = count.get(name, 0) + 1
+        lines.append(f"X{name}{count[name]} {top} {bottom} {model} w={record['w']:g} l={record['l']:g}")
+    lines.append(".ends")
+    return lines
+
+
 def ring_netlist(record):
     return [f".subckt {record['cell']} {record['net']}", ".ends"]
 
 
 WRITERS = {"dev": device_netlist, "pair": pair_netlist, "mirror": mirror_netlist,
-           "guardring": ring_netlist}
+           "guardring": ring_netlist, "caparray": caparray_netlist}
 
 
 def netlist(record):

@@ -15,7 +15,10 @@ FIELDS = {
     "mirror": {"device": str, "w": float, "l": float, "nf": int, "ratio": str, "pattern": str,
                "centroid": bool, "dummies": int, "ring": str, "nets": dict},
     "guardring": {"kind": str, "width": float, "height": float, "net": str},
+    "caparray": {"device": str, "w": float, "l": float, "bits": int, "fixed": int, "dummies": int,
+                 "pattern": str, "nets": dict},
 }
+CAPACITORS = ("cap_mim_m3_1",)
 PAIR_NETS = ("ga", "gb", "da", "db", "s", "body")
 MIRROR_OUTPUTS = "BCEF"
 
@@ -42,17 +45,20 @@ def check(record):
         accepted = (int, float) if kind is float else kind
         if isinstance(value, bool) != (kind is bool) or not isinstance(value, accepted):
             raise RecordError(f"'{key}' must be {kind.__name__}, not {value!r}")
-        least = 0 if key == "dummies" else 1
+        least = 0 if key in ("dummies", "fixed") else 1
         if kind is float and not (math.isfinite(value) and value > 0):
             raise RecordError(f"'{key}' must be positive and finite, not {value!r}")
         if kind is int and value < least:
             raise RecordError(f"'{key}' must be at least {least}, not {value!r}")
-    if "device" in record and record["device"] not in kit.MOS:
+    known = CAPACITORS if primitive == "caparray" else kit.MOS
+    if "device" in record and record["device"] not in known:
         raise RecordError(f"unknown device {record['device']!r}")
     if primitive == "pair":
         check_pair(record)
     if primitive == "mirror":
         check_mirror(record)
+    if primitive == "caparray":
+        check_caparray(record)
     return record
 
 
@@ -104,6 +110,25 @@ def check_mirror(record):
     if set(slots) - set(letters) or found != counts:
         raise RecordError(f"pattern {record['pattern']!r} does not hold the ratio {record['ratio']} "
                           f"as {', '.join(letters)}")
+
+
+def bank_keys(bits, fixed):
+    """Keys of a bank's nets: the common plate, the dummies' net, the fixed part's plate and each bit's."""
+    return ["com", "body"] + (["fix"] if fixed else []) + [f"b{bit}" for bit in range(bits)]
+
+
+def check_caparray(record):
+    """The record must be whole and its grid of one width; the bank's own rules are the audit's to judge."""
+    nets = record["nets"]
+    keys = bank_keys(record["bits"], record["fixed"])
+    missing = [key for key in keys if not isinstance(nets.get(key), str)]
+    if missing:
+        raise RecordError(f"caparray record lacks the nets {', '.join(missing)}")
+    rows = record["pattern"].split("/")
+    letters = set("DF") | {str(bit) for bit in range(record["bits"])}
+    if len({len(row) for row in rows}) != 1 or set("".join(rows)) - letters:
+        raise RecordError(f"pattern {record['pattern']!r} is not a grid of rows of one length holding only "
+                          f"{', '.join(sorted(letters))}")
 
 
 def write(record, path):

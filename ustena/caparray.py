@@ -1,0 +1,349 @@
+"""A binary-weighted MiM capacitor bank: bit k of 2^k equal units about the core's centre, a fixed part, a dummy ring."""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit, magic
+from .layout import Box, Drawing
+
+DEVICE = "cap_mim_m3_1"
+GENERATOR = "sky130_fd_pr__cap_mim_m3_1"
+UNIT = 2.0
+LARGEST = 30.0
+MAX_BITS = 6
+COMMON = "com"
+FIXED = "fix"
+DUMMY_NET = "vss"
+
+# Magic's own spacing between MiM units, kept in x; the rows are further apart for their channels
+COLUMN_GAP = 1.2
+TRACK_PITCH = 0.7
+STRAP = 0.4
+BUS_PITCH = 0.8
+BUS_LENGTH = 1.0
+# met3 of another net keeps 1.2 um from a bottom plate (capm.2b) and 1.34 um from capm (capm.11)
+PLATE_CLEARANCE = 1.2
+LANDING = kit.VIA3_SIZE + 2 * 0.09
+BUS_CLEARANCE = PLATE_CLEARANCE + STRAP / 2 + 0.1
+LANDING_RISE = PLATE_CLEARANCE + LANDING / 2 + 0.01
+FIRST_TRACK_RISE = 2.05
+CHANNEL_TOP = PLATE_CLEARANCE + LANDING / 2 + 0.01
+
+
+def bit_net(bit):
+    return f"b{bit}"
+
+
+def core_shape(units):
+    """The smallest grid of odd rows by odd columns holding units, rows <= columns <= 2 rows - 1; squarest on a tie."""
+    best = None
+    rows = 1
+    while rows * rows <= max(units, 1) * 4:
+        for columns in range(rows, 2 * rows, 2):
+            if rows * columns >= units:
+                key = (rows * columns, columns - rows)
+                if best is None or key < best[0]:
+                    best = (key, (rows, columns))
+                break
+        rows += 2
+    return best[1]
+
+
+def resolve_fixed(bits, fixed):
+    """The fixed part's unit count: given, or what fills the core."""
+    units = 2 ** bits - 1
+    if fixed is None:
+        rows, columns = core_shape(units)
+        return rows * columns - units
+    return fixed
+
+
+def place(bits, fixed):
+    """Core rows from the bottom, one character a slot: a bit's digit or F.
+
+    Bit 0 takes the centre slot. Every other slot is paired with its point reflection, and the
+    pairs, taken from the centre outwards, go each to the group with the largest share of its
+    pairs still to place, so that every group spreads evenly and its centroid is the centre."""
+    units = 2 ** bits - 1 + fixed
+    rows, columns = core_shape(units)
+    if rows * columns != units:
+        raise ValueError(f"{bits} bits and {fixed} fixed units fill no core of odd rows and columns "
+                         f"(the nearest is {rows} x {columns} = {rows * columns} slots), and inner dummies "
+                         "are not drawn")
+    pitch_x, pitch_y = 1.0, 1.0
+    centre = (rows // 2, columns // 2)
+    pairs = []
+    for row in range(rows):
+        for column in range(columns):
+            partner = (rows - 1 - row, columns - 1 - column)
+            if (row, column) < partner:
+                dx, dy = (column - centre[1]) * pitch_x, (row - centre[0]) * pitch_y
+                pairs.append((math.hypot(dx, dy), math.atan2(dy, dx), (row, column), partner))
+    pairs.sort()
+
+    wanted = {str(bit): 2 ** (bit - 1) for bit in range(1, bits)}
+    if fixed:
+        wanted["F"] = fixed // 2
+    left = dict(wanted)
+    grid = [[None] * columns for _ in range(rows)]
+    grid[centre[0]][centre[1]] = "0"
+    order = list(wanted)
+    for _, _, slot, partner in pairs:
+        group = max(order, key=lambda name: (left[name] / wanted[name], wanted[name], name))
+        left[group] -= 1
+        for row, column in (slot, partner):
+            grid[row][column] = group
+    return ["".join(row) for row in grid]
+
+
+def with_ring(core, dummies):
+    if not dummies:
+        return list(core)
+    width = len(core[0]) + 2
+    return ["D" * width] + [f"D{row}D" for row in core] + ["D" * width]
+
+
+@dataclass(frozen=True)
+class CapArray:
+    """fixed=None fills the core; dummies is the count of dummy rings, 0 or 1."""
+    device: str = DEVICE
+    bits: int = 5
+    w: float = UNIT
+    l: float = UNIT
+    fixed: int | None = None
+    dummies: int = 1
+
+    def check(self):
+        if self.device != DEVICE:
+            raise ValueError(f"unknown capacitor '{self.device}': use {DEVICE}")
+        if not (isinstance(self.bits, int) and not isinstance(self.bits, bool) and 1 <= self.bits <= MAX_BITS):
+            raise ValueError(f"bits must be a whole number from 1 to {MAX_BITS} (got {self.bits})")
+        for name, value in (("W", self.w), ("L", self.l)):
+            if not kit.positive_finite(value) or not UNIT - 1e-9 <= value <= LARGEST + 1e-9:
+                raise ValueError(f"{name}={value} must lie from {UNIT:g} to {LARGEST:g} um, "
+                                 "the generator's range")
+            if abs(kit.snap(value) - value) > 1e-9:
+                raise ValueError(f"{name}={value} is off the {kit.GRID} um grid")
+        if self.fixed is not None and not (isinstance(self.fixed, int) and not isinstance(self.fixed, bool)
+                                           and self.fixed >= 0 and self.fixed % 2 == 0):
+            raise ValueError(f"the fixed part must be an even whole number of units, because its units "
+                             f"come in point-symmetric pairs (got {self.fixed})")
+        if self.dummies not in (0, 1) or isinstance(self.dummies, bool):
+            raise ValueError(f"dummies must be 0 or 1 rings of dummy units (got {self.dummies})")
+        fixed = resolve_fixed(self.bits, self.fixed)
+        return fixed, with_ring(place(self.bits, fixed), self.dummies)
+
+    @property
+    def name(self):
+        fixed = resolve_fixed(self.bits, self.fixed) if isinstance(self.bits, int) else self.fixed
+        size = f"w{self.w:g}_l{self.l:g}".replace(".", "p")
+        return f"caparray_mim_{size}_b{self.bits}_f{fixed}_d{self.dummies}"
+
+    def nets(self, fixed):
+        nets = {"com": COMMON, "body": DUMMY_NET}
+        if fixed:
+            nets["fix"] = FIXED
+        for bit in range(self.bits):
+            nets[bit_net(bit)] = bit_net(bit)
+        return nets
+
+    def record(self, cell):
+        fixed, rows = self.check()
+        return {"primitive": "caparray", "cell": cell, "device": self.device, "w": self.w, "l": self.l,
+                "bits": self.bits, "fixed": fixed, "dummies": self.dummies, "pattern": "/".join(rows),
+                "nets": self.nets(fixed)}
+
+    def draw(self, cell, outdir):
+        fixed, rows = self.check()
+        gds = magic.draw([("unit", GENERATOR, {"w": self.w, "l": self.l, "nx": 1, "ny": 1})],
+                         Path(outdir) / "magic")["unit"]
+        return Bank(cell, gds, rows, self.nets(fixed)).drawing
+
+
+class MimCell:
+    """The generator's unit and what the wiring needs from it: plate, top pad and bottom strip."""
+
+    def __init__(self, drawing, gds_path):
+        self.cell = drawing.device(gds_path)
+        layout = drawing.layout
+
+        def boxes(spec):
+            index = layout.find_layer(*spec)
+            if index is None:
+                return []
+            return [Box.of(shape.dbbox()) for shape in self.cell.shapes(index).each()]
+
+        plates, caps = boxes(kit.MET3), boxes(kit.CAPM)
+        if len(plates) != 1 or len(caps) != 1:
+            raise RuntimeError(f"{self.cell.name}: expected one met3 plate and one capm, "
+                               f"found {len(plates)} and {len(caps)}")
+        self.plate, self.capm = plates[0], caps[0]
+        pads = [box for box in boxes(kit.MET4) if overlaps(box, self.capm)]
+        strips = [box for box in boxes(kit.MET4) if not overlaps(box, self.capm)]
+        if len(pads) != 1 or len(strips) != 1:
+            raise RuntimeError(f"{self.cell.name}: expected one met4 pad on the top plate and one strip "
+                               f"on the bottom plate, found {len(pads)} and {len(strips)}")
+        self.pad, self.strip = pads[0], strips[0]
+
+
+def overlaps(a, b):
+    return a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1
+
+
+class Bank:
+    """The grid drawn slot by slot, rows from the bottom, with every unit's plates on its nets."""
+
+    def __init__(self, name, gds, rows, nets):
+        self.drawing = Drawing(name)
+        self.unit = MimCell(self.drawing, gds)
+        self.rows, self.nets = rows, nets
+        self.ring = rows[0].startswith("D") and set(rows[0]) == {"D"}
+        plate = self.unit.plate
+
+        # one channel above every row, tall enough for the busiest row's tracks
+        busiest = max(len(self.row_nets(row)) for row in rows)
+        channel = FIRST_TRACK_RISE + max(busiest - 1, 0) * TRACK_PITCH + CHANNEL_TOP
+        self.pitch_x = plate.width + COLUMN_GAP
+        self.pitch_y = plate.height + channel
+        self.bottom_channel = 0.0 if self.ring else channel
+
+        self.tracks = {}
+        for row_index, row in enumerate(rows):
+            for column, letter in enumerate(row):
+                self.slot(row_index, column, letter)
+        self.join_plates()
+        self.common_track()
+        self.buses()
+
+    def row_nets(self, row):
+        return [self.letter_net(letter) for letter in dict.fromkeys(row) if letter != "D"]
+
+    def letter_net(self, letter):
+        return self.nets["fix"] if letter == "F" else self.nets[bit_net(int(letter))]
+
+    def origin(self, row, column):
+        """Where the unit's cell goes so that its plate's lower left sits on the slot."""
+        plate = self.unit.plate
+        return (column * self.pitch_x - plate.x0, self.bottom_channel + row * self.pitch_y - plate.y0)
+
+    def placed(self, box, row, column):
+        x, y = self.origin(row, column)
+        return box.moved(x, y)
+
+    def track_y(self, row, index):
+        plate = self.placed(self.unit.plate, row, 0)
+        return kit.snap(plate.y1 + FIRST_TRACK_RISE + index * TRACK_PITCH)
+
+    def slot(self, row, column, letter):
+        drawing = self.drawing
+        x, y = self.origin(row, column)
+        drawing.place(self.unit.cell, x, y)
+        pad = self.placed(self.unit.pad, row, column)
+        strip = self.placed(self.unit.strip, row, column)
+        plate = self.placed(self.unit.plate, row, column)
+
+        # a dummy's top plate is tied to its own bottom plate
+        if letter == "D":
+            y0, y1 = max(pad.y0, strip.y0), min(pad.y1, strip.y1)
+            drawing.rect(kit.MET4, Box(pad.x1 - 0.1, y0, strip.x0 + 0.1, y1))
+            return
+
+        # top plate up a met4 stub, over to met3, up to its net's track in the channel above
+        net = self.letter_net(letter)
+        nets = self.row_nets(self.rows[row])
+        track = self.track_y(row, nets.index(net))
+        stub_x = kit.snap(pad.cx)
+        landing = kit.snap(plate.y1 + LANDING_RISE)
+        half = kit.MET4_WIDTH / 2 + 0.015
+        drawing.rect(kit.MET4, Box(stub_x - half, pad.y1 - 0.1, stub_x + half, landing))
+        self.via3(stub_x, landing)
+        riser = LANDING / 2
+        drawing.rect(kit.MET3, Box(stub_x - riser, landing, stub_x + riser, track))
+        self.via3(stub_x, track)
+        span = self.tracks.setdefault((row, net), [stub_x, stub_x])
+        span[0], span[1] = min(span[0], stub_x), max(span[1], stub_x)
+
+    def via3(self, x, y):
+        drawing = self.drawing
+        size = kit.VIA3_SIZE
+        drawing.rect(kit.VIA3, Box.around(x, y, size, size))
+        drawing.rect(kit.MET3, Box.around(x, y, LANDING, LANDING))
+        drawing.rect(kit.MET4, Box.around(x, y, size + 2 * kit.MET4_OVER_VIA3, size + 2 * kit.MET4_OVER_VIA3))
+
+    def strap_x(self, column):
+        strip = self.placed(self.unit.strip, 0, column)
+        return kit.snap(strip.cx)
+
+    def join_plates(self):
+        """Bottom plates of neighbouring core units, and of neighbouring ring units, joined on met3."""
+        drawing = self.drawing
+        rows = self.rows
+        for row_index, row in enumerate(rows):
+            for column, letter in enumerate(row):
+                here = self.placed(self.unit.plate, row_index, column)
+                right = column + 1 < len(row) and self.same_plate(row_index, column, row_index, column + 1)
+                up = row_index + 1 < len(rows) and self.same_plate(row_index, column, row_index + 1, column)
+                if right:
+                    drawing.rect(kit.MET3, Box(here.x1 - 0.1, here.cy - 0.5, here.x1 + COLUMN_GAP + 0.1,
+                                               here.cy + 0.5))
+                if up:
+                    above = self.placed(self.unit.plate, row_index + 1, column)
+                    x = self.strap_x(column)
+                    drawing.rect(kit.MET3, Box(x - STRAP / 2, here.y1 - 0.1, x + STRAP / 2, above.y0 + 0.1))
+
+        if self.ring:
+            corner = self.placed(self.unit.plate, 0, 0)
+            self.drawing.label(kit.MET3, self.nets["body"],
+                               Box(corner.x1, corner.cy - 0.5, corner.x1 + COLUMN_GAP, corner.cy + 0.5))
+
+    def is_ring(self, row, column):
+        return self.ring and (row in (0, len(self.rows) - 1) or column in (0, len(self.rows[0]) - 1))
+
+    def same_plate(self, row, column, other_row, other_column):
+        """Two slots share a bottom plate net: both core units (com), or both ring dummies (vss)."""
+        first, second = self.rows[row][column], self.rows[other_row][other_column]
+        if self.is_ring(row, column) or self.is_ring(other_row, other_column):
+            return self.is_ring(row, column) and self.is_ring(other_row, other_column)
+        return first != "D" and second != "D"
+
+    def core_rows(self):
+        return [index for index, row in enumerate(self.rows) if not self.is_ring(index, 1)]
+
+    def common_track(self):
+        """The common plate leaves on a met4 track under the lowest core row, reached by a strap a column."""
+        lowest = self.core_rows()[0]
+        plate = self.placed(self.unit.plate, lowest, 0)
+        y = kit.snap(plate.y0 - CHANNEL_TOP)
+        columns = [column for column, letter in enumerate(self.rows[lowest]) if not self.is_ring(lowest, column)]
+        for column in columns:
+            x = self.strap_x(column)
+            self.drawing.rect(kit.MET3, Box(x - STRAP / 2, y, x + STRAP / 2, plate.y0 + 0.1))
+            self.via3(x, y)
+        self.common = (y, self.strap_x(columns[0]), self.strap_x(columns[-1]))
+
+    def buses(self):
+        """A met3 bus a net left of the array, each of its tracks run out to it; labels on the buses."""
+        drawing = self.drawing
+        left = self.placed(self.unit.plate, 0, 0).x0 - BUS_CLEARANCE
+        order = [self.nets["com"]] + [net for key, net in self.nets.items() if key not in ("com", "body")]
+        runs = {net: [] for net in order}
+        for (row, net), (x0, x1) in self.tracks.items():
+            runs[net].append((self.track_y(row, self.row_nets(self.rows[row]).index(net)), x1))
+        y, _, x1 = self.common
+        runs[self.nets["com"]].append((y, x1))
+
+        half = kit.MET4_WIDTH / 2
+        for index, net in enumerate(order):
+            x = kit.snap(left - index * BUS_PITCH)
+            ys = [y for y, _ in runs[net]]
+            if not ys:
+                raise RuntimeError(f"net {net} has no unit in the bank")
+            for y, x_end in runs[net]:
+                drawing.rect(kit.MET4, Box(x - 0.2, y - half, x_end + 0.2, y + half))
+                self.via3(x, y)
+            low, high = min(ys) - 0.2, max(ys) + 0.2
+            if high - low < BUS_LENGTH:
+                low, high = (low + high - BUS_LENGTH) / 2, (low + high + BUS_LENGTH) / 2
+            bus = Box(x - STRAP / 2, low, x + STRAP / 2, high)
+            drawing.label(kit.MET3, net, bus)
