@@ -225,24 +225,25 @@ def pattern(extraction, grid, record):
             verdict.problems.append(f"the unit at row {row}, column {column} has a {width:g} x {length:g} um "
                                     f"capm, not {record['w']:g} x {record['l']:g}")
 
-    worst, name = centroid_offsets(grid, extraction.layout.dbu, record["dummies"])
+    worst, name = centroid_offsets(grid, extraction.layout.dbu)
     if worst > CENTROID_LIMIT + 1e-9:
-        verdict.problems.append(f"the centroid of {name} lies {worst * 1000:.1f} nm from the core's centre, "
+        verdict.problems.append(f"the centroid of {name} lies {worst * 1000:.1f} nm from the bank's centre, "
                                 f"more than {CENTROID_LIMIT * 1000:g} nm")
     verdict.summary = f"{grid.text()}, every bit's and the fixed part's centroid within {worst * 1000:.1f} nm " \
-                      "of the core's centre"
+                      "of the bank's centre"
     return verdict
 
 
-def centroid_offsets(grid, dbu, dummies):
-    """The largest distance of a group's capm centroid from the core's centre, and that group's name."""
-    sums, core_box = {}, db.Box()
+def centroid_offsets(grid, dbu):
+    """The largest distance of a group's capm centroid from the bank's centre, and that group's name.
+
+    The centre is that of all units' capm, ring included, so that a unit moved inside the core
+    moves its group's centroid and not the reference too."""
+    sums, whole = {}, db.Box()
     for (row, column), unit in grid.units.items():
         letter = grid.rows[row][column]
-        if is_ring(grid.rows, row, column, dummies):
-            continue
         for polygon in unit.capm:
-            core_box += polygon.bbox()
+            whole += polygon.bbox()
         if letter in ("D", UNKNOWN):
             continue
         total = sums.setdefault(letter, [0.0, 0.0, 0.0])
@@ -252,9 +253,7 @@ def centroid_offsets(grid, dbu, dummies):
             total[0] += area * centre.x
             total[1] += area * centre.y
             total[2] += area
-    if core_box.empty():
-        return 0.0, ""
-    centre = core_box.center()
+    centre = whole.center()
     points = {letter: (x / area, y / area) for letter, (x, y, area) in sums.items()}
     return worst_offset(points, (centre.x, centre.y), dbu)
 
