@@ -6,6 +6,57 @@ The units' bottom plates (met3) form the common plate ``com``, and their top pla
 The dummy units have both plates on ``vss``.
 In the filter the bits that are on join the fixed part, so the capacitance at code K is the one from ``com`` to ``fix`` and the bits set in K, with the other bits at AC ground.
 
+Placement
+---------
+
+``CapArray`` takes the bit count and the fixed part's unit count and chooses the placement itself.
+The core is the smallest grid of odd rows by odd columns that holds 2^N − 1 bit units and the fixed part, with no more columns than twice the rows less one, and the squarest such grid when two have the same size.
+Bit 0 takes the centre slot, and every other slot is paired with its point reflection about the centre.
+The pairs are handed out from the centre outwards, each to the group (a bit or the fixed part) with the largest share of its pairs still to place, so every group spreads over the core and its centroid falls on the centre.
+The fixed part must be even, and a core that the units do not fill exactly is refused, because inner dummies are not drawn yet.
+With ``--dummies`` a ring of dummy units surrounds the core on every side.
+
+.. list-table:: Cells in ``make primitives``
+   :header-rows: 1
+
+   * - Cell
+     - Bits
+     - Fixed units
+     - Core
+     - Grid with ring
+   * - ``caparray3``
+     - 3
+     - 2
+     - 3 × 3
+     - 5 × 5
+   * - ``caparray4``
+     - 4
+     - 0
+     - 3 × 5
+     - 5 × 7
+   * - ``caparray5``
+     - 5
+     - 14
+     - 5 × 9
+     - 7 × 11
+
+The record's pattern names every slot from the bottom row up, with ``D`` for a dummy, ``F`` for the fixed part and a digit for a bit's unit.
+``caparray3`` reads ``DDDDD/D122D/DF0FD/D221D/DDDDD``.
+
+Wiring
+------
+
+The units stand 1.2 µm apart in x, which is Magic's own spacing, and each row has a routing channel above it.
+Neighbouring core units have their bottom plates joined on met3, across the gaps between columns and through the channels, and the lowest core row reaches a met4 track for ``com`` in the channel below it.
+A core unit's top plate rises on a met4 stub, drops to met3 clear of the plate and climbs to its net's met4 track in the channel.
+Every net's tracks run left to a met3 bus of its own, which carries the port's label.
+Met3 of another net is kept 1.2 µm from every bottom plate (capm.2b) and so 1.4 µm from capm (capm.11).
+A dummy ties its top plate to its bottom plate on met4, and the ring's bottom plates are joined on met3 and labelled ``vss``.
+No unit has a tap, because the MiM capacitor sits over field oxide and the latch-up rule concerns diffusion only.
+
+The audit tells the units apart by the net of the top plate, which is what the bank switches select.
+A via3 that lands on capm belongs to the top plate and any other via3 to met3, as in the kit's extraction.
+
 DNL bench
 ---------
 
@@ -90,3 +141,43 @@ The plates read 129.43 fF (``fix``), 9.245, 18.49, 36.98, 73.96 and 147.92 fF (`
 The figures come from ``.venv/bin/python -m pytest -q tests/test_caparray_bench.py --basetemp=/tmp/capbench/pt`` at commit 89a3f6d.
 The listings are the ones the tests wrote, and the printed figures come from running ``benches/caparray.py`` again on each test folder's ``header.spice`` and ``cells.spice``.
 All were taken at tt with the kit's combined library, as the tests load it.
+
+Extracted bank
+--------------
+
+``signoff run signoff/primitives.toml --only spec -v`` at commit 0ce52c4 ran the bench on ``caparray5`` as Magic extracted it (wiring capacitance only, the configuration's default).
+
+.. list-table:: caparray_dnl on the extracted ``caparray5``
+   :header-rows: 1
+
+   * - Corner
+     - dnl_lsb
+     - worst_code
+     - lsb_ff
+     - c0_ff
+     - c31_ff
+   * - tt
+     - −0.141
+     - 16
+     - 10.280
+     - 143.0
+     - 461.7
+   * - ss_cold, ss_hot
+     - −0.118
+     - 16
+     - 12.274
+     - 171.0
+     - 551.4
+   * - ff_cold, ff_hot
+     - −0.169
+     - 16
+     - 8.552
+     - 118.8
+     - 383.9
+
+The row holds at every corner, with the worst step at the carry into bit 4.
+The wiring adds about 1.0 fF to each unit at tt (10.28 fF against the model's 9.245 fF), which scales every step alike and leaves the DNL alone.
+What does move the DNL is the part that each bit carries once, whatever its weight: its tracks, stubs and bus.
+At tt bit 0 reads 10.55 fF, against 10.23 fF for each of bit 4's sixteen units, and bits 0 to 3 together carry 1.4 fF more than their share, so the step into code 16 is 8.83 fF instead of 10.28 fF.
+That fixed excess is the same at every corner, so the DNL is worst where the unit is smallest (ff).
+The temperature has no effect, because the kit's MiM model has no temperature term.
