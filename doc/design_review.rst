@@ -41,7 +41,7 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - A 1:2:2 mirror has one gate net, so R B B C C reads as one device and passes. AA/BB and AABB/AABB land within one pitch of the centroid. MiM and resistor dummies have no gate.
      - serious
      - Units are told apart by drain (mirror), bit plate (bank) and terminals (string). The drawn sequence must equal the requested pattern slot for slot, and centroids must coincide within 5 nm. Dummy rules depend on the class.
-     - ``tests/test_audit_patched.py`` applies deliberate test bugs to a copy of the package and draws with the copy: a 1:2:2 mirror at R B B C C, a pair at AAAA/BBBB (the AA/BB case with 8 units), and a pair at AABB. Each fails the pattern audit, and ``signoff run --only lvs`` on the AABB copy passes, which is why the audit exists. The bank with bit 4 in one corner is not built yet (build step 3, pending row ``ustena:audit:pattern``).
+     - ``tests/test_audit_patched.py`` applies deliberate test bugs to a copy of the package and draws with the copy: a 1:2:2 mirror at R B B C C, a pair at AAAA/BBBB (the AA/BB case with 8 units), and a pair at AABB. Each fails the pattern audit, and ``signoff run --only lvs`` on the AABB copy passes, which is why the audit exists. ``tests/test_audit_bank.py::test_finding_4_bit_4_in_one_corner_fails_pattern`` applies ``tests/cases/caparray_bit4_corner.patch`` to a copy, draws a 5-bit bank with bit 4 gathered into a 4 × 4 block at one corner of the core, and requires the pattern audit to fail on point symmetry and on bit 4's centroid while the dummy audit passes.
    * - 5
      - The RC spread is 2.75:1, not 2.3:1.
      - MiM dw moves the 2 µm unit by +21.6 % and -18.7 %. With the card's resistor tc the RC product spans 0.605 to 1.661. The bank first planned (24 + 31 Cu) sits at code 0 with RC 14 % high at ss cold.
@@ -130,7 +130,7 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - A 6 × 8 bank drawn without both dummy rows still has a tied dummy at every row end, and a pattern string that names only the active units still matches. Both the dummy and the pattern audit pass.
      - serious
      - The bank's pattern string names every slot of the grid, the dummy ring included. The dummy audit requires a tied dummy at every slot of the ring, corners included.
-     - not built yet: build step 3, where the audit learns the bank (the audit itself comes with step 2). A copy of a bank with one dummy removed from the middle of its top row will cover it, and it must fail both the dummy and the pattern audit. Pending row ``ustena:audit:dummy``.
+     - ``tests/test_audit_bank.py::test_finding_17_dummy_gone_from_the_middle_of_the_top_row`` deletes the dummy at column 5 of the top row of a 5-bit bank (7 × 11 grid) and requires the dummy audit to name the missing slot and the pattern audit to read the row as ``DDDDD-DDDDD``. Further cases remove a corner dummy, remove the whole top row and cut a dummy's plate tie.
    * - 18
      - A common-mode probe at the OTA's output pins cannot see CMFB2.
      - The divider and its error amplifier sit inside the OTA cell. The only common-mode path through a probe at the pins runs through the feedback network into the input pair, which rejects it. In the review's behavioural run that probe never crossed 0 dB, even with CMFB2 set unstable on its control line.
@@ -142,7 +142,85 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - ``ustena caparray --bits 5 --dummies`` takes no pattern, so a placement that gathers bit 4 into a 4 × 4 block at one corner of the 5 × 9 core is written into the record too. GDS and string agree and every ring slot holds a dummy, so all three audits pass with bit 4's centroid about 2.5 pitches off centre. The plan's own example string for a 3-bit bank gave bit 2 one unit instead of four.
      - serious
      - A bank's string must obey the bank's rules. Bit k holds exactly 2^k units, the core has an odd number of rows and of columns with bit 0 on its centre slot, and everything else comes in point-symmetric pairs. The centroid of each bit and of the fixed part, computed from the GDS, lies on the centre within 5 nm. CapArray refuses a core with no centre slot. We counted the plan's new example, ``DDDDD/D212D/DF0FD/D212D/DDDDD``, against these rules. Bit 2 holds four units on the core's corners, bit 1 holds two above and below the centre, and bit 0 holds the centre slot alone. The two fixed units sit left and right of the centre, and all 16 ring slots are dummies.
-     - not built yet: build step 3. CapArray with the audit's bank rules will cover it, together with a patch to CapArray's placement that gathers bit 4 into one corner, so that string and drawing move together. The patched bank must fail the pattern audit. Pending rows ``ustena:cli:caparray`` and ``ustena:audit:pattern``.
+     - ``ustena/audit_bank.py`` holds the record's string to these rules and measures each group's capm centroid against the bank's centre. ``tests/test_audit_bank.py`` runs the patch of finding 4, strings that break each rule (a wrong weight, the centre slot not bit 0, an even core, a slot whose reflection differs, a wrong fixed count), and the centroid limit at 5 nm (passes) and 10 nm (fails) on a bank whose bit-1 units were moved. CapArray refuses a size whose core has no centre slot, because it only draws cores of odd rows and columns. The example string of the plan passes the rules in ``tests/test_audit_bank.py::test_rules_pass_the_plan_example``.
 
 An earlier version of this document gave the bank rule of finding 15 as Cfix at most 15 Cu and about 27 Cu typical.
 That rule is replaced by the plan's figures above (Cfix = 14 Cu and 26 Cu typical).
+
+Review of the plan for banks, strings and the isolated p-well
+-------------------------------------------------------------
+
+Before build step 3 the plan for CapArray, ResArray and the isolated p-well ring was given to one fresh reviewer together with the specification of the primitives (the locked table with its corners and the row caparray_dnl) and the plan's sections Primitives and Impedance level and capacitor banks.
+The reviewer worked cases by hand and with single-device Magic and ngspice runs of its own, and reported the ten faults of Table 3.
+The column "Done" says what this change did with each.
+
+.. list-table:: Table 3. Review of the plan for build step 3
+   :header-rows: 1
+   :widths: 3 14 26 6 25 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Done
+   * - R1
+     - A core rule of least area alone collapses to one row.
+     - With an even fixed part 2^N − 1 + F is odd, so a 1 × n grid always fits exactly (3 bits and F = 0 give 1 × 7). 12 fixed units and two inner dummies in a 5 × 9 core, which the plan keeps as a fallback, cannot be chosen.
+     - serious
+     - Bound the aspect, take the least area, then the squarest, and fill spare pairs with inner dummies.
+     - The core has at most 2R − 1 columns for R rows (``ustena/caparray.py::core_shape``, tested for 1 to 46 units). Inner dummies are not drawn: a size that leaves spare slots, such as 5 bits with 12 fixed units, is refused with a message (``tests/test_caparray.py::test_refusals``). This stays a limit of the bank.
+   * - R2
+     - The order in which pairs are handed out is not defined.
+     - Every group starts at the same share, and the tie-break decides the 3-bit placement (high bit first or low bit first give different cores).
+     - minor
+     - State the distance, the order of equally distant slots and the tie-break.
+     - Pairs are sorted by distance from the centre, then by angle, and a tie goes to the group with more pairs, then to the higher name. The resulting ``caparray3`` string is given in the bank's document and tested.
+   * - R3
+     - Routing parasitics do not scale with bit weight.
+     - Each bit's tracks, stubs and bus add a fixed part whatever its weight. The reviewer's estimate for a 5 × 9 core was −0.33 LSB at tt and −0.41 LSB at ff, and −0.51 LSB with a common-plate exit beside a bit track.
+     - serious
+     - Keep the common plate's crossings and exit away from the bit tracks, stop tracks at their last unit, and record the extracted capacitance of each bit.
+     - The common plate leaves on its own track in the channel below the lowest core row, where no bit track runs, and tracks stop at their last unit. On the extracted ``caparray5`` the worst step is −0.141 LSB at tt and −0.169 LSB at ff, both at code 16, and the per-bit excess is given in the bank's document.
+   * - R4
+     - capm.11 sets the channel height.
+     - Met3 of another net must keep 1.34 µm from any capm.
+     - minor
+     - Size the channel for it.
+     - Met3 of another net keeps 1.2 µm from every bottom plate and so 1.4 µm from capm. All three banks pass DRC in ``signoff run``.
+   * - R5
+     - Inner dummies' plate ties contradict the audit.
+     - A dummy inside the core ties its top plate to a bottom plate that is on the common plate, so both plates sit on com and not on vss.
+     - minor
+     - Keep both on com and let the audit accept it, or route the dummy to vss.
+     - Inner dummies are not drawn (see R1).
+   * - R6
+     - The bank has no substrate tie.
+     - With the substrate node floating, com couples to each bit through the substrate.
+     - minor
+     - Add a psub ring, or ground the substrate in the bench.
+     - The netlist that signoff extracts ties the bank's ``untied_substrate`` node to ground through 1 mΩ (read in the bench's ``cells.spice``), so the bench sees no series path. A tap for the bank comes with the filter's layout.
+   * - R7
+     - The centroid reference is ambiguous.
+     - The generator's capm sits 0.73 µm left of its plate's centre, so centroids measured against the slot grid miss by 0.73 µm.
+     - minor
+     - Use the capm centres.
+     - The audit takes capm centroids and measures them against the centre of all units' capm, ring included.
+   * - R8
+     - ngspice does apply a temperature coefficient to res_xhigh_po_0p35.
+     - A 2 µm segment at tt read 13.28 kΩ at −40 °C, 12.01 kΩ at 27 °C and 11.14 kΩ at 85 °C in the reviewer's run, against finding 6.
+     - serious
+     - Drop the note that the model has no coefficient and work the corner span again.
+     - The project's own deck prints the segment at the three temperatures (see the resistor string's document). The consequence for the bank's sizing and the temperature study belongs to build step 4.
+   * - R9
+     - The 0p35 model moves only about ±6 % at the resistor corners.
+     - At 27 °C the segment read 12.75 kΩ high and 11.28 kΩ low, and the MiM unit 9.30, 11.01 and 7.50 fF. The simulated RC then spans 0.700 to 1.385.
+     - minor
+     - Name the model that Magic extracts and carry its figures.
+     - Carried to build step 4, where the bank is sized against the tuning range. Pending row ``ustena:tune:search``.
+   * - R10
+     - The isolated p-well ring is incomplete.
+     - The n-well must reach 0.4 µm outside and 1.03 µm inside the deep n-well edge, so the ring is at least 1.43 µm wide. Deep n-wells keep 6.3 µm apart. The ring audit's single loop rejects a two-loop ring.
+     - serious
+     - Draw the n-well ring across the deep n-well edge, hold a bank's switches in one tub, and split the ring audit by kind.
+     - See the switch cell's document.
