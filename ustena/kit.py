@@ -1,4 +1,4 @@
-"""SKY130 layers, the few design rules the drawing code needs, and the MOS devices it accepts."""
+"""SKY130 layers, the few design rules the drawing code needs, and the devices it accepts."""
 
 import math
 import os
@@ -16,6 +16,7 @@ TAP = (65, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 POLY = (66, 20)
+POLY_RES = (66, 13)
 LICON = (66, 44)
 LI = (67, 20)
 MCON = (67, 44)
@@ -78,6 +79,26 @@ MOS = {
     "pfet_01v8_lvt": MosKind("pfet_01v8_lvt", "p", 0.35, 0.42),
 }
 
+@dataclass(frozen=True)
+class ResKind:
+    name: str
+    generator: str
+    w: float
+    lmin: float
+    lstep: float
+
+    @property
+    def model(self):
+        return self.generator
+
+
+# The generator centres the body on its origin and rounds L up to whole 0.01 um,
+# so a finer L would be drawn longer than asked. It offers L = 0.5, but Magic's DRC
+# then finds the body under 0.35 um (P+ poly.1a), so the least L here is one step more.
+RESISTORS = {
+    "res_xhigh_po": ResKind("res_xhigh_po", "sky130_fd_pr__res_xhigh_po_0p35", 0.35, 0.51, 0.01),
+}
+
 # The unit's source and drain straps sit one above the other across the fingers,
 # so a finger must be tall enough for two via rows and their spacing.
 WIRED_WMIN = 1.0
@@ -105,6 +126,13 @@ def mos(name):
         known = ", ".join(sorted(MOS))
         raise ValueError(f"unknown device '{name}': use one of {known}")
     return MOS[name]
+
+
+def resistor(name):
+    if name not in RESISTORS:
+        known = ", ".join(sorted(RESISTORS))
+        raise ValueError(f"unknown resistor '{name}': use {known}")
+    return RESISTORS[name]
 
 
 def pdk_root():

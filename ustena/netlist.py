@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from . import kit
-from .record import check, mirror_drain_keys, read
+from .record import check, mirror_drain_keys, read, string_joints
 
 
 def mos_line(name, drain, gate, source, body, record):
@@ -55,8 +55,36 @@ def ring_netlist(record):
     return [f".subckt {record['cell']} {record['net']}", ".ends"]
 
 
+def resarray_netlist(record):
+    """One line a segment, dummies included, left to right; the generator's l is what Magic extracts."""
+    nets = record["nets"]
+    body = nets["body"]
+    model = kit.resistor(record["device"]).model
+    size = f"l={record['l']:g}"
+    if record["connection"] == "series":
+        chain = [nets.get(key, key) for key in string_joints(record["segments"], record["taps"])]
+        ends = list(zip(chain, chain[1:]))
+    else:
+        ends = [(nets["a"], nets["b"])] * record["segments"]
+    ports = [nets["a"], nets["b"]]
+    if record["taps"]:
+        ports += chain[1:-1]
+    lines = [f".subckt {record['cell']} {' '.join(ports + [body])}"]
+    dummy = segment = 0
+    for letter in record["pattern"]:
+        if letter == "D":
+            dummy += 1
+            lines.append(f"XD{dummy} {body} {body} {body} {model} {size}")
+        else:
+            first, second = ends[segment]
+            segment += 1
+            lines.append(f"XR{segment} {first} {second} {body} {model} {size}")
+    lines.append(".ends")
+    return lines
+
+
 WRITERS = {"dev": device_netlist, "pair": pair_netlist, "mirror": mirror_netlist,
-           "guardring": ring_netlist}
+           "guardring": ring_netlist, "resarray": resarray_netlist}
 
 
 def netlist(record):

@@ -15,6 +15,8 @@ FIELDS = {
     "mirror": {"device": str, "w": float, "l": float, "nf": int, "ratio": str, "pattern": str,
                "centroid": bool, "dummies": int, "ring": str, "nets": dict},
     "guardring": {"kind": str, "width": float, "height": float, "net": str},
+    "resarray": {"device": str, "segments": int, "l": float, "connection": str, "taps": bool,
+                 "dummies": int, "ring": str, "pattern": str, "nets": dict},
 }
 PAIR_NETS = ("ga", "gb", "da", "db", "s", "body")
 MIRROR_OUTPUTS = "BCEF"
@@ -47,12 +49,15 @@ def check(record):
             raise RecordError(f"'{key}' must be positive and finite, not {value!r}")
         if kind is int and value < least:
             raise RecordError(f"'{key}' must be at least {least}, not {value!r}")
-    if "device" in record and record["device"] not in kit.MOS:
+    devices = kit.RESISTORS if primitive == "resarray" else kit.MOS
+    if "device" in record and record["device"] not in devices:
         raise RecordError(f"unknown device {record['device']!r}")
     if primitive == "pair":
         check_pair(record)
     if primitive == "mirror":
         check_mirror(record)
+    if primitive == "resarray":
+        check_resarray(record)
     return record
 
 
@@ -104,6 +109,40 @@ def check_mirror(record):
     if set(slots) - set(letters) or found != counts:
         raise RecordError(f"pattern {record['pattern']!r} does not hold the ratio {record['ratio']} "
                           f"as {', '.join(letters)}")
+
+
+def string_joints(segments, taps):
+    """Nets from a to b along a series string: a, each joint (a tap t1 ... or an inner n1 ...), then b."""
+    prefix = "t" if taps else "n"
+    return ["a"] + [f"{prefix}{index}" for index in range(1, segments)] + ["b"]
+
+
+def string_slots(segments, dummies):
+    """The string's one row, slot by slot: D for a dummy, R for a segment."""
+    return "D" * dummies + "R" * segments + "D" * dummies
+
+
+def check_resarray(record):
+    if record["connection"] not in ("series", "parallel"):
+        raise RecordError(f"connection {record['connection']!r} is neither series nor parallel")
+    if record["taps"] and record["connection"] != "series":
+        raise RecordError("a parallel string has no taps")
+    if record["ring"] != "psub":
+        raise RecordError(f"a resistor string's ring is psub, not {record['ring']!r}")
+    keys = ["a", "b", "body"]
+    if record["taps"]:
+        keys += string_joints(record["segments"], True)[1:-1]
+    nets = record["nets"]
+    missing = [key for key in keys if not isinstance(nets.get(key), str)]
+    if missing:
+        raise RecordError(f"resarray record lacks the nets {', '.join(missing)}")
+    extra = sorted(set(nets) - set(keys))
+    if extra:
+        raise RecordError(f"resarray record holds nets it does not draw: {', '.join(extra)}")
+    slots = string_slots(record["segments"], record["dummies"])
+    if record["pattern"] != slots:
+        raise RecordError(f"pattern {record['pattern']!r} is not {slots!r}, "
+                          f"{record['segments']} segments with {record['dummies']} dummies at each end")
 
 
 def write(record, path):
