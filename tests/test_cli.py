@@ -9,6 +9,7 @@ from ustena.cli import main, parser
 from ustena.device import Device
 from ustena.mirror import Mirror
 from ustena.pair import Pair
+from ustena.resarray import ResArray
 
 
 def call(argv, out):
@@ -55,6 +56,16 @@ BAD = [
     pytest.param("mirror nfet_01v8 --ratio 1:1 --centroid", "R, B are odd", id="centroid-two-odd"),
     pytest.param("mirror pfet_01v8 --ring psub", "takes the ring kind nwell", id="mirror-pmos-psub"),
     pytest.param("mirror nfet_01v8 --dummies 5", "from 0 to 4 (got 5)", id="mirror-dummies-past-4"),
+    pytest.param("resarray nfet_01v8", "unknown resistor 'nfet_01v8'", id="resarray-mos"),
+    pytest.param("resarray res_xhigh_po --segments 0", "from 1 to 64 (got 0)", id="segments-zero"),
+    pytest.param("resarray res_xhigh_po --segments 65", "from 1 to 64 (got 65)", id="segments-past-64"),
+    pytest.param("resarray res_xhigh_po --segments x", "not a whole number: 'x'", id="segments-text"),
+    pytest.param("resarray res_xhigh_po --l 0.5", "below the least L of 0.51", id="resarray-l-below"),
+    pytest.param("resarray res_xhigh_po --l 0", "L must be positive", id="resarray-l-zero"),
+    pytest.param("resarray res_xhigh_po --l 2.005", "generator's 0.01 um steps", id="resarray-l-off-step"),
+    pytest.param("resarray res_xhigh_po --dummies 3", "from 0 to 2 (got 3)", id="resarray-dummies-past-2"),
+    pytest.param("resarray res_xhigh_po --dummies -1", "from 0 to 2 (got -1)", id="resarray-dummies-negative"),
+    pytest.param("resarray res_xhigh_po --parallel --taps", "a parallel one has none", id="parallel-taps"),
 ]
 
 
@@ -220,6 +231,49 @@ def test_pair_names_follow_every_parameter(other):
 def test_mirror_names_follow_every_parameter(other):
     base = Mirror(ratio="2:2")
     assert base.name != Mirror(**dict({"ratio": "2:2"}, **other)).name
+
+
+@pytest.mark.parametrize("line, dummies", [
+    ("resarray res_xhigh_po", 1),
+    ("resarray res_xhigh_po --dummies", 1),
+    ("resarray res_xhigh_po --dummies --segments 12", 1),
+    ("resarray res_xhigh_po --segments 12 --dummies", 1),
+    ("resarray res_xhigh_po --dummies 0", 0),
+    ("resarray res_xhigh_po --dummies 2", 2),
+])
+def test_resarray_dummies_option(line, dummies):
+    assert parsed(line).dummies == dummies
+
+
+def test_resarray_defaults_are_the_class_defaults():
+    args = parsed("resarray res_xhigh_po")
+    request = ResArray()
+    assert (args.segments, args.l, args.parallel, args.taps, args.dummies) == \
+        (request.segments, request.l, False, request.taps, request.dummies) == (4, 2.0, False, False, 1)
+
+
+def test_resarray_help_shows_the_defaults(capsys):
+    with pytest.raises(SystemExit):
+        parser().parse_args(["resarray", "--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    for shown in ("--segments SEGMENTS segments of the string (default: 4)",
+                  "--l L body length of a segment, um (default: 2)", "kit resistor: res_xhigh_po"):
+        assert shown in text
+
+
+@pytest.mark.parametrize("line, connection, taps", [
+    ("resarray res_xhigh_po --segments 3 --name r3", "series", False),
+    ("resarray res_xhigh_po --segments 3 --taps --name r3", "series", True),
+    ("resarray res_xhigh_po --segments 3 --parallel --name r3", "parallel", False),
+])
+def test_resarray_writes_one_folder(line, connection, taps, tmp_path):
+    out = tmp_path / "out"
+    assert call(line.split(), out) == 0
+    assert names(out) == ["r3"]
+    assert names(out / "r3") == ["r3.gds", "r3.json", "r3.spice"]
+    record = json.loads((out / "r3" / "r3.json").read_text())
+    assert (record["connection"], record["taps"], record["segments"], record["pattern"]) == \
+        (connection, taps, 3, "DRRRD")
 
 
 def test_mirror_defaults():

@@ -4,6 +4,7 @@ from .device import Device
 from .guardring import GuardRing
 from .mirror import Mirror
 from .pair import Pair
+from .resarray import ResArray
 from .route import Route
 
-__all__ = ["Device", "Pair", "Mirror", "GuardRing", "Route"]
+__all__ = ["Device", "Pair", "Mirror", "GuardRing", "ResArray", "Route"]

@@ -1,4 +1,4 @@
-"""ustena dev|pair|mirror|ring: draw a primitive into build/CELL; ustena check: audit it and sign it off."""
+"""ustena dev|pair|mirror|ring|resarray: draw a primitive into build/CELL; ustena check: audit it and sign it off."""
 
 import argparse
 import dataclasses
@@ -14,6 +14,7 @@ from .device import Device
 from .guardring import GuardRing
 from .mirror import Mirror
 from .pair import Pair
+from .resarray import ResArray
 from .record import RecordError
 
 
@@ -90,6 +91,20 @@ def parser():
     ring.add_argument("--net", default=None, help="net of the ring (default: vss for psub, vdd for nwell)")
     common(ring)
 
+    resarray = commands.add_parser("resarray", help="resistor string")
+    resarray.add_argument("device", help=f"kit resistor: {', '.join(sorted(kit.RESISTORS))}")
+    segments, length, dummies = (default(ResArray, key) for key in ("segments", "l", "dummies"))
+    resarray.add_argument("--segments", type=whole, default=segments,
+                          help=f"segments of the string (default: {segments})")
+    resarray.add_argument("--l", type=positive_float, default=length,
+                          help=f"body length of a segment, um (default: {length:g})")
+    resarray.add_argument("--parallel", action="store_true",
+                          help="tie every segment from a to b, instead of a series string")
+    resarray.add_argument("--taps", action="store_true", help="make every joint of a series string a port")
+    resarray.add_argument("--dummies", type=whole, nargs="?", const=1, default=dummies,
+                          help=f"dummies at each end; bare --dummies means 1 (default: {dummies})")
+    common(resarray)
+
     check = commands.add_parser("check", help="audit a built cell, then DRC and LVS through signoff")
     check.add_argument("folder", help="the cell's folder, build/CELL")
     check.add_argument("--audit-only", action="store_true", help="run the ring, dummy and pattern audit alone")
@@ -159,6 +174,9 @@ def main(argv=None):
     elif args.command == "mirror":
         request = Mirror(args.device, args.w, args.l, args.nf, args.ratio, args.centroid,
                          args.dummies, args.ring)
+    elif args.command == "resarray":
+        request = ResArray(args.device, args.segments, args.l, "parallel" if args.parallel else "series",
+                           args.taps, args.dummies)
     else:
         net = args.net or ("vss" if args.kind == "psub" else "vdd")
         request = GuardRing(args.kind, args.width, args.height, net)
