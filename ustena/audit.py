@@ -415,6 +415,9 @@ def audit(folder):
     if record["cell"] != name:
         raise AuditError(f"the record in {folder} names the cell {record['cell']}, not {name}")
     layout, cell = read_cell(folder / f"{name}.gds", name)
+    if record["primitive"] == "resarray":
+        from .audit_string import audit_string
+        return audit_string(layout, cell, record)
     extraction = Extraction(layout, cell)
 
     primitive = record["primitive"]
