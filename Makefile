@@ -5,7 +5,7 @@ USTENA ?= $(PYTHON) -m ustena.cli
 OUT ?= build
 
 PRIMITIVES = dev_s dev_m dev_l pair4_n pair8_n pair8_p pair16_n mirror11_n mirror122_p mirror144_n \
-	ring_s ring_m ring_l
+	ring_s ring_m ring_l res4 res8 res12
 
 .PHONY: venv primitives pictures test signoff clean $(PRIMITIVES)
 
@@ -46,6 +46,12 @@ ring_m:
 	$(USTENA) ring nwell --width 10 --height 6 --net vdd --name $@ --out $(OUT)
 ring_l:
 	$(USTENA) ring psub --width 24 --height 12 --net vss --name $@ --out $(OUT)
+res4:
+	$(USTENA) resarray res_xhigh_po --segments 4 --l 2 --dummies 1 --name $@ --out $(OUT)
+res8:
+	$(USTENA) resarray res_xhigh_po --segments 8 --l 2 --dummies 1 --name $@ --out $(OUT)
+res12:
+	$(USTENA) resarray res_xhigh_po --segments 12 --l 2 --dummies 1 --name $@ --out $(OUT)
 
 # one PNG a cell, beside its GDS, for looking at a change
 pictures:

@@ -1,6 +1,6 @@
 # Ustena
 
-Ustena draws matched SKY130 analog layout. A primitive (a device, a differential pair, a current mirror, a guard ring, and later a capacitor bank and a resistor string) places kit devices drawn by Magic's generators, wires them with klayout.db on named tracks, and writes three files side by side in `build/CELL/`: the GDS, a SPICE subcircuit written from the request alone, and the request record (JSON). The library will be proven on a fully differential elliptic anti-aliasing filter, signed off after extraction over corners and mismatch.
+Ustena draws matched SKY130 analog layout. A primitive (a device, a differential pair, a current mirror, a resistor string, a guard ring, and later a capacitor bank) places kit devices drawn by Magic's generators, wires them with klayout.db on named tracks, and writes three files side by side in `build/CELL/`: the GDS, a SPICE subcircuit written from the request alone, and the request record (JSON). The library will be proven on a fully differential elliptic anti-aliasing filter, signed off after extraction over corners and mismatch.
 
 ## Set-up and use
 
@@ -28,13 +28,14 @@ ustena check --audit-only build/pair_nfet_01v8_w2_l0p5_nf2_u8_abba_d1
 ustena check build/mirror122_p
 ```
 
-`ustena caparray` and `ustena resarray` are not built yet, and each stands in `signoff/pending` as `ustena:cli:NAME` until it is. A test runs every line of this list whose command exists, as written: the drawing lines and the audit in a fresh folder, and the full check in the project's root.
+`ustena caparray` is not built yet, and stands in `signoff/pending` as `ustena:cli:caparray` until it is. A test runs every line of this list whose command exists, as written: the drawing lines and the audit in a fresh folder, and the full check in the project's root.
 
 | Command | Draws | Ports |
 |---|---|---|
 | `ustena dev` | one device, with the generator's own tap ring | d, g, s, b |
 | `ustena pair` | units A and B in the pattern ABBA, ABAB or ABBA/BAAB (two rows), dummies at each row end on the ring's net, one psub or nwell ring | da, db, ga, gb, s, and vss (psub) or vdd (nwell) |
 | `ustena mirror` | a diode-connected reference R and outputs B, C, E and F of whole units in one row, grouped or (with `--centroid`) point-symmetric about the row's centre, dummies at each row end, one ring | ref (common gate and reference drain), db, dc, ..., s, and vss or vdd |
+| `ustena resarray` | equal res_xhigh_po segments (0.35 µm wide) side by side in one row, joined end to end on met1 as a serpentine from a to b, or with `--parallel` each from a to b, dummies at each end with both ends on vss, one psub ring | a, b, t1 to t(N−1) with `--taps` (every joint of a series string), vss |
 | `ustena ring` | a guard ring alone around a box | its net |
 | `ustena check` | nothing: it audits a built cell and signs it off | |
 
@@ -47,17 +48,18 @@ The options of `dev`, `pair` and `mirror` have defaults that suit a matched unit
 | `--ratio` | 1:1, the reference's units first; `--centroid` is off |
 | `--dummies` | 1 at each row end; `--dummies` with no number also means 1, and `--dummies 0` means none |
 | `--ring` | the device's own well: psub for NMOS, nwell for PMOS |
+| `--segments`, `--l` of `resarray` | 4, 2 µm of body; `--parallel` and `--taps` are off |
 
 A mirror's ratio counts units, so `1:2:2` gives an output two units wide for each unit of the reference. With `--centroid` each branch's units are set in pairs either side of the centre, and a branch with an odd count takes the centre slot, so at most one branch may be odd: `1:2:2` is placed CBRBC, while `1:1` is refused and `2:2` (BRRB) is what a matched 1:1 mirror needs.
 
-Bad input (an unknown device, a size that is not positive or is below the kit's least, a pattern that does not fit the units, a ratio that has fewer than two or more than five branches or more than 32 units, an unknown ring kind or one that does not fit the device) is refused with a message and exit code 2, and nothing is written.
+Bad input (an unknown device, a size that is not positive or is below the kit's least, a pattern that does not fit the units, a ratio that has fewer than two or more than five branches or more than 32 units, a string of more than 64 segments or with more than 2 dummies at an end, taps on a parallel string, an unknown ring kind or one that does not fit the device) is refused with a message and exit code 2, and nothing is written.
 
 ## Python
 
 The commands are thin layers over the classes, which take the same parameters and defaults:
 
 ```python
-from ustena import Device, Pair, Mirror, GuardRing, Route
+from ustena import Device, Pair, Mirror, GuardRing, ResArray, Route
 from ustena.audit import audit
 from ustena.build import cell
 
@@ -66,7 +68,7 @@ mirror = cell(Mirror("pfet_01v8", ratio="1:2:2", centroid=True), "mirror122_p", 
 print([verdict.passed for verdict in audit(mirror)])
 ```
 
-`cell` checks the request, draws it and writes `CELL.gds`, `CELL.spice` and `CELL.json` into the folder it returns. `Route` places named met2 and met3 tracks in a drawing and is what every primitive wires with. `audit` reads a cell folder back and returns the ring, dummy and pattern verdicts that `ustena check` prints. `CapArray` and `ResArray` join the import line as they are built.
+`cell` checks the request, draws it and writes `CELL.gds`, `CELL.spice` and `CELL.json` into the folder it returns. `Route` places named met2 and met3 tracks in a drawing and is what every primitive wires with. `audit` reads a cell folder back and returns the ring, dummy and pattern verdicts that `ustena check` prints. `CapArray` joins the import line when it is built.
 
 ## The audit
 
@@ -75,8 +77,9 @@ LVS cannot see a pair drawn AABB when ABBA was asked for, because both connect t
 | Audit | Passes when |
 |---|---|
 | ring | the tap is one closed loop with one hole, every device lies inside the hole, licon, li, mcon and met1 leave no stretch of the loop bare for more than one contact pitch (0.35 µm), and the tap is on the record's body net |
-| dummy | each row end holds exactly the requested number of dummies, each with gate, source and drain on the body net |
+| dummy | each row end holds exactly the requested number of dummies, each with gate, source and drain on the body net (a string's dummies with both ends on vss) |
 | pattern | the units read from the GDS, row by row from the bottom, equal the record's pattern slot for slot (a pair's units told apart by gate net, a mirror's by drain net), every unit has the record's device, finger count, W and L, and where a common centroid is asked for (ABBA, ABBA/BAAB, or a mirror with `--centroid`) the centroids of the branches' gates lie within 5 nm of each other |
+| pattern of a string | the segments read left to right, told apart by the nets at their two ends, equal the record's slots (DRRRRD for four with one dummy), every segment is a 0.35 µm res_xhigh_po of the record's L, and each goes on from where the one before it ends, a to t1 and so on to b (inner joints unlabelled without `--taps`), or in parallel runs from a to b |
 
 A lone device keeps the generator's own ring, which the audit does not judge, and a ring alone has no units, so those audits print N/A. `ustena check` prints a line for each audit and `AUDIT PASS` or `AUDIT FAIL`, then runs `signoff run CONFIG --only drc,lvs -v` and prints its output as it comes. It exits with 1 when the audit fails, else with signoff's own exit code, and with 2 when it cannot run (no record, an unreadable GDS, no configuration that lists the cell).
 
