@@ -20,6 +20,11 @@ MIRROR = {
 }
 RING = {"format": 1, "primitive": "guardring", "cell": "r1", "kind": "psub", "width": 3.0,
         "height": 2.0, "net": "vss"}
+RESARRAY = {
+    "format": 1, "primitive": "resarray", "cell": "s3", "device": "res_xhigh_po", "segments": 3, "l": 2.0,
+    "connection": "series", "taps": True, "dummies": 1, "ring": "psub", "pattern": "DRRRD",
+    "nets": {"a": "a", "b": "b", "body": "vss", "t1": "t1", "t2": "t2"},
+}
 
 
 def save(path, data):
@@ -27,7 +32,8 @@ def save(path, data):
     return path
 
 
-@pytest.mark.parametrize("record", [DEV, PAIR, MIRROR, RING], ids=["dev", "pair", "mirror", "guardring"])
+@pytest.mark.parametrize("record", [DEV, PAIR, MIRROR, RING, RESARRAY],
+                         ids=["dev", "pair", "mirror", "guardring", "resarray"])
 def test_write_then_read(record, tmp_path):
     path = tmp_path / "cell.json"
     write(record, path)

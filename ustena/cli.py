@@ -14,8 +14,8 @@ from .device import Device
 from .guardring import GuardRing
 from .mirror import Mirror
 from .pair import Pair
-from .resarray import ResArray
 from .record import RecordError
+from .resarray import ResArray
 
 
 def positive_float(text):

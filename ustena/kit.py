@@ -79,6 +79,7 @@ MOS = {
     "pfet_01v8_lvt": MosKind("pfet_01v8_lvt", "p", 0.35, 0.42),
 }
 
+
 @dataclass(frozen=True)
 class ResKind:
     name: str

@@ -61,14 +61,14 @@ def resarray_netlist(record):
     body = nets["body"]
     model = kit.resistor(record["device"]).model
     size = f"l={record['l']:g}"
+    ports = [nets["a"], nets["b"]]
     if record["connection"] == "series":
         chain = [nets.get(key, key) for key in string_joints(record["segments"], record["taps"])]
         ends = list(zip(chain, chain[1:]))
+        if record["taps"]:
+            ports += chain[1:-1]
     else:
         ends = [(nets["a"], nets["b"])] * record["segments"]
-    ports = [nets["a"], nets["b"]]
-    if record["taps"]:
-        ports += chain[1:-1]
     lines = [f".subckt {record['cell']} {' '.join(ports + [body])}"]
     dummy = segment = 0
     for letter in record["pattern"]:
