@@ -151,7 +151,7 @@ def test_fewer_dummies_requested_fail(res8, tmp_path):
     assert not found["pattern"].passed
 
 
-@pytest.mark.parametrize("raise_by, rows", [(kit.GRID, 1), (0.015, 2)])
+@pytest.mark.parametrize("raise_by, rows", [(0.002, 1), (-0.002, 1), (0.01, 1), (0.011, 2), (-0.011, 2)])
 def test_segment_raised_in_its_row(res8, tmp_path, raise_by, rows):
     def change(layout, cell):
         segments(cell)[3].transform(db.Trans(db.Vector(0, dbu(raise_by))))

@@ -151,9 +151,10 @@ def pattern(extraction, record):
     text = "".join(letter(segment, body) for segment in segments)
     if text != record["pattern"]:
         verdict.problems.append(f"the GDS holds the segments as {text}, not {record['pattern']}")
-    rows = {round(segment.y / ROW_TOLERANCE) for segment in segments}
-    if len(rows) > 1:
-        verdict.problems.append(f"the segments stand in {len(rows)} rows, not one")
+    heights = sorted(segment.y for segment in segments)
+    rows = 1 + sum(upper - lower > ROW_TOLERANCE for lower, upper in zip(heights, heights[1:]))
+    if segments and rows > 1:
+        verdict.problems.append(f"the segments stand in {rows} rows, not one")
 
     left, right = end_dummies(text)
     actives = segments[left:len(segments) - right]
