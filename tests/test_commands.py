@@ -144,9 +144,10 @@ def test_readme_pair_line_record(readme_runs):
         (8, "ABBAABBA", 1, "psub")
 
 
-@pytest.mark.parametrize("line", NOT_BUILT)
-def test_readme_line_not_built_is_pending(line):
-    assert f"ustena:cli:{line.split()[1]}" in pending_keys()
+def test_readme_lines_not_built_are_pending():
+    """Every command of the README that is not built yet stands in pending; with all built, none is left."""
+    missing = [line for line in NOT_BUILT if f"ustena:cli:{line.split()[1]}" not in pending_keys()]
+    assert missing == []
 
 
 @pytest.mark.parametrize("command", sorted(COMMANDS))

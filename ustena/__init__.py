@@ -5,6 +5,7 @@ from .device import Device
 from .guardring import GuardRing
 from .mirror import Mirror
 from .pair import Pair
+from .resarray import ResArray
 from .route import Route
 
-__all__ = ["Device", "Pair", "Mirror", "CapArray", "GuardRing", "Route"]
+__all__ = ["Device", "Pair", "Mirror", "CapArray", "ResArray", "GuardRing", "Route"]

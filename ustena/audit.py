@@ -416,9 +416,15 @@ def audit(folder):
         raise AuditError(f"the record in {folder} names the cell {record['cell']}, not {name}")
     layout, cell = read_cell(folder / f"{name}.gds", name)
     primitive = record["primitive"]
+
+    # a bank and a string hold no MOS, and each is read by its own module
     if primitive == "caparray":
         from .audit_bank import audit_bank
         return audit_bank(layout, cell, record)
+    if primitive == "resarray":
+        from .audit_string import audit_string
+        return audit_string(layout, cell, record)
+
     extraction = Extraction(layout, cell)
     if primitive == "guardring":
         return [ring(extraction, record["net"]),
