@@ -53,7 +53,7 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - The model gives 42 403 Ω at -40 °C and 42 396 Ω at 85 °C. ss_cold and ss_hot tune to the same code, and no corner exercises the temperature axis of the tuner.
      - serious
      - Size the bank from the card, run a study outside CI with the card's tc, and state the model's limit in the datasheet.
-     - not built yet: build step 4. A deck that prints R at -40, 27 and 85 °C and the recorded run of the study will cover it.
+     - ``benches/res_temp.sp`` prints one 2 µm res_xhigh_po_0p35 segment at -40, 27 and 85 °C with the combined library that signoff loads: 14532.6, 14538.4 and 14522.4 Ω, so the finding holds for that library, and ``tests/test_res_temp.py`` runs the deck. The kit's second library (``libs.tech/ngspice``) does apply a coefficient (13278.9, 12014.9 and 11144.4 Ω), which is what the review of build step 3 saw (R8). The recorded run of the temperature study is not built yet (build step 4).
    * - 7
      - Bank switches are in weak inversion at ss, 1.62 V, -40 °C.
      - With the body at vss, Ron × W is about 150 kΩ·µm, 100 times the ff hot value. An MSB switch sized at ff hot gives 0.3 rad of phase error. At ss with low passives (code 27 to 28), Q drops to about 1.6 and f3db to 10 to 11.5 MHz.
@@ -211,7 +211,7 @@ The column "Done" says what this change did with each.
      - A 2 µm segment at tt read 13.28 kΩ at −40 °C, 12.01 kΩ at 27 °C and 11.14 kΩ at 85 °C in the reviewer's run, against finding 6.
      - serious
      - Drop the note that the model has no coefficient and work the corner span again.
-     - The project's own deck prints the segment at the three temperatures (see the resistor string's document). The consequence for the bank's sizing and the temperature study belongs to build step 4.
+     - Both were right about different libraries. The combined library, which signoff loads, gives 14532.6, 14538.4 and 14522.4 Ω (``benches/res_temp.sp``), and the second library of the kit gives the reviewer's figures. The finding 6 row above and the resistor string's document say so. What it means for the bank's sizing and the temperature study belongs to build step 4.
    * - R9
      - The 0p35 model moves only about ±6 % at the resistor corners.
      - At 27 °C the segment read 12.75 kΩ high and 11.28 kΩ low, and the MiM unit 9.30, 11.01 and 7.50 fF. The simulated RC then spans 0.700 to 1.385.

@@ -82,4 +82,9 @@ Note that ngspice applies no temperature coefficient to this model's body, whose
 Only the heads' small coefficient (tc1 = -4.3e-4, tc2 = -1.3e-5) acts, which is the whole of the change in the table.
 The last column is what the body's coefficient would give, 17.0 kΩ at -40 °C and 12.5 kΩ at 85 °C, so a tt simulation of this resistor shows nothing of its real drift over temperature.
 
+The kit holds a second model library, ``libs.tech/ngspice/sky130.lib.spice``, and it does not agree with the combined library that signoff loads (the ``.include`` lines of the header that signoff writes for each bench name ``libs.tech/combined``).
+The same deck with its ``.lib`` line pointed at the second library gave 13278.9 Ω at -40 °C, 12014.9 Ω at 27 °C and 11144.4 Ω at 85 °C (``OMP_NUM_THREADS=1 ngspice -b`` on a copy of the deck in ``/tmp/rt``, after commit 793ee4e).
+That library applies a temperature coefficient, about -1.3e-3 per °C here, and its typical value is 17 % below the combined library's.
+Every figure that signoff judges comes from the combined library, so the temperature study of the tuning search must scale the resistor by the card's coefficient itself.
+
 ``tests/test_res_temp.py`` runs the deck and checks that the three values lie within 1 % of each other and within 1 % of the hand figure, and that the card still holds the terms the hand figure uses.
