@@ -11,6 +11,7 @@ GRID = 0.005
 
 # GDS layer and datatype
 NWELL = (64, 20)
+DNWELL = (64, 18)
 DIFF = (65, 20)
 TAP = (65, 44)
 NSDM = (93, 44)
@@ -54,6 +55,11 @@ MET3_OVER_VIA3 = 0.06
 MET4_OVER_VIA3 = 0.065
 IMPLANT_OVER_TAP = 0.125
 NWELL_OVER_TAP = 0.18
+
+# the n-well over a deep n-well's edge reaches 0.4 outside it and 1.03 inside it, as the rule text has it
+NWELL_OUTSIDE_DNWELL = 0.40
+NWELL_INSIDE_DNWELL = 1.03
+PTAP_TO_NWELL = 0.13
 
 # widths and spacings
 MET1_SPACE = 0.14
