@@ -5,7 +5,7 @@ USTENA ?= $(PYTHON) -m ustena.cli
 OUT ?= build
 
 PRIMITIVES = dev_s dev_m dev_l pair4_n pair8_n pair8_p pair16_n mirror11_n mirror122_p mirror144_n \
-	caparray3 caparray4 caparray5 ring_s ring_m ring_l
+	caparray3 caparray4 caparray5 switch_iso ring_s ring_m ring_l
 
 .PHONY: venv primitives pictures test signoff clean $(PRIMITIVES)
 
@@ -46,6 +46,8 @@ caparray4:
 	$(USTENA) caparray cap_mim_m3_1 --bits 4 --dummies --name $@ --out $(OUT)
 caparray5:
 	$(USTENA) caparray cap_mim_m3_1 --bits 5 --fixed 14 --dummies --name $@ --out $(OUT)
+switch_iso:
+	$(USTENA) switch nfet_01v8_lvt --w 2 --l 0.35 --nf 2 --name $@ --out $(OUT)
 ring_s:
 	$(USTENA) ring psub --width 4 --height 3 --net vss --name $@ --out $(OUT)
 ring_m:

@@ -6,5 +6,6 @@ from .guardring import GuardRing
 from .mirror import Mirror
 from .pair import Pair
 from .route import Route
+from .switch import Switch
 
-__all__ = ["Device", "Pair", "Mirror", "CapArray", "GuardRing", "Route"]
+__all__ = ["Device", "Pair", "Mirror", "CapArray", "GuardRing", "Route", "Switch"]

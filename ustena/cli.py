@@ -1,4 +1,4 @@
-"""ustena dev|pair|mirror|caparray|ring: draw a primitive into build/CELL; ustena check: audit it and sign it off."""
+"""ustena dev|pair|mirror|caparray|switch|ring: draw a primitive into build/CELL; ustena check: audit it and sign it off."""
 
 import argparse
 import dataclasses
@@ -16,6 +16,7 @@ from .guardring import GuardRing
 from .mirror import Mirror
 from .pair import Pair
 from .record import RecordError
+from .switch import Switch
 
 
 def positive_float(text):
@@ -97,11 +98,21 @@ def parser():
                       help="rings of dummy units round the core, 0 or 1; bare --dummies means 1 (default: 1)")
     common(bank)
 
+    switch = commands.add_parser("switch", help="bank switch: one NMOS in an isolated p-well")
+    mos(switch, Switch)
+    for key, text in (("body", "net of the p-well and its p-tap ring"), ("well", "net of the n-well ring")):
+        value = default(Switch, key)
+        switch.add_argument(f"--{key}", default=value, help=f"{text} (default: {value})")
+    common(switch)
+
     ring = commands.add_parser("ring", help="guard ring alone around a box")
-    ring.add_argument("kind", help="psub or nwell")
+    ring.add_argument("kind", help="psub, nwell or pwell_iso")
     ring.add_argument("--width", type=positive_float, required=True, help="box width, um")
     ring.add_argument("--height", type=positive_float, required=True, help="box height, um")
-    ring.add_argument("--net", default=None, help="net of the ring (default: vss for psub, vdd for nwell)")
+    ring.add_argument("--net", default=None,
+                      help="net of the ring, or of a pwell_iso ring's p-well (default: vss for psub, "
+                           "vdd for nwell, vcm for pwell_iso)")
+    ring.add_argument("--well", default=None, help="net of a pwell_iso ring's n-well ring (default: vdd)")
     common(ring)
 
     check = commands.add_parser("check", help="audit a built cell, then DRC and LVS through signoff")
@@ -175,9 +186,10 @@ def main(argv=None):
                          args.dummies, args.ring)
     elif args.command == "caparray":
         request = CapArray(args.device, args.bits, args.w, args.l, args.fixed, args.dummies)
+    elif args.command == "switch":
+        request = Switch(args.device, args.w, args.l, args.nf, args.body, args.well)
     else:
-        net = args.net or ("vss" if args.kind == "psub" else "vdd")
-        request = GuardRing(args.kind, args.width, args.height, net)
+        request = GuardRing(args.kind, args.width, args.height, args.net, args.well)
     try:
         folder = build.cell(request, args.name, args.out)
     except (ValueError, RuntimeError) as error:

@@ -72,12 +72,20 @@ def caparray_netlist(record):
     return lines
 
 
+def switch_netlist(record):
+    """The well net is a port with no device on it, as the n-well ring is in the layout."""
+    nets = record["nets"]
+    ports = [nets[key] for key in ("d", "g", "s", "body", "well")]
+    return [f".subckt {record['cell']} {' '.join(ports)}", mos_line("M1", *ports[:4], record), ".ends"]
+
+
 def ring_netlist(record):
-    return [f".subckt {record['cell']} {record['net']}", ".ends"]
+    nets = [record["net"]] + ([record["well"]] if "well" in record else [])
+    return [f".subckt {record['cell']} {' '.join(nets)}", ".ends"]
 
 
 WRITERS = {"dev": device_netlist, "pair": pair_netlist, "mirror": mirror_netlist,
-           "guardring": ring_netlist, "caparray": caparray_netlist}
+           "guardring": ring_netlist, "caparray": caparray_netlist, "switch": switch_netlist}
 
 
 def netlist(record):

@@ -5,6 +5,7 @@ import math
 from pathlib import Path
 
 from . import kit
+from .guardring import ISOLATED, KINDS as RING_KINDS
 
 FORMAT = 1
 
@@ -15,12 +16,14 @@ FIELDS = {
     "mirror": {"device": str, "w": float, "l": float, "nf": int, "ratio": str, "pattern": str,
                "centroid": bool, "dummies": int, "ring": str, "nets": dict},
     "guardring": {"kind": str, "width": float, "height": float, "net": str},
+    "switch": {"device": str, "w": float, "l": float, "nf": int, "ring": str, "nets": dict},
     "caparray": {"device": str, "w": float, "l": float, "bits": int, "fixed": int, "dummies": int,
                  "pattern": str, "nets": dict},
 }
 CAPACITORS = ("cap_mim_m3_1",)
 PAIR_NETS = ("ga", "gb", "da", "db", "s", "body")
 MIRROR_OUTPUTS = "BCEF"
+SWITCH_NETS = ("d", "g", "s", "body", "well")
 
 
 class RecordError(ValueError):
@@ -59,6 +62,10 @@ def check(record):
         check_mirror(record)
     if primitive == "caparray":
         check_caparray(record)
+    if primitive == "guardring":
+        check_guardring(record)
+    if primitive == "switch":
+        check_switch(record)
     return record
 
 
@@ -110,6 +117,34 @@ def check_mirror(record):
     if set(slots) - set(letters) or found != counts:
         raise RecordError(f"pattern {record['pattern']!r} does not hold the ratio {record['ratio']} "
                           f"as {', '.join(letters)}")
+
+
+def check_guardring(record):
+    """A pwell_iso ring has a well net beside its body net, and the other kinds have none."""
+    kind = record["kind"]
+    if kind not in RING_KINDS:
+        raise RecordError(f"unknown ring kind {kind!r}")
+    if kind != ISOLATED:
+        if "well" in record:
+            raise RecordError(f"a {kind} ring record holds no well net")
+        return
+    if not isinstance(record.get("well"), str):
+        raise RecordError("pwell_iso ring record lacks its well net")
+    if record["well"] == record["net"]:
+        raise RecordError(f"the ring's body and well are both on {record['net']}")
+
+
+def check_switch(record):
+    nets = record["nets"]
+    missing = [key for key in SWITCH_NETS if not isinstance(nets.get(key), str)]
+    if missing:
+        raise RecordError(f"switch record lacks the nets {', '.join(missing)}")
+    if len({nets[key] for key in SWITCH_NETS}) != len(SWITCH_NETS):
+        raise RecordError(f"switch record gives two of its nets one name: {nets}")
+    if record["ring"] != ISOLATED:
+        raise RecordError(f"a switch sits in a pwell_iso ring, not {record['ring']!r}")
+    if kit.MOS[record["device"]].polarity != "n":
+        raise RecordError(f"a switch is an NMOS, not {record['device']}")
 
 
 def bank_keys(bits, fixed):
