@@ -7,6 +7,7 @@ import klayout.db as db
 
 from . import kit, record as records
 from .geometry import GeometryError, read_cell
+from .guardring import ISOLATED
 from .record import mirror_drain_keys
 
 # a ring's contacts and metal may leave no stretch of the loop bare for longer than this
@@ -160,37 +161,136 @@ def ring(extraction, net):
     if loop.holes() != 1:
         verdict.problems.append(f"the ring is open: its tap is one piece with {loop.holes()} holes, not one")
         return verdict
-    hull = db.Polygon(list(loop.each_point_hull()))
-    hole = db.Polygon(list(loop.each_point_hole(0)))
-    if not (hull.is_box() and hole.is_box()):
+    hull, hole = loop_boxes(loop)
+    if hull is None:
         verdict.problems.append("the ring is not rectangular, and the audit reads rectangular rings only")
         return verdict
 
-    hole_region = db.Region(hole)
-    outside = [unit for unit in extraction.units
-               if not (db.Region(unit.box.to_itype(extraction.layout.dbu)) - hole_region).is_empty()]
-    for unit in outside:
+    for unit in units_outside(extraction, hole):
         verdict.problems.append(f"the device at ({unit.cx:.3f}, {unit.cy:.3f}) is not inside the ring")
 
-    dbu = extraction.layout.dbu
-    outer, inner = hull.bbox(), hole.bbox()
     widest = 0.0
-    for name in RING_LAYERS:
-        region = extraction.regions[name].merged()
-        if name == "licon":
-            region = region & taps
-        gap, where = longest_gap(region, outer, inner, dbu)
+    for name, gap, where in loop_gaps(extraction, taps, hull, hole):
         widest = max(widest, gap)
         if gap > RING_GAP_LIMIT + 1e-6:
             verdict.problems.append(f"the ring's {name} leaves a gap of {gap:.3f} um {where}, "
                                     f"longer than one contact pitch ({RING_GAP_LIMIT} um)")
 
-    tied = extraction.net_at("tap", db.Point(outer.center().x, (outer.bottom + inner.bottom) // 2))
+    tied = loop_net(extraction, hull, hole)
     if tied != net:
         verdict.problems.append(f"the ring is tied to {tied}, not {net}")
     verdict.summary = (f"one closed tap loop around {len(extraction.units)} devices, tied to {tied}, "
                        f"no bare stretch over {widest:.3f} um")
     return verdict
+
+
+def loop_boxes(loop):
+    """The outer and inner edges of a tap loop with one hole as boxes in dbu, or (None, None) unless both are boxes."""
+    hull = db.Polygon(list(loop.each_point_hull()))
+    hole = db.Polygon(list(loop.each_point_hole(0)))
+    if not (hull.is_box() and hole.is_box()):
+        return None, None
+    return hull.bbox(), hole.bbox()
+
+
+def units_outside(extraction, hole):
+    hole_region = db.Region(hole)
+    return [unit for unit in extraction.units
+            if not (db.Region(unit.box.to_itype(extraction.layout.dbu)) - hole_region).is_empty()]
+
+
+def loop_gaps(extraction, taps, outer, inner):
+    """(layer, longest bare stretch in um, where) for each ring layer along one loop; licon counts on taps only."""
+    found = []
+    for name in RING_LAYERS:
+        region = extraction.regions[name].merged()
+        if name == "licon":
+            region = region & taps
+        gap, where = longest_gap(region, outer, inner, extraction.layout.dbu)
+        found.append((name, gap, where))
+    return found
+
+
+def loop_net(extraction, outer, inner):
+    """The net of a loop's tap, probed on its bottom side's centre line."""
+    return extraction.net_at("tap", db.Point(outer.center().x, (outer.bottom + inner.bottom) // 2))
+
+
+ISOLATED_LOOPS = ("inner p-tap", "outer n-tap")
+
+
+def isolated_ring(extraction, body, well):
+    """A p-tap loop on the body net inside an n-tap loop on the well net, deep n-well from the one to the other."""
+    verdict = Verdict("ring")
+    problems = verdict.problems
+    taps = extraction.regions["tap"].merged()
+    pieces = sorted(taps.each(), key=lambda piece: piece.bbox().area())
+    if not pieces:
+        problems.append("the cell holds no tap, so it has no ring")
+        return verdict
+    if len(pieces) != 2:
+        problems.append(f"the cell holds {len(pieces)} separate tap pieces, not the two loops of an isolated p-well")
+        return verdict
+    loops = []
+    for name, piece in zip(ISOLATED_LOOPS, pieces):
+        if piece.holes() != 1:
+            problems.append(f"the {name} ring is open: its tap is one piece with {piece.holes()} holes, not one")
+            continue
+        hull, hole = loop_boxes(piece)
+        if hull is None:
+            problems.append(f"the {name} ring is not rectangular, and the audit reads rectangular rings only")
+            continue
+        loops.append((name, db.Region(piece), hull, hole))
+    if problems:
+        return verdict
+    (_, inner_tap, inner_hull, inner_hole), (_, outer_tap, outer_hull, outer_hole) = loops
+    if not outer_hole.contains(inner_hull.p1) or not outer_hole.contains(inner_hull.p2):
+        problems.append("the p-tap loop does not lie inside the n-tap loop's hole")
+        return verdict
+
+    for unit in units_outside(extraction, inner_hole):
+        problems.append(f"the device at ({unit.cx:.3f}, {unit.cy:.3f}) is not inside the inner p-tap ring")
+
+    widest = 0.0
+    for (name, tap, hull, hole), net in zip(loops, (body, well)):
+        for layer, gap, where in loop_gaps(extraction, tap, hull, hole):
+            widest = max(widest, gap)
+            if gap > RING_GAP_LIMIT + 1e-6:
+                problems.append(f"the {name} ring's {layer} leaves a gap of {gap:.3f} um {where}, "
+                                f"longer than one contact pitch ({RING_GAP_LIMIT} um)")
+        tied = loop_net(extraction, hull, hole)
+        if tied != net:
+            problems.append(f"the {name} ring is tied to {tied}, not {net}")
+
+    # the wells: n-well round the p-well, deep n-well under it with its edge beneath the n-well
+    nwell = extraction.flat(kit.NWELL).merged()
+    deep = extraction.flat(kit.DNWELL).merged()
+    inside = db.Region(inner_hull)
+    if not (outer_tap - nwell).is_empty():
+        problems.append("the outer n-tap ring does not lie wholly in n-well")
+    if not (inside & nwell).is_empty():
+        problems.append("n-well reaches over the inner p-tap ring or its hole")
+    if deep.is_empty():
+        problems.append("the cell holds no deep n-well (64/18), so the p-well is not isolated")
+    else:
+        if not (inside - deep).is_empty():
+            problems.append("the deep n-well leaves part of the inner p-tap ring or its hole uncovered")
+        stray = deep.edges().outside_part(nwell)
+        if not stray.is_empty():
+            where = stray.bbox().center().to_dtype(extraction.layout.dbu)
+            problems.append(f"the deep n-well's edge leaves the n-well ring near ({where.x:.3f}, {where.y:.3f}), "
+                            "so it does not lie under the ring all round")
+    count = len(extraction.units)
+    verdict.summary = (f"a p-tap loop on {body} inside an n-tap loop on {well} with deep n-well under both, "
+                       f"around {count} device{'' if count == 1 else 's'}, no bare stretch over {widest:.3f} um")
+    return verdict
+
+
+def ring_verdict(extraction, kind, body, well=None):
+    """The ring audit that the record's ring kind asks for."""
+    if kind == ISOLATED:
+        return isolated_ring(extraction, body, well)
+    return ring(extraction, body)
 
 
 def longest_gap(region, outer, inner, dbu):
@@ -256,7 +356,7 @@ class Reading:
 def namer(record):
     """How a unit's gate and source-drain nets name it: a pair by gate, a mirror by drain."""
     primitive = record["primitive"]
-    if primitive == "dev":
+    if primitive in ("dev", "switch"):
         return lambda gates, ends: "A" if (gates, ends) == ({"g"}, {"d", "s"}) else None
     nets = record["nets"]
     if primitive == "pair":
@@ -421,9 +521,15 @@ def audit(folder):
         return audit_bank(layout, cell, record)
     extraction = Extraction(layout, cell)
     if primitive == "guardring":
-        return [ring(extraction, record["net"]),
+        return [ring_verdict(extraction, record["kind"], record["net"], record.get("well")),
                 Verdict("dummy", summary="a ring alone holds no units", judged=False),
                 Verdict("pattern", summary="a ring alone holds no units", judged=False)]
+    if primitive == "switch":
+        nets = record["nets"]
+        reading = classify(extraction, record, nets["body"])
+        return [ring_verdict(extraction, record["ring"], nets["body"], nets["well"]),
+                Verdict("dummy", summary="a switch has no dummies", judged=False),
+                pattern(extraction, reading, dict(record, pattern="A", centroid=False))]
     if primitive == "dev":
         reading = classify(extraction, record, "b")
         return [Verdict("ring", summary="a lone device keeps the generator's own ring, which is not audited",
@@ -431,8 +537,9 @@ def audit(folder):
                 Verdict("dummy", summary="a lone device has no dummies", judged=False),
                 pattern(extraction, reading, dict(record, pattern="A", centroid=False))]
 
-    reading = classify(extraction, record, record["nets"]["body"])
-    return [ring(extraction, record["nets"]["body"]), dummy(reading, record),
+    nets = record["nets"]
+    reading = classify(extraction, record, nets["body"])
+    return [ring_verdict(extraction, record["ring"], nets["body"], nets.get("well")), dummy(reading, record),
             pattern(extraction, reading, record)]
 
 
