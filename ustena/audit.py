@@ -229,7 +229,8 @@ def isolated_ring(extraction, body, well):
         problems.append("the cell holds no tap, so it has no ring")
         return verdict
     if len(pieces) != 2:
-        problems.append(f"the cell holds {len(pieces)} separate tap pieces, not the two loops of an isolated p-well")
+        problems.append(f"the cell holds {len(pieces)} separate tap piece(s), "
+                        "not the two loops of an isolated p-well")
         return verdict
     loops = []
     for name, piece in zip(ISOLATED_LOOPS, pieces):
@@ -277,8 +278,9 @@ def isolated_ring(extraction, body, well):
             problems.append("the deep n-well leaves part of the inner p-tap ring or its hole uncovered")
         stray = deep.edges().outside_part(nwell)
         if not stray.is_empty():
-            where = stray.bbox().center().to_dtype(extraction.layout.dbu)
-            problems.append(f"the deep n-well's edge leaves the n-well ring near ({where.x:.3f}, {where.y:.3f}), "
+            edge = min(stray.each(), key=lambda edge: (edge.bbox().left, edge.bbox().bottom))
+            where = edge.bbox().center().to_dtype(extraction.layout.dbu)
+            problems.append(f"the deep n-well's edge leaves the n-well ring, first at ({where.x:.3f}, {where.y:.3f}), "
                             "so it does not lie under the ring all round")
     count = len(extraction.units)
     verdict.summary = (f"a p-tap loop on {body} inside an n-tap loop on {well} with deep n-well under both, "
