@@ -1,6 +1,6 @@
 # Ustena
 
-Ustena draws matched SKY130 analog layout. A primitive (a device, a differential pair, a current mirror, a capacitor bank, a guard ring, and later a resistor string) places kit devices drawn by Magic's generators, wires them with klayout.db on named tracks, and writes three files side by side in `build/CELL/`: the GDS, a SPICE subcircuit written from the request alone, and the request record (JSON). The library will be proven on a fully differential elliptic anti-aliasing filter, signed off after extraction over corners and mismatch.
+Ustena draws matched SKY130 analog layout. A primitive (a device, a differential pair, a current mirror, a capacitor bank, a bank switch, a guard ring, and later a resistor string) places kit devices drawn by Magic's generators, wires them with klayout.db on named tracks, and writes three files side by side in `build/CELL/`: the GDS, a SPICE subcircuit written from the request alone, and the request record (JSON). The library will be proven on a fully differential elliptic anti-aliasing filter, signed off after extraction over corners and mismatch.
 
 ## Set-up and use
 
@@ -23,6 +23,7 @@ ustena pair nfet_01v8 --units 8 --pattern ABBA --dummies 1 --ring psub
 ustena ring nwell --width 10 --height 6 --net vdd
 ustena mirror pfet_01v8 --ratio 1:2:2 --centroid
 ustena caparray cap_mim_m3_1 --bits 5 --dummies
+ustena switch nfet_01v8_lvt --w 2 --l 0.35 --nf 2
 ustena resarray res_xhigh_po --segments 12 --dummies
 ustena check --audit-only build/pair_nfet_01v8_w2_l0p5_nf2_u8_abba_d1
 ustena check build/mirror122_p
@@ -36,7 +37,8 @@ ustena check build/mirror122_p
 | `ustena pair` | units A and B in the pattern ABBA, ABAB or ABBA/BAAB (two rows), dummies at each row end on the ring's net, one psub or nwell ring | da, db, ga, gb, s, and vss (psub) or vdd (nwell) |
 | `ustena mirror` | a diode-connected reference R and outputs B, C, E and F of whole units in one row, grouped or (with `--centroid`) point-symmetric about the row's centre, dummies at each row end, one ring | ref (common gate and reference drain), db, dc, ..., s, and vss or vdd |
 | `ustena caparray` | a binary-weighted bank of equal cap_mim_m3_1 units: bit k of 2^k units, a fixed part, bit 0 on the core's centre and every other unit paired with its point reflection, a ring of dummy units round the core | com (every unit's bottom plate), fix, b0, b1, ..., vss (the dummies) |
-| `ustena ring` | a guard ring alone around a box | its net |
+| `ustena switch` | one NMOS (nfet_01v8 or nfet_01v8_lvt, L ≥ 0.35 µm) in an isolated p-well, that is a pwell_iso ring, with d, g and s led out past the ring on met2 (s to the left, d to the right, g upwards) | d, g, s, vcm (the p-well, `--body`), vdd (the n-well ring, `--well`) |
+| `ustena ring` | a guard ring alone around a box, of kind psub, nwell or pwell_iso | its net, or for pwell_iso the body and well nets |
 | `ustena check` | nothing: it audits a built cell and signs it off | |
 
 The options of `dev`, `pair` and `mirror` have defaults that suit a matched unit, and `--help` shows them. The unit is W = 2 µm and L = 0.5 µm, well above the kit's least L so that threshold mismatch stays small, with two fingers so that the drain sits between two sources.
@@ -48,18 +50,30 @@ The options of `dev`, `pair` and `mirror` have defaults that suit a matched unit
 | `--ratio` | 1:1, the reference's units first; `--centroid` is off |
 | `--dummies` | 1 at each row end; `--dummies` with no number also means 1, and `--dummies 0` means none |
 | `--ring` | the device's own well: psub for NMOS, nwell for PMOS |
+| `--w`, `--l`, `--nf` (switch) | 2, 0.35, 2 |
+| `--body`, `--well` (switch) | vcm, vdd |
 | `--bits`, `--fixed` (caparray) | 5, and the fixed units that fill the smallest core of odd rows and columns |
+
+Every ring is a closed loop of tap 0.41 µm wide, with licon, li, mcon and met1 along its centre line, labelled with its net on the bottom side's met1. The kind sets what lies around it:
+
+| Kind | Taps | Wells | Nets (default) |
+|---|---|---|---|
+| psub | one p-tap loop | none, the tap sits in the substrate | vss |
+| nwell | one n-tap loop | one n-well over the loop and its hole | vdd |
+| pwell_iso | a p-tap loop inside an n-tap loop | an n-well loop 1.43 µm wide under the n-tap, and deep n-well from the p-well to 0.4 µm inside the n-well's outer edge | vcm for the p-well (`--net`), vdd for the n-well (`--well`) |
+
+Pairs and mirrors take psub or nwell, and a switch always takes pwell_iso. The switch's ring and the rule behind each of its sizes are given in *Bank switch*, section Isolated ring.
 
 A mirror's ratio counts units, so `1:2:2` gives an output two units wide for each unit of the reference. With `--centroid` each branch's units are set in pairs either side of the centre, and a branch with an odd count takes the centre slot, so at most one branch may be odd: `1:2:2` is placed CBRBC, while `1:1` is refused and `2:2` (BRRB) is what a matched 1:1 mirror needs.
 
-Bad input (an unknown device, a size that is not positive or is below the kit's least, a pattern that does not fit the units, a ratio that has fewer than two or more than five branches or more than 32 units, an unknown ring kind or one that does not fit the device) is refused with a message and exit code 2, and nothing is written.
+Bad input (an unknown device, a size that is not positive or is below the kit's least, a pattern that does not fit the units, a ratio that has fewer than two or more than five branches or more than 32 units, an unknown ring kind or one that does not fit the device, a switch that is a PMOS or has L below 0.35 µm, body and well nets that are equal or take a port's name) is refused with a message and exit code 2, and nothing is written.
 
 ## Python
 
 The commands are thin layers over the classes, which take the same parameters and defaults:
 
 ```python
-from ustena import Device, Pair, Mirror, CapArray, GuardRing, Route
+from ustena import Device, Pair, Mirror, CapArray, Switch, GuardRing, Route
 from ustena.audit import audit
 from ustena.build import cell
 
@@ -77,13 +91,13 @@ LVS cannot see a pair drawn AABB when ABBA was asked for, because both connect t
 
 | Audit | Passes when |
 |---|---|
-| ring | the tap is one closed loop with one hole, every device lies inside the hole, licon, li, mcon and met1 leave no stretch of the loop bare for more than one contact pitch (0.35 µm), and the tap is on the record's body net |
+| ring | the tap is one closed loop with one hole, every device lies inside the hole, licon, li, mcon and met1 leave no stretch of the loop bare for more than one contact pitch (0.35 µm), and the tap is on the record's body net. For a pwell_iso ring the tap is two such loops, the p-tap loop inside the n-tap loop's hole, each held to the same contact rule, the p-tap on the body net and the n-tap on the well net, every device inside the p-tap loop's hole, the n-tap loop in n-well and no n-well over the p-tap loop or its hole, and deep n-well under the whole p-tap loop with its edge under the n-well all round |
 | dummy | each row end holds exactly the requested number of dummies, each with gate, source and drain on the body net |
 | pattern | the units read from the GDS, row by row from the bottom, equal the record's pattern slot for slot (a pair's units told apart by gate net, a mirror's by drain net), every unit has the record's device, finger count, W and L, and where a common centroid is asked for (ABBA, ABBA/BAAB, or a mirror with `--centroid`) the centroids of the branches' gates lie within 5 nm of each other |
 
 A capacitor bank has no tap ring. Its units are told apart by the net of their top plate, and a dummy is a unit with both plates on vss. Its dummy audit needs such a dummy in every slot of the ring round the core, corners included. Its pattern audit compares the grid read from the GDS with the record's string, which names every slot (D a dummy, F the fixed part, a digit a bit's unit), and holds that string to the bank's own rules: bit k has 2^k units, the core has odd rows and columns with bit 0 on its centre slot, and every other slot matches its point reflection. The capm centroid of each bit and of the fixed part must then lie within 5 nm of the bank's centre.
 
-A lone device keeps the generator's own ring, which the audit does not judge, and a ring alone has no units, so those audits print N/A, as does the ring audit of a bank. `ustena check` prints a line for each audit and `AUDIT PASS` or `AUDIT FAIL`, then runs `signoff run CONFIG --only drc,lvs -v` and prints its output as it comes. It exits with 1 when the audit fails, else with signoff's own exit code, and with 2 when it cannot run (no record, an unreadable GDS, no configuration that lists the cell).
+A lone device keeps the generator's own ring, which the audit does not judge, and a ring alone has no units, so those audits print N/A, as does the ring audit of a bank. A switch has no dummies, so its dummy audit prints N/A, and its pattern audit is that of a lone device: one unit with its gate on g, its source and drain on d and s, and the record's device, fingers, W and L. Note that LVS cannot see a missing deep n-well. The p-tap ring then ties the substrate itself to vcm, which a cell alone cannot tell from an isolated p-well, so only the ring audit finds it. `ustena check` prints a line for each audit and `AUDIT PASS` or `AUDIT FAIL`, then runs `signoff run CONFIG --only drc,lvs -v` and prints its output as it comes. It exits with 1 when the audit fails, else with signoff's own exit code, and with 2 when it cannot run (no record, an unreadable GDS, no configuration that lists the cell).
 
 ## Tools
 
