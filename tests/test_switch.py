@@ -101,12 +101,13 @@ def test_isolated_ring_netlist_has_both_nets():
     (dict(SWITCH, nets=dict(SWITCH["nets"], well="vcm")), "gives two of its nets one name"),
     (dict(SWITCH, ring="psub"), "sits in a pwell_iso ring, not 'psub'"),
     (dict(SWITCH, device="pfet_01v8_lvt"), "a switch is an NMOS"),
+    (dict(SWITCH, l=0.345), "a switch takes L of at least 0.35 um, not 0.345"),
     ({key: value for key, value in SWITCH.items() if key != "ring"}, "switch record lacks 'ring'"),
     ({key: value for key, value in RING.items() if key != "well"}, "lacks its well net"),
     (dict(RING, well="vcm"), "body and well are both on vcm"),
     (dict(RING, kind="psub"), "a psub ring record holds no well net"),
     (dict(RING, kind="pwell"), "unknown ring kind 'pwell'"),
-], ids=["no-well", "same-nets", "psub-ring", "pmos", "no-ring", "ring-no-well", "ring-same-nets",
+], ids=["no-well", "same-nets", "psub-ring", "pmos", "short-l", "no-ring", "ring-no-well", "ring-same-nets",
         "psub-with-well", "ring-kind"])
 def test_record_refused(record, problem):
     with pytest.raises(RecordError, match=problem):

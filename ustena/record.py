@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import kit
 from .guardring import ISOLATED, KINDS as RING_KINDS
+from .switch import LEAST_L
 
 FORMAT = 1
 
@@ -145,6 +146,8 @@ def check_switch(record):
         raise RecordError(f"a switch sits in a pwell_iso ring, not {record['ring']!r}")
     if kit.MOS[record["device"]].polarity != "n":
         raise RecordError(f"a switch is an NMOS, not {record['device']}")
+    if record["l"] < LEAST_L - 1e-9:
+        raise RecordError(f"a switch takes L of at least {LEAST_L} um, not {record['l']}")
 
 
 def bank_keys(bits, fixed):
