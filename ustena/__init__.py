@@ -7,5 +7,6 @@ from .mirror import Mirror
 from .pair import Pair
 from .resarray import ResArray
 from .route import Route
+from .switch import Switch
 
-__all__ = ["Device", "Pair", "Mirror", "CapArray", "ResArray", "GuardRing", "Route"]
+__all__ = ["Device", "Pair", "Mirror", "CapArray", "ResArray", "Switch", "GuardRing", "Route"]
