@@ -41,7 +41,7 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - A 1:2:2 mirror has one gate net, so R B B C C reads as one device and passes. AA/BB and AABB/AABB land within one pitch of the centroid. MiM and resistor dummies have no gate.
      - serious
      - Units are told apart by drain (mirror), bit plate (bank) and terminals (string). The drawn sequence must equal the requested pattern slot for slot, and centroids must coincide within 5 nm. Dummy rules depend on the class.
-     - ``tests/test_audit_patched.py`` applies deliberate test bugs to a copy of the package and draws with the copy: a 1:2:2 mirror at R B B C C, a pair at AAAA/BBBB (the AA/BB case with 8 units), and a pair at AABB. Each fails the pattern audit, and ``signoff run --only lvs`` on the AABB copy passes, which is why the audit exists. ``tests/test_audit_bank.py::test_finding_4_bit_4_in_one_corner_fails_pattern`` applies ``tests/cases/caparray_bit4_corner.patch`` to a copy, draws a 5-bit bank with bit 4 gathered into a 4 × 4 block at one corner of the core, and requires the pattern audit to fail on point symmetry and on bit 4's centroid while the dummy audit passes.
+     - ``tests/test_audit_patched.py`` applies deliberate test bugs to a copy of the package and draws with the copy: a 1:2:2 mirror at R B B C C, a pair at AAAA/BBBB (the AA/BB case with 8 units), and a pair at AABB. Each fails the pattern audit, and ``signoff run --only lvs`` on the AABB copy passes, which is why the audit exists. ``tests/test_audit_bank.py::test_finding_4_bit_4_in_one_corner_fails_pattern`` applies ``tests/faults/bank_bit4_corner.patch`` to a copy, draws a 5-bit bank with bit 4 gathered into a 4 × 4 block at one corner of the core, and requires the pattern audit to fail on point symmetry and on bit 4's centroid while the dummy audit passes. The same patch is the fault ``bank_bit4_corner`` in ``signoff/primitives.toml``, which ``signoff run`` applies on every run.
    * - 5
      - The RC spread is 2.75:1, not 2.3:1.
      - MiM dw moves the 2 µm unit by +21.6 % and -18.7 %. With the card's resistor tc the RC product spans 0.605 to 1.661. The bank first planned (24 + 31 Cu) sits at code 0 with RC 14 % high at ss cold.
@@ -59,7 +59,7 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - With the body at vss, Ron × W is about 150 kΩ·µm, 100 times the ff hot value. An MSB switch sized at ff hot gives 0.3 rad of phase error. At ss with low passives (code 27 to 28), Q drops to about 1.6 and f3db to 10 to 11.5 MHz.
      - serious
      - Switches sit in an isolated p-well tied to vcm (Ron 10 times lower), with L ≥ 0.35 µm, and are sized at ss, -40 °C and 1.62 V for a bank phase error below 0.01 rad. A new locked corner ss_cold_low_rc and a new row holding f3db within ±5 % at every corner are added.
-     - not built yet: build step 7. The ac bench at ss_cold_low_rc will cover it, printing the code, each bit's phase error, the droop and f3db.
+     - The switch cell ``switch_iso`` (nfet_01v8_lvt, W 2 µm, L 0.35 µm, two fingers, in a pwell_iso ring with the p-well on vcm) passes DRC and LVS in ``signoff run signoff/primitives.toml``, and ``Switch`` refuses L below 0.35 µm. The ring audit checks the deep n-well, and the fault ``deep_nwell_removed`` shows that it finds a missing one, which LVS of the cell alone does not. Sizing the switches for 0.01 rad and the ac bench at ss_cold_low_rc are not built yet (build step 7).
    * - 8
      - The supply budget leaves nothing for the next release.
      - Four OTAs at 600 µA plus bias take 2.44 mA of the 2.5 mA, and the load-assist transconductor needs about 150 µA.
@@ -130,7 +130,7 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - A 6 × 8 bank drawn without both dummy rows still has a tied dummy at every row end, and a pattern string that names only the active units still matches. Both the dummy and the pattern audit pass.
      - serious
      - The bank's pattern string names every slot of the grid, the dummy ring included. The dummy audit requires a tied dummy at every slot of the ring, corners included.
-     - ``tests/test_audit_bank.py::test_finding_17_dummy_gone_from_the_middle_of_the_top_row`` deletes the dummy at column 5 of the top row of a 5-bit bank (7 × 11 grid) and requires the dummy audit to name the missing slot and the pattern audit to read the row as ``DDDDD-DDDDD``. Further cases remove a corner dummy, remove the whole top row and cut a dummy's plate tie.
+     - ``tests/test_audit_bank.py::test_finding_17_dummy_gone_from_the_middle_of_the_top_row`` deletes the dummy at column 5 of the top row of a 5-bit bank (7 × 11 grid) and requires the dummy audit to name the missing slot and the pattern audit to read the row as ``DDDDD-DDDDD``. Further cases remove a corner dummy, remove the whole top row and cut a dummy's plate tie. The fault ``bank_dummy_removed`` in ``signoff/primitives.toml`` patches CapArray to leave out the same dummy, and ``ustena check --audit-only`` must say that a dummy is missing.
    * - 18
      - A common-mode probe at the OTA's output pins cannot see CMFB2.
      - The divider and its error amplifier sit inside the OTA cell. The only common-mode path through a probe at the pins runs through the feedback network into the input pair, which rejects it. In the review's behavioural run that probe never crossed 0 dB, even with CMFB2 set unstable on its control line.
@@ -223,4 +223,4 @@ The column "Done" says what this change did with each.
      - The n-well must reach 0.4 µm outside and 1.03 µm inside the deep n-well edge, so the ring is at least 1.43 µm wide. Deep n-wells keep 6.3 µm apart. The ring audit's single loop rejects a two-loop ring.
      - serious
      - Draw the n-well ring across the deep n-well edge, hold a bank's switches in one tub, and split the ring audit by kind.
-     - See the switch cell's document.
+     - The n-well ring is 1.43 µm wide and reaches 0.40 µm outside and 1.03 µm inside the deep n-well's edge, which one grid step less fails in both decks. The ring audit reads a pwell_iso ring as two nested tap loops with the deep n-well under the inner one (``tests/test_audit_iso.py``). The switch cell holds one switch. Holding all of a bank's switches in one tub, as the deep n-well spacing of 6.3 µm asks, belongs to the filter's layout (build step 8). The bank switch's own document gives the sizes and rules.

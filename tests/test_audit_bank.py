@@ -6,7 +6,7 @@ import shutil
 import klayout.db as db
 import pytest
 
-from test_audit_patched import patched_build
+from test_audit_patched import FAULTS, patched_build
 from ustena import build, kit
 from ustena.audit import AuditError, audit
 from ustena.audit_bank import rule_problems, worst_offset
@@ -108,8 +108,9 @@ def test_two_bits_swapped_fails_pattern(bank3, tmp_path):
 
 def test_finding_4_bit_4_in_one_corner_fails_pattern(tmp_path):
     """Review findings 4 and 19: string and drawing agree, so only the bank's rules and the centroid catch it."""
-    _, folder = patched_build(tmp_path, "caparray_bit4_corner.patch",
-                              ["caparray", "cap_mim_m3_1", "--bits", "5", "--fixed", "14", "--name", "bank5"])
+    _, folder = patched_build(tmp_path, "bank_bit4_corner.patch",
+                              ["caparray", "cap_mim_m3_1", "--bits", "5", "--fixed", "14", "--name", "bank5"],
+                              FAULTS)
     found = verdicts(folder)
     assert found["dummy"].passed
     problems = found["pattern"].problems

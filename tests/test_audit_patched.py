@@ -12,13 +12,14 @@ from ustena.audit import audit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+FAULTS = ROOT / "tests" / "faults"
 
 
-def patched_build(tmp_path, patch, command):
-    """Copy the package, apply a deliberate test bug, and draw one cell with the copy's command."""
+def patched_build(tmp_path, patch, command, folder=CASES):
+    """Copy the package, apply a deliberate test bug from folder, and draw one cell with the copy's command."""
     source = tmp_path / "src"
     shutil.copytree(ROOT / "ustena", source / "ustena", ignore=shutil.ignore_patterns("__pycache__"))
-    applied = subprocess.run(["patch", "-p1", "-d", str(source), "-i", str(CASES / patch)],
+    applied = subprocess.run(["patch", "-p1", "-d", str(source), "-i", str(folder / patch)],
                              capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     project = tmp_path / "project"
