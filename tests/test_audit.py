@@ -1,5 +1,4 @@
 import json
-import shutil
 
 import klayout.db as db
 import pytest
@@ -10,6 +9,7 @@ from ustena.geometry import GeometryError, merged
 from ustena.mirror import Mirror
 from ustena.pair import UNIT_GAP, Pair
 from ustena.record import RecordError
+from cellcopy import cut_record, edited, garble_gds, rename_top_cell, verdicts
 
 
 @pytest.fixture(scope="module")
@@ -22,23 +22,6 @@ def pair4(tmp_path_factory):
 def mirror122(tmp_path_factory):
     out = tmp_path_factory.mktemp("mirror122")
     return build.cell(Mirror("pfet_01v8", ratio="1:2:2", centroid=True), "mirror122", out)
-
-
-def edited(folder, tmp_path, change=None):
-    """A copy of the cell folder under the same name, with one change made to its top cell."""
-    copy = tmp_path / folder.name
-    shutil.copytree(folder, copy)
-    if change:
-        gds = copy / f"{folder.name}.gds"
-        layout = db.Layout()
-        layout.read(str(gds))
-        change(layout, layout.cell(folder.name))
-        layout.write(str(gds))
-    return copy
-
-
-def verdicts(folder):
-    return {verdict.audit: verdict for verdict in audit(folder)}
 
 
 def dbu(microns):
@@ -205,12 +188,6 @@ def remove_record(folder):
     (folder / f"{folder.name}.json").unlink()
 
 
-def cut_record(folder):
-    path = folder / f"{folder.name}.json"
-    text = path.read_text()
-    path.write_text(text[:len(text) // 2])
-
-
 def rename_in_record(folder):
     path = folder / f"{folder.name}.json"
     record = json.loads(path.read_text())
@@ -219,18 +196,6 @@ def rename_in_record(folder):
 
 def remove_gds(folder):
     (folder / f"{folder.name}.gds").unlink()
-
-
-def garble_gds(folder):
-    (folder / f"{folder.name}.gds").write_bytes(b"\x00\x06\x00\x02\x00\x03not a stream")
-
-
-def rename_top_cell(folder):
-    gds = folder / f"{folder.name}.gds"
-    layout = db.Layout()
-    layout.read(str(gds))
-    layout.cell(folder.name).name = "other"
-    layout.write(str(gds))
 
 
 @pytest.mark.parametrize("spoil, error, message", [

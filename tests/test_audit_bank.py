@@ -13,6 +13,7 @@ from ustena.audit_bank import rule_problems, worst_offset
 from ustena.caparray import CapArray
 from ustena.geometry import GeometryError
 from ustena.record import RecordError
+from cellcopy import edited, verdicts
 
 
 @pytest.fixture(scope="module")
@@ -23,21 +24,6 @@ def bank3(tmp_path_factory):
 @pytest.fixture(scope="module")
 def bank5(tmp_path_factory):
     return build.cell(CapArray(bits=5, fixed=14), "bank5", tmp_path_factory.mktemp("bank5"))
-
-
-def verdicts(folder):
-    return {verdict.audit: verdict for verdict in audit(folder)}
-
-
-def edited(folder, tmp_path, change):
-    copy = tmp_path / folder.name
-    shutil.copytree(folder, copy)
-    gds = copy / f"{folder.name}.gds"
-    layout = db.Layout()
-    layout.read(str(gds))
-    change(layout, layout.cell(folder.name))
-    layout.write(str(gds))
-    return copy
 
 
 def units_by_place(cell):

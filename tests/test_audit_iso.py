@@ -1,7 +1,6 @@
 """The ring audit of a pwell_iso ring, on a switch and on a ring alone, each fault drawn into a copy of the GDS."""
 
 import json
-import shutil
 
 import klayout.db as db
 import pytest
@@ -12,6 +11,7 @@ from ustena.geometry import merged
 from ustena.guardring import GuardRing
 from ustena.pair import RING_CLEARANCE
 from ustena.switch import Switch
+from cellcopy import edited, verdicts
 
 
 @pytest.fixture(scope="module")
@@ -22,23 +22,6 @@ def switch(tmp_path_factory):
 @pytest.fixture(scope="module")
 def ring_alone(tmp_path_factory):
     return build.cell(GuardRing("pwell_iso", 6, 4), "ri", tmp_path_factory.mktemp("ring"))
-
-
-def edited(folder, tmp_path, change=None):
-    """A copy of the cell folder under the same name, with one change made to its top cell."""
-    copy = tmp_path / folder.name
-    shutil.copytree(folder, copy)
-    if change:
-        gds = copy / f"{folder.name}.gds"
-        layout = db.Layout()
-        layout.read(str(gds))
-        change(layout, layout.cell(folder.name))
-        layout.write(str(gds))
-    return copy
-
-
-def verdicts(folder):
-    return {verdict.audit: verdict for verdict in audit(folder)}
 
 
 def ring_of(folder, tmp_path, change):

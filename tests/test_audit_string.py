@@ -1,10 +1,6 @@
 """Review finding 4 for the resistor string: segments told apart by their terminals, dummies by both ends on vss."""
 
 import json
-import os
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -16,9 +12,10 @@ from ustena.cli import main
 from ustena.geometry import GeometryError
 from ustena.resarray import ResArray
 from ustena.record import RecordError
+from test_audit_patched import patched_build
+from cellcopy import cut_record, edited, garble_gds, rename_top_cell, verdicts
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -37,26 +34,6 @@ def res5_taps(tmp_path_factory):
 def res3_parallel(tmp_path_factory):
     out = tmp_path_factory.mktemp("res3p")
     return build.cell(ResArray(segments=3, connection="parallel", dummies=0), "res3p", out)
-
-
-def verdicts(folder):
-    return {verdict.audit: verdict for verdict in audit(folder)}
-
-
-def edited(folder, tmp_path, change=None, record=None):
-    """A copy of the cell folder under the same name, with one change to its top cell or its record."""
-    copy = tmp_path / folder.name
-    shutil.copytree(folder, copy)
-    if change:
-        gds = copy / f"{folder.name}.gds"
-        layout = db.Layout()
-        layout.read(str(gds))
-        change(layout, layout.cell(folder.name))
-        layout.write(str(gds))
-    if record:
-        path = copy / f"{folder.name}.json"
-        path.write_text(json.dumps(dict(json.loads(path.read_text()), **record)))
-    return copy
 
 
 def segments(cell):
@@ -93,23 +70,8 @@ def test_check_audit_only_prints_three_passes(res8, monkeypatch, capsys):
 
 # patched copies: a deliberate bug each, drawn by the copy's own command
 
-def patched_build(tmp_path, patch, command):
-    source = tmp_path / "src"
-    shutil.copytree(ROOT / "ustena", source / "ustena", ignore=shutil.ignore_patterns("__pycache__"))
-    applied = subprocess.run(["patch", "-p1", "-d", str(source), "-i", str(CASES / patch)],
-                             capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    project = tmp_path / "project"
-    project.mkdir()
-    env = dict(os.environ, PYTHONPATH=str(source))
-    drawn = subprocess.run([sys.executable, "-m", "ustena.cli"] + command + ["--out", "build"],
-                           cwd=project, env=env, capture_output=True, text=True, timeout=300)
-    assert drawn.returncode == 0, drawn.stderr
-    return project / drawn.stdout.split()[-1]
-
-
 def test_dummy_tied_to_a_fails(tmp_path):
-    folder = patched_build(tmp_path, "resarray_dummy_on_a.patch",
+    _, folder = patched_build(tmp_path, "resarray_dummy_on_a.patch",
                            ["resarray", "res_xhigh_po", "--segments", "8", "--dummies", "--name", "res8"])
     found = verdicts(folder)
     assert found["ring"].passed
@@ -119,7 +81,7 @@ def test_dummy_tied_to_a_fails(tmp_path):
 
 
 def test_taps_swapped_fails(tmp_path):
-    folder = patched_build(tmp_path, "resarray_taps_swapped.patch",
+    _, folder = patched_build(tmp_path, "resarray_taps_swapped.patch",
                            ["resarray", "res_xhigh_po", "--segments", "8", "--taps", "--name", "res8t"])
     found = verdicts(folder)
     assert found["ring"].passed and found["dummy"].passed
@@ -221,27 +183,9 @@ def remove(suffix):
     return spoil
 
 
-def cut_record(folder):
-    path = folder / f"{folder.name}.json"
-    text = path.read_text()
-    path.write_text(text[:len(text) // 2])
-
-
 def bad_pattern(folder):
     path = folder / f"{folder.name}.json"
     path.write_text(json.dumps(dict(json.loads(path.read_text()), pattern="DRRRRRRRD")))
-
-
-def garble_gds(folder):
-    (folder / f"{folder.name}.gds").write_bytes(b"\x00\x06\x00\x02\x00\x03not a stream")
-
-
-def rename_top_cell(folder):
-    gds = folder / f"{folder.name}.gds"
-    layout = db.Layout()
-    layout.read(str(gds))
-    layout.cell(folder.name).name = "other"
-    layout.write(str(gds))
 
 
 def segment_outside_every_cell(folder):

@@ -166,13 +166,9 @@ class MimCell:
 
     def __init__(self, drawing, gds_path):
         self.cell = drawing.device(gds_path)
-        layout = drawing.layout
 
         def boxes(spec):
-            index = layout.find_layer(*spec)
-            if index is None:
-                return []
-            return [Box.of(shape.dbbox()) for shape in self.cell.shapes(index).each()]
+            return drawing.boxes(self.cell, spec)
 
         plates, caps = boxes(kit.MET3), boxes(kit.CAPM)
         if len(plates) != 1 or len(caps) != 1:

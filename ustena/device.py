@@ -88,13 +88,9 @@ class MosCell:
 
     def __init__(self, drawing, gds_path):
         self.cell = drawing.device(gds_path)
-        layout = drawing.layout
 
         def boxes(spec):
-            index = layout.find_layer(*spec)
-            if index is None:
-                return []
-            return [Box.of(shape.dbbox()) for shape in self.cell.shapes(index).each()]
+            return drawing.boxes(self.cell, spec)
 
         diffs = boxes(kit.DIFF)
         if len(diffs) != 1:

@@ -107,6 +107,13 @@ class Drawing:
             self.devices[key] = cell
         return self.devices[key]
 
+    def boxes(self, cell, spec):
+        """Boxes of one layer drawn in cell itself, in microns."""
+        index = self.layout.find_layer(*spec)
+        if index is None:
+            return []
+        return [Box.of(shape.dbbox()) for shape in cell.shapes(index).each()]
+
     def place(self, cell, x, y):
         trans = db.DCplxTrans(1, 0, False, kit.snap(x), kit.snap(y))
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))

@@ -95,13 +95,9 @@ class SegmentCell:
 
     def __init__(self, drawing, gds_path):
         self.cell = drawing.device(gds_path)
-        layout = drawing.layout
 
         def boxes(spec):
-            index = layout.find_layer(*spec)
-            if index is None:
-                return []
-            return [Box.of(shape.dbbox()) for shape in self.cell.shapes(index).each()]
+            return drawing.boxes(self.cell, spec)
 
         pads = sorted(boxes(kit.MET1), key=lambda box: box.cy)
         if len(pads) != 2:
