@@ -1,17 +1,14 @@
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from spice import SimulationFailed, batch
+
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "mirror.sp"
 FIGURE = re.compile(r"\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*")
 DEVICE = "sky130_fd_pr__pfet_01v8"
-
-
-class SimulationFailed(RuntimeError):
-    pass
 
 
 # the kit's combined library at tt, as signoff loads it, and far quicker to read than sky130.lib.spice
@@ -31,18 +28,9 @@ def models():
 
 def run(deck, folder):
     """Figures printed by an ngspice batch run, as floats by name."""
-    path = folder / "deck.sp"
-    path.write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-
-    # the timeout only guards against a hang
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=600)
-    if result.returncode != 0:
-        raise SimulationFailed(result.stdout[-2000:] + result.stderr[-2000:])
-
+    stdout = batch(deck, folder)
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         match = FIGURE.fullmatch(line)
         if match:
             figures[match.group(1)] = float(match.group(2))

@@ -2,20 +2,17 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from spice import SimulationFailed, batch
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "res_temp.sp"
 FIGURE = re.compile(r"r_ohm\((-?\d+)\) = ([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)")
 TEMPERATURES = (-40, 27, 85)
 SPREAD_LIMIT = 0.01
 HAND_LIMIT = 0.01
-
-
-class SimulationFailed(RuntimeError):
-    pass
 
 
 def card():
@@ -37,16 +34,7 @@ def hand_figure(l=2.0, w=0.35, rho=2000.0):
 
 def run(deck, folder):
     """{temperature: R} printed by an ngspice batch run."""
-    path = folder / "deck.sp"
-    path.write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-
-    # the timeout only guards against a hang
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=600)
-    if result.returncode != 0:
-        raise SimulationFailed(result.stdout[-2000:] + result.stderr[-2000:])
-    return {int(match.group(1)): float(match.group(2)) for match in FIGURE.finditer(result.stdout)}
+    return {int(match.group(1)): float(match.group(2)) for match in FIGURE.finditer(batch(deck, folder))}
 
 
 def spread(values):
