@@ -12,6 +12,7 @@ from ustena.layout import Box, Drawing
 from ustena.netlist import netlist
 from ustena.record import RecordError, check
 from ustena.switch import LEAST_L, Switch
+from test_cli import check as check_cell
 
 SWITCH = {"format": 1, "primitive": "switch", "cell": "sw", "device": "nfet_01v8_lvt", "w": 2.0, "l": 0.35,
           "nf": 2, "ring": "pwell_iso",
@@ -183,14 +184,6 @@ def labels(gds, name):
 def test_ports_are_labelled_on_metal(built):
     assert labels(built / "sw" / "sw.gds", "sw") == {"d": kit.MET2, "g": kit.MET2, "s": kit.MET2,
                                                      "vcm": kit.MET1, "vdd": kit.MET1}
-
-
-def check_cell(argv, cwd, monkeypatch):
-    monkeypatch.chdir(cwd)
-    try:
-        return main(["check"] + argv)
-    except SystemExit as exit:
-        return exit.code
 
 
 def test_check_audit_only_passes(built, monkeypatch, capsys):
