@@ -90,11 +90,7 @@ class Extraction:
             self.l2n.register(region, name)
         self.l2n.register(gate, "gate")
 
-        texts = {}
-        for name, spec in LABELLED.items():
-            index = layout.find_layer(*kit.LABEL[spec])
-            texts[name] = db.Texts(cell.shapes(index)) if index is not None else db.Texts()
-            self.l2n.register(texts[name], f"{name}.label")
+        texts = register_labels(self.l2n, layout, cell)
 
         extractor = db.DeviceExtractorMOS3Transistor("MOS")
         self.l2n.extract_devices(extractor, {"SD": self.regions["sd"], "G": gate, "P": self.regions["poly"]})
@@ -137,6 +133,16 @@ class Extraction:
     def net_at(self, region_name, point):
         """Name of the net on the named layer at a point in dbu."""
         return net_name(self.l2n.probe_net(self.regions[region_name], point))
+
+
+def register_labels(l2n, layout, cell):
+    """The top cell's labels on each labelled metal, registered with l2n; {layer name: texts}."""
+    texts = {}
+    for name, spec in LABELLED.items():
+        index = layout.find_layer(*kit.LABEL[spec])
+        texts[name] = db.Texts(cell.shapes(index)) if index is not None else db.Texts()
+        l2n.register(texts[name], f"{name}.label")
+    return texts
 
 
 def net_name(net):

@@ -5,8 +5,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from . import kit
-from .audit import CONDUCTORS, LABELLED, ROW_TOLERANCE, SIZE_TOLERANCE, STACK, AuditError, Unit, Verdict, \
-    end_dummies, net_name, ring
+from .audit import CONDUCTORS, ROW_TOLERANCE, SIZE_TOLERANCE, STACK, AuditError, Unit, Verdict, \
+    end_dummies, net_name, register_labels, ring
 from .record import string_joints
 
 # the poly heads take the place of the MOS stack's poly, and a string has no diffusion
@@ -37,11 +37,7 @@ class StringExtraction:
         body = poly & marker
         self.l2n.register(body, "body")
 
-        texts = {}
-        for name, spec in LABELLED.items():
-            index = layout.find_layer(*kit.LABEL[spec])
-            texts[name] = db.Texts(cell.shapes(index)) if index is not None else db.Texts()
-            self.l2n.register(texts[name], f"{name}.label")
+        texts = register_labels(self.l2n, layout, cell)
 
         # the sheet value only sets R, which the audit does not judge
         extractor = db.DeviceExtractorResistor("RES", 1.0)

@@ -77,6 +77,19 @@ def draw_ring(drawing, kind, hole, net):
     return ring
 
 
+def enclose(drawing, kind, content, clearance, net, rails, tracks):
+    """A ring round content with the rails tied to its two sides, then every track and the ring labelled."""
+    ring = draw_ring(drawing, kind, content.grown(clearance), net)
+    for rail in rails:
+        for x in (ring.centre.x0, ring.centre.x1):
+            rail.reach(x)
+            drawing.via1(x, rail.position)
+    for track in tracks:
+        drawing.label(track.layer, track.net, track.box())
+    drawing.label(kit.MET1, net, ring.side("bottom"))
+    return ring
+
+
 def snapped(box):
     return Box(kit.snap(box.x0), kit.snap(box.y0), kit.snap(box.x1), kit.snap(box.y1))
 

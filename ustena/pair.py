@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import kit
 from .device import UNIT_L, UNIT_NF, UNIT_W, Device, MosCell, draw_devices, wire
-from .guardring import check_kind, draw_ring, well_kind
+from .guardring import check_kind, enclose, well_kind
 from .layout import Box, Drawing
 from .route import Route
 
@@ -162,12 +162,5 @@ def draw_rows(cell, outdir, size, rows, dummies, ring_kind, letters, signal_nets
     content = Box(0, 0, right, y - ROW_GAP)
     for track in route.tracks.values():
         content = content.union(track.box())
-    ring = draw_ring(drawing, ring_kind, content.grown(RING_CLEARANCE), body)
-    for rail in rails:
-        for x in (ring.centre.x0, ring.centre.x1):
-            rail.reach(x)
-            drawing.via1(x, rail.position)
-    for track in route.tracks.values():
-        drawing.label(track.layer, track.net, track.box())
-    drawing.label(kit.MET1, body, ring.side("bottom"))
+    enclose(drawing, ring_kind, content, RING_CLEARANCE, body, rails, route.tracks.values())
     return drawing

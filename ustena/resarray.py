@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit, magic
-from .guardring import check_kind, draw_ring
+from .guardring import check_kind, enclose
 from .layout import Box, Drawing
 from .record import string_joints, string_slots
 from .route import Route
@@ -177,12 +177,5 @@ def draw_string(drawing, segment, request):
     content = Box(0, 0, width, rail_top.position + half)
     for line in route.tracks.values():
         content = content.union(line.box())
-    ring = draw_ring(drawing, RING, content.grown(RING_CLEARANCE), body)
-    for rail in (rail_top, rail_bottom):
-        for x in (ring.centre.x0, ring.centre.x1):
-            rail.reach(x)
-            drawing.via1(x, rail.position)
-    for line in route.tracks.values():
-        drawing.label(line.layer, line.net, line.box())
-    drawing.label(kit.MET1, body, ring.side("bottom"))
+    enclose(drawing, RING, content, RING_CLEARANCE, body, (rail_top, rail_bottom), route.tracks.values())
     return drawing
