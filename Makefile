@@ -7,7 +7,7 @@ OUT ?= build
 PRIMITIVES = dev_s dev_m dev_l pair4_n pair8_n pair8_p pair16_n mirror11_n mirror122_p mirror144_n \
 	caparray3 caparray4 caparray5 res4 res8 res12 switch_iso ring_s ring_m ring_l
 
-.PHONY: venv primitives pictures test signoff clean $(PRIMITIVES)
+.PHONY: venv primitives design pictures test signoff clean $(PRIMITIVES)
 
 venv: $(VENV)/bin/ustena
 
@@ -60,6 +60,12 @@ res8:
 	$(USTENA) resarray res_xhigh_po --segments 8 --l 2 --dummies 1 --name $@ --out $(OUT)
 res12:
 	$(USTENA) resarray res_xhigh_po --segments 12 --l 2 --dummies 1 --name $@ --out $(OUT)
+
+# the filter's design table, the comparison with the reference values and the tuning study
+design: | $(VENV)/bin/ustena
+	$(PYTHON) -m ustena.design
+	$(PYTHON) -m ustena.reference
+	$(PYTHON) -m ustena.tune --study
 
 # one PNG a cell, beside its GDS, for looking at a change
 pictures:

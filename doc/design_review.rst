@@ -29,7 +29,7 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - The loop resistors of *Design of Low-pass Anti-aliasing Filter with Variable Bandwidth* put ωp2 1.5 % high and Q at 3.24 to 3.29, which is 0.6 dB of gain error near 19 MHz. A 0.1 % shift of the zero moves the gain by more than 0.2 dB near the notch, so a 0.2 dB test rejects every mapping.
      - serious
      - Compare ωp1, ωp2, Q and ωz within 3 %, and require the chosen mapping to fit better than the next best one.
-     - not built yet: build step 4. The mapping test will cover it. It must pass on the chosen mapping and fail with R4 and R8 swapped.
+     - ``tests/test_reference.py::test_chosen_mapping_within_three_percent`` places the reference's values on the chosen mapping with ideal amplifiers and reads ωp1 +0.89 %, ωp2 +1.47 %, Q +2.40 % and ωz -1.40 % from the circuit's poles and notch. ``test_r4_and_r8_swapped_fail`` gives Q = 0.62 with R4 and R8 exchanged. ``test_chosen_beats_the_next_best_clearly`` holds the best mapping's RMS element error, 4.1 %, against the next best one's, 8.2 %. The report is *Comparison with the reference values*, written by ``python -m ustena.reference``.
    * - 3
      - An s_xfer model taken from H(s) cannot hold 0.5 dB.
      - At 28.4 MHz, where the gain is still above -40 dB, a 0.25 % shift of the zero or a 0.2 % shift of RC costs 0.5 dB.
@@ -47,13 +47,13 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - MiM dw moves the 2 µm unit by +21.6 % and -18.7 %. With the card's resistor tc the RC product spans 0.605 to 1.661. The bank first planned (24 + 31 Cu) sits at code 0 with RC 14 % high at ss cold.
      - serious
      - Every corner lands on a code from 1 to 30 (a new locked row). The first sizing, Cfix near 17 Cu and 29 Cu typical, still fell short (finding 15).
-     - not built yet: build steps 4 and 7. Tuner tests with the replica resistor scaled by the card's tc at -40 °C and 85 °C (step 4) and the tuning_code row at every corner (step 7) will cover it.
+     - ``tests/test_tune.py::test_card_tc_code_matches_card`` tunes ss_cold at -40 °C and ff_hot at 85 °C with the resistance scaled by the card's body coefficient (codes 2 and 29), and ``test_corner_code_matches_card`` tunes all six locked corners (codes 5 to 24), each equal to the card's prediction. The tuning_code row of the filter is not built yet (build step 7).
    * - 6
      - ngspice gives res_xhigh_po no temperature coefficient.
      - The model gives 42 403 Ω at -40 °C and 42 396 Ω at 85 °C. ss_cold and ss_hot tune to the same code, and no corner exercises the temperature axis of the tuner.
      - serious
      - Size the bank from the card, run a study outside CI with the card's tc, and state the model's limit in the datasheet.
-     - ``benches/res_temp.sp`` prints one 2 µm res_xhigh_po_0p35 segment at -40, 27 and 85 °C with the combined library that signoff loads: 14532.6, 14538.4 and 14522.4 Ω, so the finding holds for that library, and ``tests/test_res_temp.py`` runs the deck. The kit's second library (``libs.tech/ngspice``) does apply a coefficient (13278.9, 12014.9 and 11144.4 Ω), which is what the review of build step 3 saw (R8). The recorded run of the temperature study is not built yet (build step 4).
+     - ``benches/res_temp.sp`` prints one 2 µm res_xhigh_po_0p35 segment at -40, 27 and 85 °C with the combined library that signoff loads: 14532.6, 14538.4 and 14522.4 Ω, so the finding holds for that library, and ``tests/test_res_temp.py`` runs the deck. The kit's second library (``libs.tech/ngspice``) does apply a coefficient (13278.9, 12014.9 and 11144.4 Ω), which is what the review of build step 3 saw (R8). The temperature study (*Tuning study with the card's temperature coefficient*, written by ``python -m ustena.tune --study`` and compared with a fresh run in ``tests/test_tune.py``) takes each set of passives to -40 °C and 85 °C with the card's body coefficient, and every case lands on a code from 2 to 29. The datasheet that states this limit of the model is not written yet.
    * - 7
      - Bank switches are in weak inversion at ss, 1.62 V, -40 °C.
      - With the body at vss, Ron × W is about 150 kΩ·µm, 100 times the ff hot value. An MSB switch sized at ff hot gives 0.3 rad of phase error. At ss with low passives (code 27 to 28), Q drops to about 1.6 and f3db to 10 to 11.5 MHz.
@@ -83,7 +83,7 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - The error reaches a whole step, 4 % near code 1.
      - minor
      - The threshold is offset by half a step, and the code is printed and held to 1 to 30.
-     - not built yet: build step 4. Tuner tests at step midpoints and beyond both ends of the range will cover it.
+     - ``tests/test_tune.py::test_ideal_search_rounds_to_nearest`` runs the search with ideal elements and the time constant 0.02 of a step below and above the midpoints before codes 1, 16, 30 and 31, and gets the lower and the upper code. ``test_ideal_search_past_the_ends`` asks for codes -0.6 and 31.6 and gets 0 and 31, printed as they are. The replica's fixed part is half a unit short, which sets the threshold half a step off.
    * - 12
      - The loop rows cannot be met in a lossless integrator.
      - β at 100 kHz is about -44 dB, so 50 dB of loop gain would take 94 dB of OTA gain. CMFB1's loop lies inside the extracted cell.
@@ -118,7 +118,7 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - With Cfix = 17 Cu and 29 Cu typical, ss cold (RC 1.661) needs 29/1.661 = 17.5 Cu, which is code 0, and ff hot (RC 0.605) needs 29/0.605 = 47.9 Cu, which is code 31. Codes 1 to 30 span only 47/18 = 2.61:1 against the card's 2.75:1. The simulated corners (0.691 to 1.398) stay inside the range because ngspice gives res_xhigh_po no temperature coefficient, so no row shows the fault.
      - serious
      - Codes 1 to 30 must cover the card's spread with half a step to spare at each end. That needs 1.661 (Cfix + 0.5) ≤ 0.605 (Cfix + 30.5), so Cfix can be at most 16.7 Cu. The bank uses Cfix = 14 Cu with its parasitics counted and 26 Cu typical (code 12). The card then asks for codes 1.7 to 29.0 and the simulated corners for codes 4.6 to 23.6. The temperature study fails when any of its cases needs a code outside 1 to 30.
-     - not built yet: build steps 4 and 7. The temperature study, which tunes with the card's tc at -40 °C and 85 °C and fails outside codes 1 to 30 (step 4), and the tuning_code row at every corner (step 7) will cover it. Pending rows ``ustena:study:resistor_tc`` and ``ustena:tune:search``.
+     - ``python -m ustena.design`` refuses a bank for which any locked corner, with the card's body coefficient, needs a code outside 0.5 to 30.5. With the card's own terms the corners need codes 1.84 (ss_cold) to 28.71 (ff_hot), and ``tests/test_design.py::test_fixed_part_bound`` and ``test_typical_code_bounds`` pass 16 fixed units and typical codes 10 and 12, and refuse 17 fixed units and typical codes 9 and 13. The temperature study (finding 6) lands on codes 2 to 29. The tuning_code row of the filter is not built yet (build step 7), and stands under ``filter:*``.
    * - 16
      - The summing output stage can ring near 200 MHz while every row passes.
      - The stage has resistive feedback only. About 17 kΩ at its virtual ground against 100 fF of OTA input and wiring capacitance is a pole near 1/(2π × 17 kΩ × 100 fF) = 94 MHz inside the loop, and a 1 GHz OTA then crosses unity loop gain near 200 MHz with about 25° of phase margin. The loop bench probes only the first-order section, the ac bench stops at 100 MHz and SNDR counts only 0.5 to 50 MHz, so no bench would see the ringing.
@@ -211,16 +211,43 @@ The column "Done" says what this change did with each.
      - A 2 µm segment at tt read 13.28 kΩ at −40 °C, 12.01 kΩ at 27 °C and 11.14 kΩ at 85 °C in the reviewer's run, against finding 6.
      - serious
      - Drop the note that the model has no coefficient and work the corner span again.
-     - Both were right about different libraries. The combined library, which signoff loads, gives 14532.6, 14538.4 and 14522.4 Ω (``benches/res_temp.sp``), and the second library of the kit gives the reviewer's figures. The finding 6 row above and the resistor string's document say so. What it means for the bank's sizing and the temperature study belongs to build step 4.
+     - Both were right about different libraries. The combined library, which signoff loads, gives 14532.6, 14538.4 and 14522.4 Ω (``benches/res_temp.sp``), and the second library of the kit gives the reviewer's figures. The finding 6 row above and the resistor string's document say so. Build step 4 sizes the bank and runs the temperature study with the card's body coefficient on top of what ngspice simulates (finding 15's row).
    * - R9
      - The 0p35 model moves only about ±6 % at the resistor corners.
      - At 27 °C the segment read 12.75 kΩ high and 11.28 kΩ low, and the MiM unit 9.30, 11.01 and 7.50 fF. The simulated RC then spans 0.700 to 1.385.
      - minor
      - Name the model that Magic extracts and carry its figures.
-     - Carried to build step 4, where the bank is sized against the tuning range. Pending row ``ustena:tune:search``.
+     - signoff loads the combined library, whose corners move the segment by ±15 % of its body and ±12.5 % of its heads, and the MiM unit to 11.24 fF and 7.52 fF. The bank is sized against that library's card in build step 4 (finding 15's row), and the tuner simulates with it.
    * - R10
      - The isolated p-well ring is incomplete.
      - The n-well must reach 0.4 µm outside and 1.03 µm inside the deep n-well edge, so the ring is at least 1.43 µm wide. Deep n-wells keep 6.3 µm apart. The ring audit's single loop rejects a two-loop ring.
      - serious
      - Draw the n-well ring across the deep n-well edge, hold a bank's switches in one tub, and split the ring audit by kind.
      - The n-well ring is 1.43 µm wide and reaches 0.40 µm outside and 1.03 µm inside the deep n-well's edge, which one grid step less fails in both decks. The ring audit reads a pwell_iso ring as two nested tap loops with the deep n-well under the inner one (``tests/test_audit_iso.py``). The switch cell holds one switch. Holding all of a bank's switches in one tub, as the deep n-well spacing of 6.3 µm asks, belongs to the filter's layout (build step 8). The bank switch's own document gives the sizes and rules.
+
+Findings of build step 4
+------------------------
+
+Synthesis and the tuning stand-in turned up three things that the plan did not foresee.
+None eased a limit, and each is handled as the last column says.
+
+.. list-table:: Table 4. Findings of build step 4
+   :header-rows: 1
+   :widths: 3 20 35 40
+
+   * - No.
+     - Finding
+     - Case
+     - Done
+   * - S1
+     - The plan's Q rise for a slow amplifier is twice what this filter shows.
+     - The plan gives roughly 4Qωp2/ωt, 21 % for a 1 GHz amplifier. The circuit solver gives +12.0 % for the node-scaled filter, close to 2Qωp2/ωt (10.5 %), because a fully differential loop has two integrators and no inverter.
+     - ``tests/test_synth.py::test_unpredistorted_q_rises_as_by_hand`` holds the solver to 2Qωp2/ωt within 25 %. Predistortion solves for the circuit's own pole pair, so it does not depend on either rule (*Filter synthesis*, section Predistortion).
+   * - S2
+     - Poly CD moves no resistor.
+     - The card widens res_xhigh_po by twice sw_polycd, which the ss and ff corners move by 5.5e-9, but it adds that figure in metres to a width in microns. ngspice gives the same segment at tt, ss and ff (3548.3 Ω), against 3.9 % had the width moved.
+     - ``ustena/cards.py`` follows the card as written, and ``tests/test_tune.py`` holds the simulated string to the card's figure at every corner.
+   * - S3
+     - A tuner replica of one segment follows its own mismatch.
+     - One 0.35 µm × 0.51 µm segment mismatches by about 11 % (one standard deviation) by the kit's term, so one sample tuned to code 14 against 12.
+     - The replica is a string of 64 segments, about 1.4 %, and the design table names its length. ``tests/test_tune.py::test_mismatch_sample`` requires a sample within one code of tt.

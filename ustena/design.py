@@ -1,0 +1,239 @@
+"""The filter's design table: one TOML file that the schematic, the layout and the benches read."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cards, synth
+from .synth import AMPLIFIERS, CAPACITORS, RESISTORS
+
+FORMAT = 1
+PATH = Path(__file__).resolve().parent.parent / "blocks" / "filter_design.toml"
+
+SECTIONS = {
+    "response": {"wz_rad_s": float, "wp1_rad_s": float, "wp2_rad_s": float, "q": float,
+                 "wp2_design_rad_s": float, "q_design": float, "amplifier_ugf_hz": float},
+    "bank": {"device": str, "unit_w_um": float, "unit_l_um": float, "unit_f": float, "fixed_units": int,
+             "bits": int, "typical_code": int},
+    "segment": {"device": str, "w_um": float, "l_um": float, "ohm": float},
+    "tuning": {"replica_segments": int, "tau_s": float, "capacitor_factor": float, "source": str},
+}
+RESISTOR_KEYS = {"name": str, "stage": str, "source": str, "sink": str, "crossed": bool, "segments": int,
+                 "ideal_ohm": float}
+CAPACITOR_KEYS = {"name": str, "stage": str, "source": str, "sink": str}
+AMPLIFIER_KEYS = {"name": str, "stage": str, "input": str, "output": str}
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Design:
+    response: dict
+    bank: dict
+    segment: dict
+    tuning: dict
+    resistors: tuple
+    capacitors: tuple
+    amplifiers: tuple
+    figures: dict
+
+    @property
+    def typical_farad(self):
+        return (self.bank["fixed_units"] + self.bank["typical_code"]) * self.bank["unit_f"]
+
+    def segments(self):
+        """{resistor: segment count}."""
+        return {row["name"]: row["segments"] for row in self.resistors}
+
+
+def typed(table, keys, where):
+    """The table's entries, checked against {key: type}; a float may be written as an integer."""
+    if not isinstance(table, dict):
+        raise DesignError(f"{where} must be a table")
+    missing = [key for key in keys if key not in table]
+    if missing:
+        raise DesignError(f"{where} lacks {', '.join(missing)}")
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise DesignError(f"{where} holds unknown keys {', '.join(unknown)}")
+    for key, kind in keys.items():
+        value = table[key]
+        accepted = (int, float) if kind is float else kind
+        if isinstance(value, bool) != (kind is bool) or not isinstance(value, accepted):
+            raise DesignError(f"{where}: {key} must be {kind.__name__}, not {value!r}")
+        if kind in (int, float) and not (math.isfinite(value) and value >= 0):
+            raise DesignError(f"{where}: {key} must be finite and not negative, not {value!r}")
+    return dict(table)
+
+
+def rows(table, name, keys, expected):
+    """The array of tables [[name]], checked row by row and against the topology's (name, stage, nodes...)."""
+    found = table.get(name)
+    if not isinstance(found, list) or not found:
+        raise DesignError(f"the design table has no [[{name}]] rows")
+    checked = tuple(typed(row, keys, f"[[{name}]] row {number}") for number, row in enumerate(found, 1))
+    fields = [key for key in keys if key not in ("segments", "ideal_ohm")]
+    got = [tuple(row[key] for key in fields) for row in checked]
+    if got != [tuple(entry) for entry in expected]:
+        raise DesignError(f"the [[{name}]] rows do not follow the filter's topology: {', '.join(row[0] for row in got)}")
+    return checked
+
+
+def load(path=PATH):
+    """The design table at path, whole and checked; DesignError names what is wrong."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DesignError(f"can't read the design table {path}: {error.strerror}") from None
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"the design table {path} is not TOML: {error}") from None
+
+    if table.get("format") != FORMAT:
+        raise DesignError(f"{path}: format {table.get('format')!r} is not {FORMAT}")
+    try:
+        sections = {name: typed(table.get(name), keys, f"[{name}]") for name, keys in SECTIONS.items()}
+        resistors = rows(table, "resistor", RESISTOR_KEYS, RESISTORS)
+        capacitors = rows(table, "capacitor", CAPACITOR_KEYS, CAPACITORS)
+        amplifiers = rows(table, "amplifier", AMPLIFIER_KEYS, AMPLIFIERS)
+        figures = table.get("figures")
+        if not isinstance(figures, dict) or not figures:
+            raise DesignError("[figures] is missing")
+    except DesignError as error:
+        raise DesignError(f"{path}: {error}") from None
+
+    for row in resistors:
+        if row["segments"] < 1:
+            raise DesignError(f"{path}: {row['name']} has no segment")
+    for section, key in (("bank", "bits"), ("bank", "fixed_units"), ("segment", "l_um"), ("segment", "ohm"),
+                         ("bank", "unit_f"), ("tuning", "replica_segments"), ("tuning", "tau_s")):
+        if not sections[section][key] > 0:
+            raise DesignError(f"{path}: [{section}] {key} must be positive")
+    if not 0 < sections["bank"]["typical_code"] < 2 ** sections["bank"]["bits"]:
+        raise DesignError(f"{path}: the typical code is outside the bank")
+    return Design(**sections, resistors=resistors, capacitors=capacitors, amplifiers=amplifiers, figures=figures)
+
+
+# the bank of the plan: 14 fixed units with their parasitics, 26 units at the typical code
+BANK = {"device": cards.MIM_DEVICE, "unit_w_um": 2.0, "unit_l_um": 2.0, "fixed_units": 14, "bits": 5, "typical_code": 12}
+
+# one segment's mismatch is about 11 %, so the tuner's replica is a string that averages it to about 1.4 %
+REPLICA_SEGMENTS = 64
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "filter.limits.toml"
+GENERATOR = "python -m ustena.design"
+
+
+def corners(path=LIMITS):
+    """{name: cards.Passives} of the filter's locked corners."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DesignError(f"can't read the corners in {path}: {error}") from None
+    found = {}
+    for number, entry in enumerate(table.get("corner", []), 1):
+        try:
+            found[entry["name"]] = cards.Passives(entry["process"], entry.get("res", "typ"), entry.get("cap", "typ"),
+                                                  float(entry["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise DesignError(f"{path}: corner {number} can't be read: {error}") from None
+    if not found:
+        raise DesignError(f"{path} names no corner")
+    return found
+
+
+def needed_code(passives, l_um, tau_s, bank, segments=REPLICA_SEGMENTS, body_tc=True):
+    """The code, not rounded, at which the replica's string times the bank equals tau_s at these passives."""
+    resistor = segments * cards.segment_ohm(l_um, passives, body_tc)
+    unit = cards.mim_farad(bank["unit_w_um"], bank["unit_l_um"], passives)
+    return tau_s / (resistor * unit) - bank["fixed_units"]
+
+
+def card_codes(l_um, tau_s, bank, limits=LIMITS):
+    """The code each locked corner needs with the card's body coefficient at its temperature."""
+    return {name: needed_code(passives, l_um, tau_s, bank) for name, passives in corners(limits).items()}
+
+
+def generate(amplifier=synth.IDEAL, bank=BANK, limits=LIMITS):
+    """The design table's text, from the synthesis at the bank's typical capacitance."""
+    unit = cards.mim_farad(bank["unit_w_um"], bank["unit_l_um"])
+    typical = (bank["fixed_units"] + bank["typical_code"]) * unit
+    capacitors = {name: typical for name in synth.CAPACITOR_NAMES}
+    if amplifier.ideal:
+        wp2, q = synth.TARGET.wp2, synth.TARGET.q
+    else:
+        wp2, q = synth.predistort(capacitors, amplifier)
+    ideal = synth.node_scaled(capacitors, wp2, q, amplifier)
+    chosen = synth.choose_segment(ideal)
+    tau = REPLICA_SEGMENTS * chosen.segment_ohm * typical * chosen.capacitor_factor
+
+    # codes 1 to 30 must hold every case, each with half a step to spare
+    codes = card_codes(chosen.l_um, tau, bank, limits)
+    outside = {name: code for name, code in codes.items() if not 0.5 <= code <= 30.5}
+    if outside:
+        raise DesignError("the bank does not cover " + ", ".join(f"{name} (code {code:.2f})" for name, code in outside.items()))
+
+    made = chosen.filter
+    figures = synth.figures(made.response)
+    w, quality = made.pole_pair(synth.TARGET.wp2)
+    peaks = made.peaks()
+    lines = [f"# Filter design table, written by `{GENERATOR}` (ustena/design.py from ustena/synth.py); edit those, not this file.",
+             "# Resistors are whole res_xhigh_po_0p35 segments; each integrating capacitor is a bank of fixed_units + code units.",
+             f"format = {FORMAT}", "",
+             "[response]",
+             f"wz_rad_s = {synth.TARGET.wz!r}", f"wp1_rad_s = {synth.TARGET.wp1!r}", f"wp2_rad_s = {synth.TARGET.wp2!r}",
+             f"q = {synth.TARGET.q!r}", f"wp2_design_rad_s = {wp2:.6g}", f"q_design = {q:.6g}",
+             "# 0 stands for an ideal amplifier, so nothing is predistorted",
+             f"amplifier_ugf_hz = {0.0 if amplifier.ideal else amplifier.ugf_hz:.6g}", "",
+             "[bank]", f'device = "{bank["device"]}"', f'unit_w_um = {bank["unit_w_um"]!r}', f'unit_l_um = {bank["unit_l_um"]!r}',
+             f"unit_f = {unit:.6g}", f'fixed_units = {bank["fixed_units"]}', f'bits = {bank["bits"]}',
+             f'typical_code = {bank["typical_code"]}', "",
+             "[segment]", f'device = "{cards.SEGMENT_DEVICE}"', f"w_um = {cards.SEGMENT_W!r}", f"l_um = {chosen.l_um!r}",
+             f"ohm = {chosen.segment_ohm:.6g}", "",
+             "[tuning]", f"replica_segments = {REPLICA_SEGMENTS}", f"tau_s = {tau:.6g}",
+             f"capacitor_factor = {chosen.capacitor_factor:.6g}",
+             'source = "card formulas at tt and 27 C: the replica\'s segments without the body coefficient, as ngspice has '
+             'them, times the typical bank, times the factor that puts the rounded filter\'s f3db on that of H(s)"', ""]
+    for name, stage, source, sink, crossed in synth.RESISTORS:
+        lines += ["[[resistor]]", f'name = "{name}"', f'stage = "{stage}"', f'source = "{source}"', f'sink = "{sink}"',
+                  f"crossed = {'true' if crossed else 'false'}", f"segments = {chosen.segments[name]}",
+                  f"ideal_ohm = {ideal.resistors[name]:.6g}", ""]
+    for name, stage, source, sink in synth.CAPACITORS:
+        lines += ["[[capacitor]]", f'name = "{name}"', f'stage = "{stage}"', f'source = "{source}"', f'sink = "{sink}"', ""]
+    for name, stage, inverting, output in synth.AMPLIFIERS:
+        lines += ["[[amplifier]]", f'name = "{name}"', f'stage = "{stage}"', f'input = "{inverting}"', f'output = "{output}"', ""]
+    lines += ["# the rounded filter with the amplifier above, its capacitors at the tuned typical value",
+              "[figures]", f"f3db_hz = {figures.f3db_hz:.6g}", f"gain_8m75_db = {figures.gain_8m75_db:.4f}",
+              f"gain_27m_db = {figures.gain_27m_db:.4f}", f"gain_32m_db = {figures.gain_32m_db:.4f}",
+              f"passband_error_db = {chosen.passband_error_db:.4f}",
+              f"wp1_rad_s = {made.real_pole(synth.TARGET.wp1):.6g}", f"wp2_rad_s = {w:.6g}", f"q = {quality:.5f}",
+              f"notch_rad_s = {made.notch():.6g}",
+              *(f"peak_{node} = {value:.5f}" for node, value in peaks.items()),
+              f"segments_a_side = {sum(chosen.segments.values())}", "",
+              "# the code each case needs, before rounding, with the card's body coefficient at its temperature",
+              "[figures.card_codes]", *(f"{name} = {code:.3f}" for name, code in codes.items()), ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="Write the filter's design table.")
+    parser.add_argument("path", nargs="?", default=str(PATH), help="where to write it (default: %(default)s)")
+    parser.add_argument("--ugf", type=float, default=math.inf, help="the amplifier's unity-gain frequency in Hz (default: ideal)")
+    arguments = parser.parse_args(argv)
+    try:
+        text = generate(synth.Amplifier(arguments.ugf))
+    except (DesignError, synth.SynthesisError) as error:
+        raise SystemExit(f"design table: {error}")
+    Path(arguments.path).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.path).write_text(text)
+    print(arguments.path)
+
+
+if __name__ == "__main__":
+    main()

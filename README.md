@@ -102,6 +102,26 @@ A capacitor bank has no tap ring. Its units are told apart by the net of their t
 
 A lone device keeps the generator's own ring, which the audit does not judge, and a ring alone has no units, so those audits print N/A, as does the ring audit of a bank. A switch has no dummies, so its dummy audit prints N/A, and its pattern audit is that of a lone device: one unit with its gate on g, its source and drain on d and s, and the record's device, fingers, W and L. Note that LVS cannot see a missing deep n-well. The p-tap ring then ties the substrate itself to vcm, which a cell alone cannot tell from an isolated p-well, so only the ring audit finds it. `ustena check` prints a line for each audit and `AUDIT PASS` or `AUDIT FAIL`, then runs `signoff run CONFIG --only drc,lvs -v` and prints its output as it comes. It exits with 1 when the audit fails, else with signoff's own exit code, and with 2 when it cannot run (no record, an unreadable GDS, no configuration that lists the cell).
 
+## Filter synthesis and tuning
+
+The filter is synthesised before it is drawn. Three generators write committed files, and a test regenerates each on every run and requires it to equal the committed copy:
+
+```
+.venv/bin/python -m ustena.design            # blocks/filter_design.toml, the design table
+.venv/bin/python -m ustena.reference         # doc/reference.rst, the comparison with the reference values
+.venv/bin/python -m ustena.tune --study      # doc/tuning_study.rst, the search with the card's temperature coefficient
+.venv/bin/python -m ustena.tune --corner ss_cold
+```
+
+`make design` runs the first three. `ustena.synth` computes H(s) and its figures, builds the cascade of a lossy integrator, a two-integrator loop and a summing stage, scales every amplifier's output to the same peak swing, predistorts ωp2 and Q for a single-pole amplifier, and rounds every resistor to whole res_xhigh_po_0p35 segments of one length (see *Filter synthesis*). The design table holds the topology, each resistor's segment count, the bank (14 fixed units and a 5-bit code of 2 µm cap_mim_m3_1 units, typical code 12), the segment and the time constant that the tuner aims at. The filter's schematic, layout and benches read it through `ustena.design.load`, which refuses a missing or garbled table with a message.
+
+`ustena.tune` stands in for the chip's SAR tuner. At a corner of `signoff/filter.limits.toml` (`--corner`, with `--seed N` for a mismatch sample) or with a model header from elsewhere (`--header`), it simulates a replica of 64 of the filter's segments in series and one bank in one ngspice run, does one comparison per bit from the top, and prints `code = N`. The replica's fixed part is half a unit short, so the search lands on the nearest code and not the floor. `--card-tc` multiplies the simulated resistance by what the card's body temperature coefficient adds at the corner's temperature, because ngspice gives the body none. The table holds the codes that `python -m ustena.tune --corner NAME` prints with and without `--card-tc`, and `tests/test_tune.py` holds the table to fresh runs.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_low_rc |
+|---|---|---|---|---|---|---|
+| code | 12 | 5 | 5 | 23 | 24 | 23 |
+| code with `--card-tc` | 12 | 2 | 8 | 18 | 29 | 18 |
+
 ## Tools
 
 | Tool | Used for |
