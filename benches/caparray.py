@@ -3,20 +3,16 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from ustena.measure import ListingError, dnl, read_listing
+from ustena.spice import SimulationError, batch
 
 CELL = "caparray5"
 FREQUENCY = 1e6
 ON, OFF = 1e-3, 1e12
 CODE = re.compile(r"(?m)^c_code(\d+) = (\S*)")
-
-# lines of an ngspice log that void its results
-FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|unable to open|no such (vector|device|command)"
-                     r"|too (few|many) parameters|unknown subckt|could not find|singular matrix")
 
 
 class BenchError(RuntimeError):
@@ -79,27 +75,6 @@ def deck(header, netlist, names, cell=CELL):
     return "\n".join(lines)
 
 
-def simulate(text, folder):
-    """ngspice's output for a deck, run in batch in folder; raises BenchError if the run failed."""
-    path = folder / "caparray.sp"
-    path.write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-
-    # the timeout only guards against a hang
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=3600)
-    except subprocess.TimeoutExpired:
-        raise BenchError("ngspice hung for an hour") from None
-    output = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(output)
-
-    failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or failures:
-        raise BenchError(f"ngspice failed (exit {result.returncode}): {'; '.join(failures[:3]) or output[-500:]}")
-    return output
-
-
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -111,13 +86,13 @@ def main():
     try:
         names = ports(netlist.read_text())
         bits = bits_of(names)
-        output = simulate(deck(header, netlist, names), folder)
+        output = batch(deck(header, netlist, names), folder, "caparray.sp")
 
         listing = folder / "capacitances.txt"
         listing.write_text("".join(f"code {code} c {value}\n" for code, value in CODE.findall(output)))
         capacitances = read_listing(listing, bits)
         linearity = dnl(capacitances)
-    except (BenchError, ListingError, ValueError, OSError) as error:
+    except (BenchError, SimulationError, ListingError, ValueError, OSError) as error:
         raise SystemExit(f"caparray bench: {error}")
 
     figures = {"dnl_lsb": linearity.worst, "worst_code": linearity.code, "lsb_ff": linearity.lsb * 1e15,

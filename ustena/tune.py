@@ -1,25 +1,20 @@
 """Stand-in for the filter's SAR tuner: a string of the filter's segments and one bank, searched in a single ngspice run."""
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 from . import cards, kit
 from .design import PATH, corners, load, needed_code
+from .spice import SimulationError, batch
 
 PROGRAM = "python -m ustena.tune"
 FREQUENCY = 1e6
 FORCE = 0.1
 ON, OFF = 1e-3, 1e12
 CODE = re.compile(r"(?m)^code = (.*)$")
-
-# lines of an ngspice log that void its results
-FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|unable to open|no such (vector|device|command)"
-                     r"|too (few|many) parameters|unknown subckt|could not find|singular matrix|not available")
 
 # kit corner names of the passives, and the combined library's files the replica loads
 PARAMETERS = {"typ": "nom", "low": "low", "high": "high"}
@@ -116,26 +111,10 @@ def deck(design, header, scale=1.0):
 
 def run(text, folder):
     """The code that a deck prints, run in batch in folder; raises TuneError if the run failed."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "tune.sp"
-    path.write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-
-    # the timeout only guards against a hang
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired:
-        raise TuneError("ngspice hung for ten minutes") from None
-    except OSError as error:
-        raise TuneError(f"can't start ngspice: {error.strerror}") from None
-    output = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(output)
-
-    failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or failures:
-        raise TuneError(f"ngspice failed (exit {result.returncode}): {'; '.join(failures[:3]) or output[-300:].strip()}")
+        output = batch(text, folder, "tune.sp", minutes=10)
+    except SimulationError as error:
+        raise TuneError(str(error)) from None
     found = CODE.findall(output)
     if len(found) != 1:
         raise TuneError(f"ngspice printed {len(found)} code lines, not one (see {folder / 'ngspice.log'})")
