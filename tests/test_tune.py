@@ -209,3 +209,9 @@ def test_readme_codes_are_the_corners(corners, tmp_path, capsys):
     for name, code in zip(names, warmed):
         assert tune.main(["--corner", name, "--card-tc", "--folder", str(tmp_path / name)]) == 0
         assert capsys.readouterr().out == f"code = {code}\n"
+
+
+def test_missing_code_named_with_a_folder_given_as_text(tmp_path):
+    deck = tune.deck(design.load(), IDEAL).replace(CODE_LINE, "")
+    with pytest.raises(tune.TuneError, match="see .*ngspice.log"):
+        tune.run(deck, str(tmp_path))

@@ -111,6 +111,7 @@ def deck(design, header, scale=1.0):
 
 def run(text, folder):
     """The code that a deck prints, run in batch in folder; raises TuneError if the run failed."""
+    folder = Path(folder)
     try:
         output = batch(text, folder, "tune.sp", minutes=10)
     except SimulationError as error:
