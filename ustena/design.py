@@ -163,10 +163,7 @@ def generate(amplifier=synth.IDEAL, bank=BANK, limits=LIMITS):
     unit = cards.mim_farad(bank["unit_w_um"], bank["unit_l_um"])
     typical = (bank["fixed_units"] + bank["typical_code"]) * unit
     capacitors = {name: typical for name in synth.CAPACITOR_NAMES}
-    if amplifier.ideal:
-        wp2, q = synth.TARGET.wp2, synth.TARGET.q
-    else:
-        wp2, q = synth.predistort(capacitors, amplifier)
+    wp2, q = synth.design_point(capacitors, amplifier)
     ideal = synth.node_scaled(capacitors, wp2, q, amplifier)
     chosen = synth.choose_segment(ideal)
     tau = REPLICA_SEGMENTS * chosen.segment_ohm * typical * chosen.capacitor_factor

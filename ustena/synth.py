@@ -278,9 +278,16 @@ def predistort(capacitors, amplifier, target=TARGET, summing_level=SUMMING_LEVEL
     raise SynthesisError(f"predistortion for a {amplifier.ugf_hz:.3g} Hz amplifier does not settle in {rounds} rounds")
 
 
+def design_point(capacitors, amplifier=IDEAL, target=TARGET, summing_level=SUMMING_LEVEL):
+    """The wp2 and Q to synthesise for: the target's, predistorted unless the amplifier is ideal."""
+    if amplifier.ideal:
+        return target.wp2, target.q
+    return predistort(capacitors, amplifier, target, summing_level)
+
+
 def synthesize(capacitors, amplifier=IDEAL, target=TARGET, summing_level=SUMMING_LEVEL):
     """The node-scaled filter for these capacitors, predistorted for the amplifier."""
-    wp2, q = (target.wp2, target.q) if amplifier.ideal else predistort(capacitors, amplifier, target, summing_level)
+    wp2, q = design_point(capacitors, amplifier, target, summing_level)
     return node_scaled(capacitors, wp2, q, amplifier, target, summing_level)
 
 
