@@ -42,6 +42,12 @@ def netlist(table):
     return "\n".join(lines)
 
 
+def solved(table):
+    """The table's rounded filter for the half-circuit solver, its capacitors at the tuned typical value."""
+    return synth.Filter({row["name"]: row["segments"] * table.segment["ohm"] for row in table.resistors},
+                        {name: table.typical_farad * table.tuning["capacitor_factor"] for name in synth.CAPACITOR_NAMES})
+
+
 @pytest.fixture(scope="module")
 def table():
     return design.load()
@@ -51,16 +57,14 @@ def test_ngspice_agrees_with_the_solver(table, tmp_path):
     found = {int(frequency): float(value) for frequency, value in LINE.findall(batch(netlist(table), tmp_path))}
     assert sorted(found) == [int(frequency) for frequency in FREQUENCIES]
 
-    made = synth.Filter({row["name"]: row["segments"] * table.segment["ohm"] for row in table.resistors},
-                        {name: table.typical_farad * table.tuning["capacitor_factor"] for name in synth.CAPACITOR_NAMES})
+    made = solved(table)
     solver = 20 * np.log10(np.abs(made.response(np.array(FREQUENCIES))))
     for frequency, expected in zip(FREQUENCIES, solver):
         assert found[int(frequency)] == pytest.approx(expected, abs=0.01)
 
 
 def test_table_figures_are_the_solvers(table):
-    made = synth.Filter({row["name"]: row["segments"] * table.segment["ohm"] for row in table.resistors},
-                        {name: table.typical_farad * table.tuning["capacitor_factor"] for name in synth.CAPACITOR_NAMES})
+    made = solved(table)
     figures = synth.figures(made.response)
     assert table.figures["f3db_hz"] == pytest.approx(figures.f3db_hz, rel=1e-5)
     assert table.figures["gain_27m_db"] == pytest.approx(figures.gain_27m_db, abs=1e-3)
