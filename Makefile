@@ -7,7 +7,7 @@ OUT ?= build
 PRIMITIVES = dev_s dev_m dev_l pair4_n pair8_n pair8_p pair16_n mirror11_n mirror122_p mirror144_n \
 	caparray3 caparray4 caparray5 res4 res8 res12 switch_iso ring_s ring_m ring_l
 
-.PHONY: venv primitives design pictures test signoff clean $(PRIMITIVES)
+.PHONY: venv primitives design ota-schematic ota ota-model ota-sizing pictures test signoff clean $(PRIMITIVES)
 
 venv: $(VENV)/bin/ustena
 
@@ -67,6 +67,27 @@ design: | $(VENV)/bin/ustena
 	$(PYTHON) -m ustena.reference
 	$(PYTHON) -m ustena.tune --study
 
+# the OTA's schematic from its device table, and its netlist from the committed schematic
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+ota-schematic: | $(VENV)/bin/ustena
+	$(PYTHON) -m ustena.schematic blocks/ota.toml xschem/ota.sch
+
+# a stale netlist must not pass for a new one, so it goes first and the new one must be there.
+# xschem exits 10 on an undriven net and says why only in its log.
+ota:
+	rm -f $(OUT)/ota/ota.spice
+	mkdir -p $(OUT)/ota
+	xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o $(OUT)/ota -N ota.spice \
+		-l $(OUT)/ota/xschem.log xschem/ota.sch
+	test -s $(OUT)/ota/ota.spice
+
+# the OTA's single-pole model for synthesis from its loop bench at every corner, and its sizing report
+ota-model: ota | $(VENV)/bin/ustena
+	$(PYTHON) -m ustena.ota_model
+ota-sizing: ota | $(VENV)/bin/ustena
+	$(PYTHON) benches/ota_sizing.py > doc/ota_sizing.rst
+
 # one PNG a cell, beside its GDS, for looking at a change
 pictures:
 	for cell in $(PRIMITIVES); do \
@@ -77,8 +98,9 @@ test: | $(VENV)/bin/ustena
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
-signoff:
+signoff: ota
 	signoff run signoff/primitives.toml
+	signoff run signoff/ota.toml
 
 clean:
 	rm -rf $(OUT)

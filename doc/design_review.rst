@@ -65,7 +65,7 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - Four OTAs at 600 µA plus bias take 2.44 mA of the 2.5 mA, and the load-assist transconductor needs about 150 µA.
      - serious
      - The OTA limit is 500 µA. A budget table holds the load-assist share and a tuner that is powered down after tuning.
-     - not built yet: build steps 5 and 7. The ota supply row (step 5) and the filter op bench at ff_cold (step 7) will cover it.
+     - The ota row supply_current holds each OTA to 500 µA with its share of the bias; the op bench of ``signoff/ota.toml`` reads 412 to 429 µA on the schematic over the five corners (*The OTA*). The filter op bench at ff_cold is not built yet (build step 7).
    * - 9
      - CI does not fit in 60 minutes on 2 cores.
      - About 125 to 150 CPU minutes, from 5 tuning runs per sample at 4 s per ngspice start, audit faults that repeat DRC and LVS through ``ustena check``, long SNDR transients and two extractions of about 540 MiM units.
@@ -89,19 +89,19 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - β at 100 kHz is about -44 dB, so 50 dB of loop gain would take 94 dB of OTA gain. CMFB1's loop lies inside the extracted cell.
      - minor
      - Measure in the first-order section's lossy integrator (β near 0.45). The CMFB margin method is compared once with a probe on the schematic.
-     - not built yet: build step 5. The probe's loop gain compared with open-loop AC times β at one frequency will cover it.
+     - The OTA loop bench probes the first-order section's lossy integrator. ``tests/test_ota_sim.py::test_the_probe_loop_gain_equals_a_loop_broken_at_the_gates`` holds the probe's loop gain at 100 kHz within 0.3 dB of the same loop cut at the input pair's gates, and within 1 dB of the gain in place times β = 0.5. ``test_the_control_net_probe_equals_a_cut_at_the_load_gates`` holds each CMFB probe within 0.5 dB of a cut at the load gates at 1 MHz.
    * - 13
      - The output stage's drive is understated.
      - The feedback resistors and the CMFB2 divider add to the load's 35 µA, giving about 50 µA peak per side.
      - minor
      - Budget 50 µA per side.
-     - not built yet: build step 5. The OTA op and loop benches loaded with 10 kΩ plus the feedback resistor on each side will cover it.
+     - The OTA op bench loads each output with 10 kΩ and the feedback resistor ``rf`` to vcm. Each output stage load carries 134 µA at tt, and *OTA operating point* shows the second stage in saturation with the outputs at vcm ± 0.35 V through a unity inverting stage with those loads at ss, 1.62 V and -40 °C. The loop bench loads the amplifier with the first-order section only, so the output stage's own loop waits for the filter's loop bench (build step 7).
    * - 14
      - The OTA's load moves with the bank code.
      - Off bits hang (31 - code) × Cu on the output, about 240 fF at code 5 and 65 fF at code 24 with the bank of finding 15, so the Q enhancement moves with the corner.
      - minor
      - Run the loop bench at each corner's code.
-     - not built yet: build step 5. The loop bench printing the loaded unity-gain frequency at the lowest, typical and highest simulated codes will cover it.
+     - The OTA loop bench prints the loaded unity-gain frequency at codes 4, 12 and 23, the lowest, typical and highest that the corners tune to: 788, 909 and 1242 MHz at tt (*The OTA*). ``tests/test_ota_bench.py::test_the_loop_bench_codes_are_the_readme_extremes`` ties the codes to the tuning table.
 
 .. list-table:: Table 2. Later review
    :header-rows: 1
@@ -136,7 +136,7 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - The divider and its error amplifier sit inside the OTA cell. The only common-mode path through a probe at the pins runs through the feedback network into the input pair, which rejects it. In the review's behavioural run that probe never crossed 0 dB, even with CMFB2 set unstable on its control line.
      - serious
      - Each CMFB loop is probed on its own control net inside the cell, by moving the load gates onto a new node of the netlist. A loop with no 0 dB crossing fails the bench.
-     - not built yet: build steps 5, 7 and 8. The OTA loop bench's cm_pm_deg (step 5) and the filter loop bench's stage_margin (steps 7 and 8) will cover it, with a copy of the filter whose CMFB2 error amplifier is slowed below 30°, which must fail stage_margin. The probe's margin is compared once with the margin on the control line of a schematic. Pending rows ``ota:*`` and ``filter:*``.
+     - The OTA loop bench probes CMFB1 on ``cmc1`` and CMFB2 on ``cmc2`` by moving the load gates onto a new node, and fails on a loop with no 0 dB crossing; cm_pm_deg reads 57.4° to 72.8° on the schematic. Each probe's loop gain is compared with a cut at the load gates (finding 12's row). The filter loop bench's stage_margin and its slowed-CMFB2 fault are not built yet (build steps 7 and 8), pending row ``filter:*``.
    * - 19
      - The bank's pattern audit only compares the drawing with a string that CapArray writes itself.
      - ``ustena caparray --bits 5 --dummies`` takes no pattern, so a placement that gathers bit 4 into a 4 × 4 block at one corner of the 5 × 9 core is written into the record too. GDS and string agree and every ring slot holds a dummy, so all three audits pass with bit 4's centroid about 2.5 pitches off centre. The plan's own example string for a 3-bit bank gave bit 2 one unit instead of four.

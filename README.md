@@ -8,7 +8,7 @@ On a fresh machine with the tools below, two commands do everything:
 
 ```
 make primitives      # makes .venv/ with the Python packages, then builds every cell into build/
-make test            # pytest, then signoff run on every configuration
+make test            # pytest, then the OTA's netlist and signoff run on every configuration
 ```
 
 `make pictures` writes a PNG beside each GDS for review. `bash .ci/run` does the two commands from scratch, as CI does, and prints the time of each stage.
@@ -119,8 +119,21 @@ The filter is synthesised before it is drawn. Three generators write committed f
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_low_rc |
 |---|---|---|---|---|---|---|
-| code | 12 | 5 | 5 | 23 | 24 | 23 |
+| code | 12 | 4 | 4 | 23 | 23 | 23 |
 | code with `--card-tc` | 12 | 2 | 8 | 18 | 29 | 18 |
+
+## The OTA
+
+The filter's amplifier is a two-stage feed-forward OTA at transistor level (see *The OTA*, `doc/ota.rst`). Its device table `blocks/ota.toml` is the source; the schematic and everything after it follow from the table:
+
+```
+make ota-schematic   # xschem/ota.sch from blocks/ota.toml (python -m ustena.schematic)
+make ota             # build/ota/ota.spice, the schematic netlisted by xschem in batch
+make ota-model       # blocks/ota_model.toml, the single-pole model for synthesis, from the loop bench at every corner
+make ota-sizing      # doc/ota_sizing.rst, every device's operating point and the headroom at ss, 1.62 V, -40 °C
+```
+
+`signoff/ota.toml` judges the schematic until the layout exists. Its two benches are commands in `benches/ota.py`: `op` prints the supply current, the output common-mode error, the least saturation margin (a row of the project's own, at least 50 mV) and the input noise, and `loop` probes the differential loop and both CMFB loops in the first-order section's lossy integrator and prints the loaded unity-gain frequency at codes 4, 12 and 23. `ustena.loopgain` turns a Tian probe's two AC runs into loop gain, crossover and phase margin. `python -m ustena.design` predistorts the filter for the model's tt entry, so `make ota-model` is followed by `make design` when the OTA changes.
 
 ## Tools
 
@@ -130,7 +143,7 @@ The filter is synthesised before it is drawn. Three generators write committed f
 | Magic 8.3 | device generators (`sky130::*_draw`), in batch |
 | KLayout (klayout.db) | placement, wiring, rings, reading GDS back |
 | netgen | LVS, through `signoff` |
-| xschem 3.4 | schematics of blocks (later) |
+| xschem 3.4 | schematics of blocks, netlisted in batch (`make ota`) |
 | ngspice 45 | benches (`benches/`), through `signoff` |
 | Python 3.11 | klayout, numpy, scipy, sympy, jinja2, pytest |
 
@@ -138,7 +151,7 @@ The kit is sky130A under `$PDK_ROOT`.
 
 ## Sign-off
 
-`signoff/primitives.toml` lists the cells that `make primitives` builds and includes the locked specification `signoff/primitives.limits.toml`. The locked files are copies, compared with the lock by `signoff run` itself. Everything that is not met or not built yet stands in `signoff/pending`, which CI prints.
+`signoff/primitives.toml` lists the cells that `make primitives` builds and includes the locked specification `signoff/primitives.limits.toml`, and `signoff/ota.toml` lists the OTA, whose layout is not drawn yet, so its rows hold the schematic and stand in `signoff/pending`. The locked files are copies, compared with the lock by `signoff run` itself. Everything that is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 Two benches judge the primitives at every corner: `benches/mirror.sp` gives the ratio error of the extracted 1:2:2 mirror (row mirror_ratio), and `benches/caparray.py` gives the worst step of the extracted 5-bit bank over its 32 codes (row caparray_dnl, see `doc/caparray.rst`). The stretch row pair_offset has no bench yet. `signoff` prints it as not measured, and because a stretch row gates nothing and a pending row under which nothing fails is refused, it has no row in `signoff/pending`.
 
