@@ -110,8 +110,9 @@ Rounding alone would move each resistor by up to half a segment, so the segment 
 For each length the resistors are rounded, the capacitors are scaled so that the rounded filter's -3 dB frequency is that of H(s) (the tuner does the same on the chip), and the largest gain error against H(s) from 100 kHz to 15 MHz is taken.
 The length with the least error wins.
 
-The sweep picks 0.51 µm, 3548.8 Ω a segment at tt (the card's formula without the body coefficient, which is what ngspice simulates), and 333 segments on each side.
-The rounded filter stays within 0.019 dB of H(s) in the passband.
+The sweep picks 0.8 µm, 5687.8 Ω a segment at tt (the card's formula without the body coefficient, which is what ngspice simulates), and 192 segments on each side.
+The table is predistorted for the OTA's single-pole model at tt (see *Predistortion*), and with that amplifier the rounded filter stays within 0.086 dB of H(s) in the passband.
+The sweep judges the passband alone, so single resistors move by up to 5.4 % where their errors cancel there, and the output stage peaks 10 % above the other nodes.
 
 .. list-table::
    :header-rows: 1
@@ -121,55 +122,59 @@ The rounded filter stays within 0.019 dB of H(s) in the passband.
      - Segments
      - Rounded
      - Change
-   * - ``r1in``, ``r1f``
-     - 91.13 kΩ
-     - 26
-     - 92.27 kΩ
-     - +1.25 %
-   * - ``rin``
-     - 53.34 kΩ
-     - 15
-     - 53.23 kΩ
-     - -0.21 %
-   * - ``rq``
-     - 130.21 kΩ
-     - 37
-     - 131.30 kΩ
-     - +0.84 %
-   * - ``ra``
-     - 39.17 kΩ
-     - 11
-     - 39.04 kΩ
-     - -0.33 %
-   * - ``rb``
-     - 41.91 kΩ
-     - 12
-     - 42.59 kΩ
-     - +1.62 %
-   * - ``rx``
-     - 179.84 kΩ
-     - 51
-     - 180.99 kΩ
-     - +0.64 %
-   * - ``ry``
-     - 438.98 kΩ
-     - 124
-     - 440.05 kΩ
-     - +0.24 %
-   * - ``rz``
-     - 57.68 kΩ
+   * - ``r1in``
+     - 91.48 kΩ
      - 16
-     - 56.78 kΩ
-     - -1.56 %
+     - 91.00 kΩ
+     - -0.52 %
+   * - ``r1f``
+     - 91.13 kΩ
+     - 16
+     - 91.00 kΩ
+     - -0.14 %
+   * - ``rin``
+     - 51.20 kΩ
+     - 9
+     - 51.19 kΩ
+     - -0.03 %
+   * - ``rq``
+     - 114.58 kΩ
+     - 20
+     - 113.76 kΩ
+     - -0.72 %
+   * - ``ra``
+     - 37.77 kΩ
+     - 7
+     - 39.81 kΩ
+     - +5.40 %
+   * - ``rb``
+     - 41.16 kΩ
+     - 7
+     - 39.81 kΩ
+     - -3.28 %
+   * - ``rx``
+     - 169.73 kΩ
+     - 30
+     - 170.63 kΩ
+     - +0.53 %
+   * - ``ry``
+     - 379.80 kΩ
+     - 67
+     - 381.08 kΩ
+     - +0.34 %
+   * - ``rz``
+     - 59.17 kΩ
+     - 10
+     - 56.88 kΩ
+     - -3.87 %
    * - ``rf``
      - 54.68 kΩ
-     - 15
-     - 53.23 kΩ
-     - -2.64 %
+     - 10
+     - 56.88 kΩ
+     - +4.03 %
 
-With the capacitors scaled by 0.9944, the rounded filter has its -3 dB frequency at 17.397 MHz, -1.999 dB at 8.75 MHz, -31.75 dB at 27 MHz and -38.86 dB at 32 MHz.
-Its pole pair sits at 102.61 Mrad/s with Q = 3.220 and its notch at 187.45 Mrad/s.
-Rounding moved the notch by +0.65 % and the gain at 27 MHz by +0.45 dB, against the 18 dB of attenuation that the specification asks.
+With the capacitors scaled by 0.9884 and the amplifier of the model, the rounded filter has its -3 dB frequency at 17.396 MHz, -1.962 dB at 8.75 MHz, -31.40 dB at 27 MHz and -37.76 dB at 32 MHz.
+Its pole pair sits at 102.89 Mrad/s with Q = 3.153 and its notch at 187.50 Mrad/s, against H(s)'s 102.69 Mrad/s, 3.214 and 186.24 Mrad/s.
 
 Predistortion
 -------------
@@ -204,7 +209,8 @@ For the node-scaled filter without predistortion, the solver gives these shifts:
 
 Each integrator lags by about ω/ωt, so our two-integrator loop raises Q by about 2Qωp2/ωt.
 The plan's rule of 4Qωp2/ωt, and its 20 % for 1 GHz, hold for a loop with a third amplifier as an inverter, which a fully differential loop does not need.
-The design table is written for an ideal amplifier until the OTA's single-pole table exists, and ``python -m ustena.design --ugf HZ`` writes it for a given amplifier.
+The design table is predistorted for the OTA's single-pole model at tt, 909.4 MHz and 56.1 dB, which ``python -m ustena.ota_model`` writes into ``blocks/ota_model.toml`` from the OTA's loop bench (see *The OTA*).
+``python -m ustena.design --ugf HZ`` writes the table for another unity-gain frequency, and ``--ideal`` for an ideal amplifier.
 
 Bank range
 ----------
@@ -222,17 +228,17 @@ The widest cases are then ss_cold and ff_hot themselves.
    * - Corner
      - Code needed
    * - tt
-     - 11.98
+     - 11.82
    * - ss_cold
-     - 1.84
+     - 1.67
    * - ss_hot
-     - 7.60
+     - 7.51
    * - ff_cold
-     - 18.47
+     - 18.17
    * - ff_hot
-     - 28.71
+     - 28.55
    * - ss_cold_low_rc
-     - 18.47
+     - 18.17
 
 With 14 fixed units, the typical code may lie from 10 to 12, and with the typical code at 12 the fixed part may hold up to 16 units, parasitics included.
 ``tests/test_design.py`` holds each of these bounds and the case just past it.
@@ -242,7 +248,7 @@ Tuning stand-in
 
 Until the chip's SAR tuner is built, ``ustena.tune`` finds the code at a corner.
 Its replica is a string of 64 of the filter's segments and one bank of the filter's units, each segment and each unit its own instance so that each draws its own mismatch.
-By the kit's mismatch term (4.64 % over the square root of the area in µm²), a single segment of 0.35 µm × 0.51 µm mismatches by about 11 %, and a replica of one segment moved the code by two steps in a sample (seed 1 gave 14 against 12 in a trial run of the search), so the string averages it to about 1.4 %.
+By the kit's mismatch term (4.64 % over the square root of the area in µm²), a single segment of 0.35 µm × 0.51 µm (the first table's length) mismatches by about 11 %, and a replica of one segment moved the code by two steps in a sample (seed 1 gave 14 against 12 in a trial run of the search), so the string averages it to about 1.4 %.
 One ngspice run measures the string's resistance at 0.1 V, then sets each bit from the top in turn, measures the bank at 1 MHz and keeps the bit while R × C stays at or below the design's time constant.
 The replica's fixed part is 13 units and two more in series, half a unit short of the filter's, so that the search lands on the nearest code and not on the floor.
 The code stays in the run's ``tune_code`` vector and the switches stay on it, so the filter's benches can apply it in the same session.
@@ -259,16 +265,16 @@ The code stays in the run's ``tune_code`` vector and the switches stay on it, so
      - 12
      - 12
    * - ss_cold
-     - 5
+     - 4
      - 2
    * - ss_hot
-     - 5
+     - 4
      - 8
    * - ff_cold
      - 23
      - 18
    * - ff_hot
-     - 24
+     - 23
      - 29
    * - ss_cold_low_rc
      - 23
@@ -278,7 +284,7 @@ Each code equals the card formula's prediction rounded, which ``tests/test_tune.
 With ideal elements in place of the kit's models, the same tests put the time constant just below and just above each step's midpoint (codes 1, 16, 30 and 31) and past both ends of the range, where the search prints 0 and 31 and does not clip them.
 The study with the card's coefficient at -40 °C and 85 °C for every set of passives is in *Tuning study with the card's temperature coefficient*, and every case lands on a code from 2 to 29.
 
-Note that the filter's own strings mismatch too: ``ra``, 11 segments, moves by about 3.3 % (one standard deviation, by the same term) on each side, which the tuner cannot follow.
+Note that the filter's own strings mismatch too: ``ra``, 7 segments of 0.8 µm, moves by about 3.3 % (one standard deviation, by the same term) on each side, which the tuner cannot follow.
 The mismatch rows of the filter will show what that costs.
 
 The design table

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ustena import cards, design, synth
+from ustena import cards, design, ota_model, synth
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -18,7 +18,7 @@ def table():
 
 
 def test_committed_table_is_what_the_generator_writes():
-    assert design.PATH.read_text() == design.generate()
+    assert design.PATH.read_text() == design.generate(ota_model.typical())
 
 
 def test_first_line_names_the_generator():
@@ -133,8 +133,8 @@ def test_missing_table(tmp_path):
     (lambda text: re.sub(r"(?m)^tau_s = .*\n", "", text), r"\[tuning\] lacks tau_s"),
     (lambda text: text.replace("fixed_units = 14", 'fixed_units = "14"'), "fixed_units must be int"),
     (lambda text: text.replace("fixed_units = 14", "fixed_units = 14\nspare = 1"), "unknown keys spare"),
-    (lambda text: text.replace("segments = 26", "segments = 0", 1), "r1in has no segment"),
-    (lambda text: text.replace("segments = 26", "segments = -2", 1), "must be finite and not negative"),
+    (lambda text: re.sub(r"(?m)^segments = \d+", "segments = 0", text, count=1), "r1in has no segment"),
+    (lambda text: re.sub(r"(?m)^segments = \d+", "segments = -2", text, count=1), "must be finite and not negative"),
     (lambda text: text.replace('name = "rq"', 'name = "rw"'), "do not follow the filter's topology"),
     (lambda text: text.replace("crossed = true", "crossed = false"), "do not follow the filter's topology"),
     (lambda text: text.replace("typical_code = 12", "typical_code = 32"), "typical code is outside the bank"),

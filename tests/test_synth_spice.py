@@ -4,6 +4,7 @@ The test netlist is never the product: its amplifiers are voltage-controlled sou
 capacitors ideal, so that it differs from the half-circuit solver in ustena.synth by everything but the topology.
 """
 
+import math
 import re
 
 import numpy as np
@@ -42,10 +43,18 @@ def netlist(table):
     return "\n".join(lines)
 
 
-def solved(table):
-    """The table's rounded filter for the half-circuit solver, its capacitors at the tuned typical value."""
+def solved(table, ideal=False):
+    """The table's rounded filter for the half-circuit solver, its capacitors at the tuned typical value, with the
+    amplifier it was predistorted for or an ideal one."""
     return synth.Filter({row["name"]: row["segments"] * table.segment["ohm"] for row in table.resistors},
-                        {name: table.typical_farad * table.tuning["capacitor_factor"] for name in synth.CAPACITOR_NAMES})
+                        {name: table.typical_farad * table.tuning["capacitor_factor"] for name in synth.CAPACITOR_NAMES},
+                        synth.IDEAL if ideal else amplifier(table))
+
+
+def amplifier(table):
+    """The single-pole amplifier the table was predistorted for; 0 stands for no limit."""
+    ugf, gain_db = table.response["amplifier_ugf_hz"], table.response["amplifier_dc_gain_db"]
+    return synth.Amplifier(ugf or math.inf, 10 ** (gain_db / 20) if gain_db else math.inf)
 
 
 @pytest.fixture(scope="module")
@@ -57,7 +66,7 @@ def test_ngspice_agrees_with_the_solver(table, tmp_path):
     found = {int(frequency): float(value) for frequency, value in LINE.findall(batch(netlist(table), tmp_path))}
     assert sorted(found) == [int(frequency) for frequency in FREQUENCIES]
 
-    made = solved(table)
+    made = solved(table, ideal=True)
     solver = 20 * np.log10(np.abs(made.response(np.array(FREQUENCIES))))
     for frequency, expected in zip(FREQUENCIES, solver):
         assert found[int(frequency)] == pytest.approx(expected, abs=0.01)

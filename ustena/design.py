@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cards, synth
+from . import cards, ota_model, synth
 from .synth import AMPLIFIERS, CAPACITORS, RESISTORS
 
 FORMAT = 1
@@ -13,7 +13,8 @@ PATH = Path(__file__).resolve().parent.parent / "blocks" / "filter_design.toml"
 
 SECTIONS = {
     "response": {"wz_rad_s": float, "wp1_rad_s": float, "wp2_rad_s": float, "q": float,
-                 "wp2_design_rad_s": float, "q_design": float, "amplifier_ugf_hz": float},
+                 "wp2_design_rad_s": float, "q_design": float, "amplifier_ugf_hz": float,
+                 "amplifier_dc_gain_db": float},
     "bank": {"device": str, "unit_w_um": float, "unit_l_um": float, "unit_f": float, "fixed_units": int,
              "bits": int, "typical_code": int},
     "segment": {"device": str, "w_um": float, "l_um": float, "ohm": float},
@@ -184,8 +185,9 @@ def generate(amplifier=synth.IDEAL, bank=BANK, limits=LIMITS):
              "[response]",
              f"wz_rad_s = {synth.TARGET.wz!r}", f"wp1_rad_s = {synth.TARGET.wp1!r}", f"wp2_rad_s = {synth.TARGET.wp2!r}",
              f"q = {synth.TARGET.q!r}", f"wp2_design_rad_s = {wp2:.6g}", f"q_design = {q:.6g}",
-             "# 0 stands for an ideal amplifier, so nothing is predistorted",
-             f"amplifier_ugf_hz = {0.0 if amplifier.ideal else amplifier.ugf_hz:.6g}", "",
+             "# the single-pole amplifier predistorted for, by default the OTA model's typical corner; 0 stands for no limit",
+             f"amplifier_ugf_hz = {0.0 if math.isinf(amplifier.ugf_hz) else amplifier.ugf_hz:.6g}",
+             f"amplifier_dc_gain_db = {0.0 if math.isinf(amplifier.dc_gain) else 20 * math.log10(amplifier.dc_gain):.4g}", "",
              "[bank]", f'device = "{bank["device"]}"', f'unit_w_um = {bank["unit_w_um"]!r}', f'unit_l_um = {bank["unit_l_um"]!r}',
              f"unit_f = {unit:.6g}", f'fixed_units = {bank["fixed_units"]}', f'bits = {bank["bits"]}',
              f'typical_code = {bank["typical_code"]}', "",
@@ -221,11 +223,19 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(prog=GENERATOR, description="Write the filter's design table.")
     parser.add_argument("path", nargs="?", default=str(PATH), help="where to write it (default: %(default)s)")
-    parser.add_argument("--ugf", type=float, default=math.inf, help="the amplifier's unity-gain frequency in Hz (default: ideal)")
+    parser.add_argument("--ugf", type=float, help="a single-pole amplifier of this unity-gain frequency in Hz and no gain "
+                        "limit (default: the OTA model's typical corner, blocks/ota_model.toml)")
+    parser.add_argument("--ideal", action="store_true", help="an ideal amplifier")
     arguments = parser.parse_args(argv)
     try:
-        text = generate(synth.Amplifier(arguments.ugf))
-    except (DesignError, synth.SynthesisError) as error:
+        if arguments.ideal:
+            amplifier = synth.IDEAL
+        elif arguments.ugf is not None:
+            amplifier = synth.Amplifier(arguments.ugf)
+        else:
+            amplifier = ota_model.typical()
+        text = generate(amplifier)
+    except (DesignError, synth.SynthesisError, ota_model.ModelError) as error:
         raise SystemExit(f"design table: {error}")
     Path(arguments.path).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.path).write_text(text)
