@@ -154,7 +154,8 @@ def op_deck(header, netlist, vdd, vcm, extra=()):
     text = netlist.read_text()
     _, body = subcircuit(text)
     devices = transistors(body)
-    feedback = design.load().segments()["rf"] * design.load().segment["ohm"]
+    table = design.load()
+    feedback = table.segments()["rf"] * table.segment["ohm"]
     lines = [f"* {CELL} op bench: supply current, output CM and saturation margin with inputs at vcm, input noise",
              f'.include "{header}"',
              f'.include "{netlist}"',

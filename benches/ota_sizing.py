@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from ustena import design  # noqa: E402
 from ustena.spice import SimulationError, batch  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("ota_bench", ROOT / "benches" / "ota.py")
@@ -71,8 +72,8 @@ def report(folder, netlist=NETLIST):
     devices = bench.transistors(bench.subcircuit(netlist.read_text())[1])
     models = {instance: model for instance, model, *_ in devices}
     table = tomllib.loads(TABLE.read_text())["device"]
-    from ustena import design
-    feedback = design.load().segments()["rf"] * design.load().segment["ohm"]
+    filter_table = design.load()
+    feedback = filter_table.segments()["rf"] * filter_table.segment["ohm"]
 
     # tt, inputs at vcm
     text, vdd = header("tt")
