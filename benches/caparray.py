@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from ustena.measure import ListingError, dnl, read_listing
-from ustena.spice import SimulationError, batch
+from ustena.spice import SimulationError, batch, cards
 
 CELL = "caparray5"
 FREQUENCY = 1e6
@@ -21,14 +21,9 @@ class BenchError(RuntimeError):
 
 def ports(netlist, cell=CELL):
     """The port names of a subcircuit, in order, from its .subckt card and any + lines after it."""
-    lines = netlist.splitlines()
-    for index, line in enumerate(lines):
+    for line in cards(netlist):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                words += more[1:].split()
             return [word.lower() for word in words[2:] if "=" not in word]
     raise BenchError(f"the netlist holds no subcircuit {cell}")
 

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from ustena import design  # noqa: E402
 from ustena.loopgain import LoopError, differential, margins, read_ac, tian, unity_crossing  # noqa: E402
-from ustena.spice import SimulationError, batch  # noqa: E402
+from ustena.spice import SimulationError, batch, cards  # noqa: E402
 
 CELL = "ota"
 PORTS = ["inp", "inm", "outp", "outm", "vcm", "ibias", "vdd", "vss"]
@@ -37,17 +37,6 @@ MOS = re.compile(r"(?i)sky130_fd_pr__([np]fet_\w+)")
 
 class BenchError(RuntimeError):
     pass
-
-
-def cards(text):
-    """The netlist's cards with + continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def subcircuit(text, cell=CELL):
@@ -281,11 +270,6 @@ def loop_deck(header, netlist_text, vdd, vcm, code, probe, table):
         lines += ["reset", f"ac {SWEEP}", f"wrdata {name}.txt {wanted}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def probe_run(folder, name, vectors, pairs):
-    frequency, data = read_ac(folder / f"{name}.txt", vectors)
-    return frequency, {key: data[vector] for key, vector in pairs.items()}
 
 
 def loop_once(folder, header, netlist, vdd, vcm, code, probe, table):

@@ -150,3 +150,10 @@ def test_error_names_the_file(tmp_path):
     path = write(tmp_path, design.PATH.read_text().replace("bits = 5", "bits = 0"))
     with pytest.raises(design.DesignError, match=re.escape(str(path))):
         design.load(path)
+
+
+def test_the_table_gives_back_the_amplifier_it_was_predistorted_for(table, tmp_path):
+    typical = ota_model.typical()
+    assert table.amplifier.ugf_hz == pytest.approx(typical.ugf_hz, rel=1e-5)
+    assert table.amplifier.dc_gain == pytest.approx(typical.dc_gain, rel=1e-3)
+    assert design.load(write(tmp_path, design.generate(synth.IDEAL))).amplifier.ideal

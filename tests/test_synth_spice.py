@@ -4,7 +4,6 @@ The test netlist is never the product: its amplifiers are voltage-controlled sou
 capacitors ideal, so that it differs from the half-circuit solver in ustena.synth by everything but the topology.
 """
 
-import math
 import re
 
 import numpy as np
@@ -48,13 +47,7 @@ def solved(table, ideal=False):
     amplifier it was predistorted for or an ideal one."""
     return synth.Filter({row["name"]: row["segments"] * table.segment["ohm"] for row in table.resistors},
                         {name: table.typical_farad * table.tuning["capacitor_factor"] for name in synth.CAPACITOR_NAMES},
-                        synth.IDEAL if ideal else amplifier(table))
-
-
-def amplifier(table):
-    """The single-pole amplifier the table was predistorted for; 0 stands for no limit."""
-    ugf, gain_db = table.response["amplifier_ugf_hz"], table.response["amplifier_dc_gain_db"]
-    return synth.Amplifier(ugf or math.inf, 10 ** (gain_db / 20) if gain_db else math.inf)
+                        synth.IDEAL if ideal else table.amplifier)
 
 
 @pytest.fixture(scope="module")

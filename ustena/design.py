@@ -45,6 +45,12 @@ class Design:
     def typical_farad(self):
         return (self.bank["fixed_units"] + self.bank["typical_code"]) * self.bank["unit_f"]
 
+    @property
+    def amplifier(self):
+        """The single-pole amplifier the table was predistorted for; 0 stands for no limit."""
+        ugf, gain_db = self.response["amplifier_ugf_hz"], self.response["amplifier_dc_gain_db"]
+        return synth.Amplifier(ugf or math.inf, 10 ** (gain_db / 20) if gain_db else math.inf)
+
     def segments(self):
         """{resistor: segment count}."""
         return {row["name"]: row["segments"] for row in self.resistors}

@@ -14,6 +14,17 @@ class SimulationError(RuntimeError):
     pass
 
 
+def cards(text):
+    """A netlist's cards, each + continuation joined to the card before it."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def batch(text, folder, name, minutes=60):
     """ngspice's output for the deck text, run as folder/name; the log goes beside it."""
     folder = Path(folder)
