@@ -2,7 +2,6 @@
 first-order section's lossy integrator)."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -13,12 +12,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ustena import design  # noqa: E402
+from ustena.bench import BenchError, environment, supplies, value  # noqa: E402
+from ustena.bench import start_hints  # noqa: E402
 from ustena.loopgain import LoopError, differential, margins, read_ac, tian, unity_crossing  # noqa: E402
 from ustena.spice import SimulationError, batch, cards  # noqa: E402
 
 CELL = "ota"
 PORTS = ["inp", "inm", "outp", "outm", "vcm", "ibias", "vdd", "vss"]
-IBIAS = 20e-6
 
 # each side of the output stage's load: half the 20 kOhm differential load, and its feedback resistor
 LOAD_OHM = 10e3
@@ -33,10 +33,6 @@ LOW_CODE, HIGH_CODE = 4, 23
 SWEEP = "dec 40 10k 10g"
 START_NODES = {"o1p": 1.0, "o1m": 1.0, "fa": 0.35}
 MOS = re.compile(r"(?i)sky130_fd_pr__([np]fet_\w+)")
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def subcircuit(text, cell=CELL):
@@ -104,37 +100,9 @@ def probed(text, net):
     return "\n".join(out) + "\n"
 
 
-def environment():
-    try:
-        values = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("dir", "header", "netlist", "vdd", "vcm")}
-        return (Path(values["dir"]).resolve(), Path(values["header"]).resolve(), Path(values["netlist"]).resolve(),
-                float(values["vdd"]), float(values["vcm"]))
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set") from None
-    except ValueError as error:
-        raise BenchError(f"a supply or vcm is not a number: {error}") from None
-
-
-def supplies(vdd, vcm):
-    return [f"Vdd vdd 0 {vdd:g}",
-            "Vss vss 0 0",
-            f"Vcm vcm 0 {vcm:g}",
-            "* the bias current flows from the reference into the pin, measured apart from vdd",
-            "Vbias_sense bias_source 0 0",
-            f"Ibias bias_source ibias {IBIAS:g}"]
-
-
 def start_nodes(text, vcm, nodes):
-    """Starting hints: a .nodeset of the deck's nodes at vcm and of the inner nets that the netlist names, and source
-    stepping in place of gmin stepping.
-
-    Without them ngspice can settle on a point with the outputs below ground or the averaging node tens of volts above
-    vdd, which res_xhigh_po's voltage coefficients allow; ramping the sources follows the circuit's own start-up.
-    """
-    nets = {word.lower() for line in cards(text) for word in line.split()[1:]}
-    hints = [f"v({node})={vcm:g}" for node in nodes]
-    hints += [f"v(xdut.{net})={value:g}" for net, value in START_NODES.items() if net in nets]
-    return [".nodeset " + " ".join(hints), ".option gminsteps=0"]
+    """The start hints of ustena.bench, with the OTA's own inner nets."""
+    return start_hints(text, vcm, nodes, {f"xdut.{net}": volts for net, volts in START_NODES.items()})
 
 
 # op: operating point, inputs at vcm, and the input-referred noise
@@ -176,20 +144,6 @@ def op_deck(header, netlist, vdd, vcm, extra=()):
               ".end",
               ""]
     return "\n".join(lines)
-
-
-def value(output, name):
-    """The last 'name = number' that ngspice printed."""
-    found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*(\S+)\s*$", output)
-    if not found:
-        raise BenchError(f"ngspice printed no {name}")
-    try:
-        number = float(found[-1])
-    except ValueError:
-        raise BenchError(f"ngspice printed {name} = {found[-1]}, not a number") from None
-    if not math.isfinite(number):
-        raise BenchError(f"{name} is not finite")
-    return number
 
 
 def op_figures(output, devices, vcm):

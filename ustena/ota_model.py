@@ -32,26 +32,26 @@ def corner_names(path=LIMITS):
     return names
 
 
-def parse(output, corner):
-    """{figure: value} of the line 'loop CORNER: name=value, ...' that `signoff sim` prints."""
-    lines = [line for line in output.splitlines() if line.startswith(f"loop {corner}: ")]
+def parse(output, corner, bench="loop", figures=FIGURES):
+    """{figure: value} of the line 'BENCH CORNER: name=value, ...' that `signoff sim` prints, for the figures named."""
+    lines = [line for line in output.splitlines() if line.startswith(f"{bench} {corner}: ")]
     if len(lines) != 1:
-        raise ModelError(f"signoff sim printed {len(lines)} lines of loop figures at {corner}, not one")
+        raise ModelError(f"signoff sim printed {len(lines)} lines of {bench} figures at {corner}, not one")
     found = {}
     for item in lines[0].split(": ", 1)[1].split(", "):
         match = re.fullmatch(r"(\w+)=(\S+)", item.strip())
         if not match:
-            raise ModelError(f"can't read {item!r} among the loop figures at {corner}")
+            raise ModelError(f"can't read {item!r} among the {bench} figures at {corner}")
         try:
             found[match.group(1)] = float(match.group(2))
         except ValueError:
             raise ModelError(f"{match.group(1)} at {corner} is {match.group(2)}, not a number") from None
-    for name in FIGURES:
+    for name in figures:
         if name not in found:
-            raise ModelError(f"the loop bench printed no {name} at {corner}")
+            raise ModelError(f"the {bench} bench printed no {name} at {corner}")
         if not (math.isfinite(found[name]) and found[name] > 0):
             raise ModelError(f"{name} at {corner} is {found[name]}, not a positive number")
-    return {name: found[name] for name in FIGURES}
+    return {name: found[name] for name in figures}
 
 
 def simulate(corner):

@@ -112,7 +112,8 @@ def device(entry, number):
                   {key: entry[key] for key in sizes}, about)
 
 
-def check(table):
+def check(table, every_port_touched=True):
+    """(cell, ports, devices) of a device table; a table of a part of a cell passes every_port_touched False."""
     unknown = sorted(set(table) - TABLE_KEYS)
     if unknown:
         raise SchematicError(f"unknown keys {', '.join(unknown)}")
@@ -137,7 +138,7 @@ def check(table):
         seen.add(item.name.upper())
     nets = {net for item in devices for net in item.pins.values()}
     untouched = [port for port in ports if port not in nets]
-    if untouched:
+    if untouched and every_port_touched:
         raise SchematicError(f"no device touches the port {', '.join(untouched)}")
     return cell, tuple(ports), devices
 

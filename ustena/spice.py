@@ -25,8 +25,23 @@ def cards(text):
     return lines
 
 
-def batch(text, folder, name, minutes=60):
-    """ngspice's output for the deck text, run as folder/name; the log goes beside it."""
+# what ngspice prints from a step of source stepping that it then retries: a singular matrix, or a behavioural
+# source's power overflowing where a resistor's voltage coefficient met volts across one segment
+RETRIED = re.compile(r"(?i)^\s*warning: singular matrix|^\s*error: \S+, \S+ out of range for \^")
+
+
+def failures(text, retried=True):
+    """The lines of an ngspice log that void its results; retried False leaves out those of a step it retried."""
+    return [line.strip() for line in text.splitlines()
+            if FAILURE.search(line) and (retried or not RETRIED.search(line))]
+
+
+def batch(text, folder, name, minutes=60, strict=True):
+    """ngspice's output for the deck text, run as folder/name, its error lines in their place; the log goes beside it.
+
+    strict False lets through the lines of a step that ngspice retried (RETRIED), for a caller that judges the result
+    itself: a search for a starting point, or a session whose early analyses may fall back on source stepping.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / name
@@ -35,16 +50,16 @@ def batch(text, folder, name, minutes=60):
 
     # the timeout only guards against a hang
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=minutes * 60)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice hung for {minutes} minutes") from None
     except OSError as error:
         raise SimulationError(f"can't start ngspice: {error.strerror}") from None
-    output = result.stdout + result.stderr
+    output = result.stdout
     (folder / "ngspice.log").write_text(output)
 
-    failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or failures:
-        raise SimulationError(f"ngspice failed (exit {result.returncode}): {'; '.join(failures[:3]) or output[-500:].strip()}")
+    found = failures(output, retried=strict)
+    if result.returncode != 0 or found:
+        raise SimulationError(f"ngspice failed (exit {result.returncode}): {'; '.join(found[:3]) or output[-500:].strip()}")
     return output

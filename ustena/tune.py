@@ -72,8 +72,11 @@ def replica(design):
     return lines
 
 
-def search(design, scale=1.0):
-    """The .control block: R by op, then one ac point per bit, MSB first; the code stays in const.tune_code."""
+def search(design, scale=1.0, accepted=None):
+    """The .control block: R by op, then one ac point per bit, MSB first; the code stays in const.tune_code.
+
+    accepted(bit) gives more lines to run where the search keeps a bit, such as setting the filter's bit source.
+    """
     tau = float(design.tuning["tau_s"])
     lines = [".control",
              "set num_threads=1",
@@ -95,6 +98,7 @@ def search(design, scale=1.0):
                   f'echo "rc{bit} = $&tune_rc"',
                   f"if tune_rc <= {tau!r}",
                   "  let tune_code = tune_trial",
+                  *(f"  {line}" for line in (accepted(bit) if accepted else [])),
                   "else",
                   f"  alter rtune_on{bit} = {OFF:g}",
                   f"  alter rtune_off{bit} = {ON:g}",
