@@ -7,7 +7,8 @@ OUT ?= build
 PRIMITIVES = dev_s dev_m dev_l pair4_n pair8_n pair8_p pair16_n mirror11_n mirror122_p mirror144_n \
 	caparray3 caparray4 caparray5 res4 res8 res12 switch_iso ring_s ring_m ring_l
 
-.PHONY: venv primitives design ota-schematic ota ota-model ota-sizing pictures test signoff clean $(PRIMITIVES)
+.PHONY: venv primitives design ota-schematic ota ota-model ota-sizing filter-schematic filter filter-rc pictures test signoff clean \
+	$(PRIMITIVES)
 
 venv: $(VENV)/bin/ustena
 
@@ -88,6 +89,23 @@ ota-model: ota | $(VENV)/bin/ustena
 ota-sizing: ota | $(VENV)/bin/ustena
 	$(PYTHON) benches/ota_sizing.py > doc/ota_sizing.rst
 
+# the filter's and the bank's schematics and symbols from the filter's device table and the design table,
+# and the filter's netlist from the committed schematics; xschem finds ota.sym and bank.sym in xschem/
+filter-schematic: | $(VENV)/bin/ustena
+	$(PYTHON) -m ustena.filter_schematic
+
+filter: | $(VENV)/bin/ustena
+	rm -f $(OUT)/filter/filter.spice
+	mkdir -p $(OUT)/filter
+	xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :[pwd]/xschem" \
+		-o $(OUT)/filter -N filter.spice -l $(OUT)/filter/xschem.log xschem/filter.sch
+	test -s $(OUT)/filter/filter.spice
+	$(PYTHON) -m ustena.filter_netlist $(OUT)/filter/filter.spice
+
+# the design RC that the tuning search aims at, from the filter's ac bench at tt; make design writes it into the table
+filter-rc: filter | $(VENV)/bin/ustena
+	$(PYTHON) -m ustena.filter_rc
+
 # one PNG a cell, beside its GDS, for looking at a change
 pictures:
 	for cell in $(PRIMITIVES); do \
@@ -98,9 +116,10 @@ test: | $(VENV)/bin/ustena
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
-signoff: ota
+signoff: ota filter
 	signoff run signoff/primitives.toml
 	signoff run signoff/ota.toml
+	signoff run signoff/filter.toml
 
 clean:
 	rm -rf $(OUT)

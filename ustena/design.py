@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cards, ota_model, synth
+from . import cards, filter_rc, ota_model, synth
 from .synth import AMPLIFIERS, CAPACITORS, RESISTORS
 
 FORMAT = 1
@@ -22,7 +22,7 @@ SECTIONS = {
 }
 RESISTOR_KEYS = {"name": str, "stage": str, "source": str, "sink": str, "crossed": bool, "segments": int,
                  "ideal_ohm": float}
-CAPACITOR_KEYS = {"name": str, "stage": str, "source": str, "sink": str}
+CAPACITOR_KEYS = {"name": str, "stage": str, "source": str, "sink": str, "banks": int}
 AMPLIFIER_KEYS = {"name": str, "stage": str, "input": str, "output": str}
 
 
@@ -82,7 +82,7 @@ def rows(table, name, keys, expected):
     if not isinstance(found, list) or not found:
         raise DesignError(f"the design table has no [[{name}]] rows")
     checked = tuple(typed(row, keys, f"[[{name}]] row {number}") for number, row in enumerate(found, 1))
-    fields = [key for key in keys if key not in ("segments", "ideal_ohm")]
+    fields = [key for key in keys if key not in ("segments", "ideal_ohm", "banks")]
     got = [tuple(row[key] for key in fields) for row in checked]
     if got != [tuple(entry) for entry in expected]:
         raise DesignError(f"the [[{name}]] rows do not follow the filter's topology: {', '.join(row[0] for row in got)}")
@@ -117,6 +117,9 @@ def load(path=PATH):
     for row in resistors:
         if row["segments"] < 1:
             raise DesignError(f"{path}: {row['name']} has no segment")
+    for row in capacitors:
+        if row["banks"] < 1:
+            raise DesignError(f"{path}: {row['name']} has no bank")
     for section, key in (("bank", "bits"), ("bank", "fixed_units"), ("segment", "l_um"), ("segment", "ohm"),
                          ("bank", "unit_f"), ("tuning", "replica_segments"), ("tuning", "tau_s")):
         if not sections[section][key] > 0:
@@ -165,8 +168,9 @@ def card_codes(l_um, tau_s, bank, limits=LIMITS):
     return {name: needed_code(passives, l_um, tau_s, bank) for name, passives in corners(limits).items()}
 
 
-def generate(amplifier=synth.IDEAL, bank=BANK, limits=LIMITS):
-    """The design table's text, from the synthesis at the bank's typical capacitance."""
+def generate(amplifier=synth.IDEAL, bank=BANK, limits=LIMITS, rc=filter_rc.PATH):
+    """The design table's text, from the synthesis at the bank's typical capacitance; the design RC is the one measured
+    on the filter (rc) where that measurement was made on the same resistors, else the card's."""
     unit = cards.mim_farad(bank["unit_w_um"], bank["unit_l_um"])
     typical = (bank["fixed_units"] + bank["typical_code"]) * unit
     capacitors = {name: typical for name in synth.CAPACITOR_NAMES}
@@ -174,6 +178,15 @@ def generate(amplifier=synth.IDEAL, bank=BANK, limits=LIMITS):
     ideal = synth.node_scaled(capacitors, wp2, q, amplifier)
     chosen = synth.choose_segment(ideal)
     tau = REPLICA_SEGMENTS * chosen.segment_ohm * typical * chosen.capacitor_factor
+    source = ("card formulas at tt and 27 C: the replica's segments without the body coefficient, as ngspice has them, "
+              "times the typical bank, times the factor that puts the rounded filter's f3db on that of H(s)")
+    # a design RC measured on the filter holds only for the resistors it was measured with
+    measured = filter_rc.load(rc) if rc is not None else None
+    if measured is not None and measured["segments"] == [chosen.segments[name] for name in synth.RESISTOR_NAMES]:
+        tau = measured["tau_s"]
+        source = (f"the filter's schematic at {measured['corner']}, by `{filter_rc.GENERATOR}`: code {measured['code']} "
+                  f"gave f3db {measured['f3db_mhz']:.4g} MHz, so {measured['units']:.4g} units put it on that of H(s), "
+                  "times the replica's R and unit there")
 
     # codes 1 to 30 must hold every case, each with half a step to spare
     codes = card_codes(chosen.l_um, tau, bank, limits)
@@ -186,7 +199,7 @@ def generate(amplifier=synth.IDEAL, bank=BANK, limits=LIMITS):
     w, quality = made.pole_pair(synth.TARGET.wp2)
     peaks = made.peaks()
     lines = [f"# Filter design table, written by `{GENERATOR}` (ustena/design.py from ustena/synth.py); edit those, not this file.",
-             "# Resistors are whole res_xhigh_po_0p35 segments; each integrating capacitor is a bank of fixed_units + code units.",
+             "# Resistors are whole res_xhigh_po_0p35 segments; each integrating capacitor is banks x (fixed_units + code units).",
              f"format = {FORMAT}", "",
              "[response]",
              f"wz_rad_s = {synth.TARGET.wz!r}", f"wp1_rad_s = {synth.TARGET.wp1!r}", f"wp2_rad_s = {synth.TARGET.wp2!r}",
@@ -201,14 +214,14 @@ def generate(amplifier=synth.IDEAL, bank=BANK, limits=LIMITS):
              f"ohm = {chosen.segment_ohm:.6g}", "",
              "[tuning]", f"replica_segments = {REPLICA_SEGMENTS}", f"tau_s = {tau:.6g}",
              f"capacitor_factor = {chosen.capacitor_factor:.6g}",
-             'source = "card formulas at tt and 27 C: the replica\'s segments without the body coefficient, as ngspice has '
-             'them, times the typical bank, times the factor that puts the rounded filter\'s f3db on that of H(s)"', ""]
+             f'source = "{source}"', ""]
     for name, stage, source, sink, crossed in synth.RESISTORS:
         lines += ["[[resistor]]", f'name = "{name}"', f'stage = "{stage}"', f'source = "{source}"', f'sink = "{sink}"',
                   f"crossed = {'true' if crossed else 'false'}", f"segments = {chosen.segments[name]}",
                   f"ideal_ohm = {ideal.resistors[name]:.6g}", ""]
     for name, stage, source, sink in synth.CAPACITORS:
-        lines += ["[[capacitor]]", f'name = "{name}"', f'stage = "{stage}"', f'source = "{source}"', f'sink = "{sink}"', ""]
+        lines += ["[[capacitor]]", f'name = "{name}"', f'stage = "{stage}"', f'source = "{source}"', f'sink = "{sink}"',
+                  "banks = 1", ""]
     for name, stage, inverting, output in synth.AMPLIFIERS:
         lines += ["[[amplifier]]", f'name = "{name}"', f'stage = "{stage}"', f'input = "{inverting}"', f'output = "{output}"', ""]
     lines += ["# the rounded filter with the amplifier above, its capacitors at the tuned typical value",
@@ -241,7 +254,7 @@ def main(argv=None):
         else:
             amplifier = ota_model.typical()
         text = generate(amplifier)
-    except (DesignError, synth.SynthesisError, ota_model.ModelError) as error:
+    except (DesignError, synth.SynthesisError, ota_model.ModelError, filter_rc.RcError) as error:
         raise SystemExit(f"design table: {error}")
     Path(arguments.path).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.path).write_text(text)
