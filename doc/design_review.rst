@@ -47,31 +47,31 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - MiM dw moves the 2 µm unit by +21.6 % and -18.7 %. With the card's resistor tc the RC product spans 0.605 to 1.661. The bank first planned (24 + 31 Cu) sits at code 0 with RC 14 % high at ss cold.
      - serious
      - Every corner lands on a code from 1 to 30 (a new locked row). The first sizing, Cfix near 17 Cu and 29 Cu typical, still fell short (finding 15).
-     - ``tests/test_tune.py::test_card_tc_code_matches_card`` tunes ss_cold at -40 °C and ff_hot at 85 °C with the resistance scaled by the card's body coefficient (codes 2 and 29), and ``test_corner_code_matches_card`` tunes all six locked corners (codes 5 to 24), each equal to the card's prediction. The tuning_code row of the filter is not built yet (build step 7).
+     - ``tests/test_tune.py::test_card_tc_code_matches_card`` tunes ss_cold at -40 °C and ff_hot at 85 °C with the resistance scaled by the card's body coefficient (codes 1 and 28), and ``test_corner_code_matches_card`` tunes all six locked corners (codes 4 to 23), each equal to the card's prediction. The filter's ac bench prints the code at every corner, and ``signoff run signoff/filter.toml`` meets tuning_code on the schematic with codes 4 to 23 (*The filter*).
    * - 6
      - ngspice gives res_xhigh_po no temperature coefficient.
      - The model gives 42 403 Ω at -40 °C and 42 396 Ω at 85 °C. ss_cold and ss_hot tune to the same code, and no corner exercises the temperature axis of the tuner.
      - serious
      - Size the bank from the card, run a study outside CI with the card's tc, and state the model's limit in the datasheet.
-     - ``benches/res_temp.sp`` prints one 2 µm res_xhigh_po_0p35 segment at -40, 27 and 85 °C with the combined library that signoff loads: 14532.6, 14538.4 and 14522.4 Ω, so the finding holds for that library, and ``tests/test_res_temp.py`` runs the deck. The kit's second library (``libs.tech/ngspice``) does apply a coefficient (13278.9, 12014.9 and 11144.4 Ω), which is what the review of build step 3 saw (R8). The temperature study (*Tuning study with the card's temperature coefficient*, written by ``python -m ustena.tune --study`` and compared with a fresh run in ``tests/test_tune.py``) takes each set of passives to -40 °C and 85 °C with the card's body coefficient, and every case lands on a code from 2 to 29. The datasheet that states this limit of the model is not written yet.
+     - ``benches/res_temp.sp`` prints one 2 µm res_xhigh_po_0p35 segment at -40, 27 and 85 °C with the combined library that signoff loads: 14532.6, 14538.4 and 14522.4 Ω, so the finding holds for that library, and ``tests/test_res_temp.py`` runs the deck. The kit's second library (``libs.tech/ngspice``) does apply a coefficient (13278.9, 12014.9 and 11144.4 Ω), which is what the review of build step 3 saw (R8). The temperature study (*Tuning study with the card's temperature coefficient*, written by ``python -m ustena.tune --study`` and compared with a fresh run in ``tests/test_tune.py``) takes each set of passives to -40 °C and 85 °C with the card's body coefficient, and every case lands on a code from 1 to 28 since the design RC was fixed from the filter's schematic. The datasheet that states this limit of the model is not written yet.
    * - 7
      - Bank switches are in weak inversion at ss, 1.62 V, -40 °C.
      - With the body at vss, Ron × W is about 150 kΩ·µm, 100 times the ff hot value. An MSB switch sized at ff hot gives 0.3 rad of phase error. At ss with low passives (code 27 to 28), Q drops to about 1.6 and f3db to 10 to 11.5 MHz.
      - serious
      - Switches sit in an isolated p-well tied to vcm (Ron 10 times lower), with L ≥ 0.35 µm, and are sized at ss, -40 °C and 1.62 V for a bank phase error below 0.01 rad. A new locked corner ss_cold_low_rc and a new row holding f3db within ±5 % at every corner are added.
-     - The switch cell ``switch_iso`` (nfet_01v8_lvt, W 2 µm, L 0.35 µm, two fingers, in a pwell_iso ring with the p-well on vcm) passes DRC and LVS in ``signoff run signoff/primitives.toml``, and ``Switch`` refuses L below 0.35 µm. The ring audit checks the deep n-well, and the fault ``deep_nwell_removed`` shows that it finds a missing one, which LVS of the cell alone does not. Sizing the switches for 0.01 rad and the ac bench at ss_cold_low_rc are not built yet (build step 7).
+     - The switch cell ``switch_iso`` (nfet_01v8_lvt, W 2 µm, L 0.35 µm, two fingers, in a pwell_iso ring with the p-well on vcm) passes DRC and LVS in ``signoff run signoff/primitives.toml``, and ``Switch`` refuses L below 0.35 µm. The ring audit checks the deep n-well, and the fault ``deep_nwell_removed`` shows that it finds a missing one, which LVS of the cell alone does not. The filter's bank switches are 2^k × 4 µm wide for bit k at L 0.35 µm with the body on vcm. The ac bench at ss_cold_low_rc lands on code 22 and prints 1.96, 1.96 and 1.95 mrad for bits 1, 2 and 4, 5.87 mrad for the bank against the budget of 10 mrad, a droop of -2.023 dB and f3db +1.41 % (*The filter*, from ``signoff run signoff/filter.toml`` on the schematic). ``tests/test_filter_sim.py`` holds a bit's printed phase error within 15 % of ω Ron C with Ron from the switch's own conductance.
    * - 8
      - The supply budget leaves nothing for the next release.
      - Four OTAs at 600 µA plus bias take 2.44 mA of the 2.5 mA, and the load-assist transconductor needs about 150 µA.
      - serious
      - The OTA limit is 500 µA. A budget table holds the load-assist share and a tuner that is powered down after tuning.
-     - The ota row supply_current holds each OTA to 500 µA with its share of the bias; the op bench of ``signoff/ota.toml`` reads 412 to 429 µA on the schematic over the five corners (*The OTA*). The filter op bench at ff_cold is not built yet (build step 7).
+     - The ota row supply_current holds each OTA to 500 µA with its share of the bias; the op bench of ``signoff/ota.toml`` reads 412 to 429 µA on the schematic over the five corners (*The OTA*). The filter's op bench reads 1.599 to 1.784 mA over the six corners on the schematic, 1.714 mA at ff_cold (*The filter*).
    * - 9
      - CI does not fit in 60 minutes on 2 cores.
      - About 125 to 150 CPU minutes, from 5 tuning runs per sample at 4 s per ngspice start, audit faults that repeat DRC and LVS through ``ustena check``, long SNDR transients and two extractions of about 540 MiM units.
      - serious
      - Tuning and AC share one ngspice session, audit faults use ``--audit-only``, and the SNDR transient is fixed at 5 µs with a 0.5 ns step. CI is timed under ``taskset -c 0,1`` against a 50-minute target, with the stage times printed.
-     - ``.ci/run`` prints the time of each stage, and the CI time under ``taskset -c 0,1`` is given in the closing note of this change. The faults ``ring_segment_deleted`` and ``dummy_removed`` in ``signoff/primitives.toml`` run ``ustena check --audit-only`` on a rebuilt ``pair4_n``, which takes about 2 s each and repeats neither DRC nor LVS. Tuning with AC in one session and the SNDR window are not built yet (build step 7).
+     - ``.ci/run`` prints the time of each stage, and the CI time under ``taskset -c 0,1`` is given in the closing note of this change. The faults ``ring_segment_deleted`` and ``dummy_removed`` in ``signoff/primitives.toml`` run ``ustena check --audit-only`` on a rebuilt ``pair4_n``, which takes about 2 s each and repeats neither DRC nor LVS. The filter's ac bench runs the tuning search and the AC sweep in one ngspice session, about 8 s a corner after a start run of one amplifier alone. The SNDR window is not built yet.
    * - 10
      - trnoise does not repeat under a fixed seed.
      - Over 50 bins the noise estimate scatters by 0.6 dB, so a 1 dB match fails one run in ten and an SNDR row that is met can fail at random.
@@ -118,7 +118,7 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - With Cfix = 17 Cu and 29 Cu typical, ss cold (RC 1.661) needs 29/1.661 = 17.5 Cu, which is code 0, and ff hot (RC 0.605) needs 29/0.605 = 47.9 Cu, which is code 31. Codes 1 to 30 span only 47/18 = 2.61:1 against the card's 2.75:1. The simulated corners (0.691 to 1.398) stay inside the range because ngspice gives res_xhigh_po no temperature coefficient, so no row shows the fault.
      - serious
      - Codes 1 to 30 must cover the card's spread with half a step to spare at each end. That needs 1.661 (Cfix + 0.5) ≤ 0.605 (Cfix + 30.5), so Cfix can be at most 16.7 Cu. The bank uses Cfix = 14 Cu with its parasitics counted and 26 Cu typical (code 12). The card then asks for codes 1.7 to 29.0 and the simulated corners for codes 4.6 to 23.6. The temperature study fails when any of its cases needs a code outside 1 to 30.
-     - ``python -m ustena.design`` refuses a bank for which any locked corner, with the card's body coefficient, needs a code outside 0.5 to 30.5. With the card's own terms the corners need codes 1.84 (ss_cold) to 28.71 (ff_hot), and ``tests/test_design.py::test_fixed_part_bound`` and ``test_typical_code_bounds`` pass 16 fixed units and typical codes 10 and 12, and refuse 17 fixed units and typical codes 9 and 13. The temperature study (finding 6) lands on codes 2 to 29. The tuning_code row of the filter is not built yet (build step 7), and stands under ``filter:*``.
+     - ``python -m ustena.design`` refuses a bank for which any locked corner, with the card's body coefficient, needs a code outside 0.5 to 30.5. With the card's own terms and the design RC from the card's formulas the corners needed codes 1.84 (ss_cold) to 28.71 (ff_hot), and ``tests/test_design.py::test_fixed_part_bound`` and ``test_typical_code_bounds`` pass 16 fixed units and typical codes 10 and 12, and refuse 17 fixed units and typical codes 9 and 13. With the design RC fixed from the filter's schematic at tt (*The filter*, section Design RC) the corners need codes 1.38 (ss_cold) to 27.76 (ff_hot) with the card's terms, and the temperature study (finding 6) lands on codes 1 to 28. The tuning_code row is met on the schematic at every corner (codes 4 to 23).
    * - 16
      - The summing output stage can ring near 200 MHz while every row passes.
      - The stage has resistive feedback only. About 17 kΩ at its virtual ground against 100 fF of OTA input and wiring capacitance is a pole near 1/(2π × 17 kΩ × 100 fF) = 94 MHz inside the loop, and a 1 GHz OTA then crosses unity loop gain near 200 MHz with about 25° of phase margin. The loop bench probes only the first-order section, the ac bench stops at 100 MHz and SNDR counts only 0.5 to 50 MHz, so no bench would see the ringing.

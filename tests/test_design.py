@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ustena import cards, design, ota_model, synth
+from ustena import cards, design, filter_rc, ota_model, synth
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -43,13 +43,28 @@ def test_segment_is_the_cards(table):
     assert table.bank["unit_f"] == pytest.approx(9.245e-15)
 
 
-def test_tau_is_the_typical_bank_times_the_replica(table):
+def test_tau_is_the_typical_bank_times_the_replica_without_a_measured_rc(tmp_path):
+    table = design.load(write(tmp_path, design.generate(ota_model.typical(), rc=None)))
     expected = table.tuning["replica_segments"] * table.segment["ohm"] * table.typical_farad * table.tuning["capacitor_factor"]
     assert table.tuning["tau_s"] == pytest.approx(expected, rel=1e-5)
+    assert table.tuning["source"].startswith("card formulas")
+
+
+def test_tau_is_the_one_measured_on_the_filter(table):
+    assert table.tuning["tau_s"] == pytest.approx(filter_rc.load()["tau_s"], rel=1e-5)
+    assert filter_rc.GENERATOR in table.tuning["source"]
+
+
+def test_a_measured_rc_of_other_resistors_is_not_used(tmp_path):
+    measured = tmp_path / "filter_rc.toml"
+    measured.write_text(filter_rc.PATH.read_text().replace("segments = [16,", "segments = [17,"))
+    table = design.load(write(tmp_path, design.generate(ota_model.typical(), rc=measured)))
+    assert table.tuning["source"].startswith("card formulas")
 
 
 def test_typical_corner_near_the_typical_code(table):
-    assert round(table.figures["card_codes"]["tt"]) == table.bank["typical_code"]
+    # the design RC measured on the schematic put tt 0.66 of a step below the plan's typical code 12
+    assert abs(table.figures["card_codes"]["tt"] - table.bank["typical_code"]) <= 1.0
 
 
 def test_every_case_within_codes_1_to_30(table):
@@ -68,20 +83,20 @@ def test_every_locked_corner_is_a_case(table):
 def test_fixed_part_bound(fixed, covered):
     bank = dict(design.BANK, fixed_units=fixed)
     if covered:
-        design.generate(bank=bank)
+        design.generate(bank=bank, rc=None)
     else:
         with pytest.raises(design.DesignError, match="does not cover"):
-            design.generate(bank=bank)
+            design.generate(bank=bank, rc=None)
 
 
 @pytest.mark.parametrize("typical, edge", [(9, "ss_cold"), (10, None), (13, "ff_hot")])
 def test_typical_code_bounds(typical, edge):
     bank = dict(design.BANK, typical_code=typical)
     if edge is None:
-        design.generate(bank=bank)
+        design.generate(bank=bank, rc=None)
     else:
         with pytest.raises(design.DesignError, match=f"does not cover .*{edge}"):
-            design.generate(bank=bank)
+            design.generate(bank=bank, rc=None)
 
 
 def test_codes_needed_by_hand():

@@ -1,0 +1,254 @@
+The filter
+==========
+
+The filter is the block that the library exists to prove: the fully differential active-RC elliptic low-pass filter of *Filter synthesis*, drawn at transistor level from four OTAs, strings of res_xhigh_po segments and six 5-bit capacitor banks with their switches.
+This page covers the schematic, its tuning and the benches that hold it to the passband, stopband, tuning, supply and common-mode rows of the specification.
+The loop and sndr benches come with the next change, and the layout with the one after.
+
+Circuit
+-------
+
+The cascade is that of *Filter synthesis*: a lossy integrator (``ota1``, pole ωp1), a two-integrator loop (``ota2`` with its band-pass output ``bp``, ``ota3`` with its low-pass output ``lp``) and a summing stage (``ota4``) whose output is the filter's.
+Every stage is an inverting integrator or summer in both halves of the differential circuit.
+On the p side a stage's summing node ``x<n>_p`` is the OTA's ``inm`` and its output ``<node>_p`` is the OTA's ``outp``, and the m side is the mirror image, so every stage feeds back negatively.
+The one sign inversion of the loop, the resistor ``ra`` from ``lp`` back to ``x2``, is a crossed pair of strings.
+
+Every resistor is a series string of whole res_xhigh_po_0p35 segments, L 0.8 µm, 5687.78 Ω each at tt, with its body on vss.
+The counts are the design table's (``blocks/filter_design.toml``), the same on both sides:
+
+.. list-table:: Resistors, each side
+   :header-rows: 1
+
+   * - Resistor
+     - Stage
+     - From, to
+     - Segments
+     - kΩ at tt
+   * - ``r1in``
+     - first
+     - ``in`` to ``x1``
+     - 16
+     - 91.00
+   * - ``r1f``
+     - first
+     - ``v1`` to ``x1``
+     - 16
+     - 91.00
+   * - ``rin``
+     - band-pass
+     - ``v1`` to ``x2``
+     - 9
+     - 51.19
+   * - ``rq``
+     - band-pass
+     - ``bp`` to ``x2``
+     - 20
+     - 113.76
+   * - ``ra``
+     - band-pass
+     - ``lp`` to ``x2``, crossed
+     - 7
+     - 39.81
+   * - ``rb``
+     - low-pass
+     - ``bp`` to ``x3``
+     - 7
+     - 39.81
+   * - ``rx``
+     - summing
+     - ``v1`` to ``x4``
+     - 30
+     - 170.63
+   * - ``ry``
+     - summing
+     - ``bp`` to ``x4``
+     - 67
+     - 381.08
+   * - ``rz``
+     - summing
+     - ``lp`` to ``x4``
+     - 10
+     - 56.88
+   * - ``rf``
+     - summing
+     - ``out`` to ``x4``
+     - 10
+     - 56.88
+
+Each integrating capacitor (``c1`` from ``v1`` to ``x1``, ``c2`` from ``bp`` to ``x2``, ``c3`` from ``lp`` to ``x3``) is one bank on each side, six in all.
+A bank (``xschem/bank.sch``) holds 14 fixed units and bit k's 2^k units, all 2 µm × 2 µm cap_mim_m3_1, 9.245 fF each at tt.
+The bottom plates (met3) sit on the amplifier's output ``a``, where the impedance is low, and the top plates face the virtual ground ``x``.
+The fixed units join ``x`` directly.
+Bit k's units join ``x`` through a series switch ``ms<k>``, an nfet_01v8_lvt of L 0.35 µm and 2^k × 4 µm wide in 2 µm fingers, so every bit has the same Ron × C.
+A second switch ``mt<k>`` (W 2 µm, L 0.35 µm) ties an off bit's top plates to vcm, so no node floats.
+Both switches have their body on vcm, the isolated p-well of the bank switch cell (*The bank switch*).
+At ss, -40 °C and 1.62 V with the body at vcm, one µm of width at L 0.35 µm conducts about 8.8 kΩ (a single-device run of this change), so bit 0's switch is about 2.2 kΩ, 1.4 mrad at ωp2 with the low MiM corner.
+
+The code arrives on ``b0`` to ``b4`` and drives the series switches of all six banks.
+Five inverters (pfet_01v8 and nfet_01v8, W 1 µm, L 0.15 µm) make ``bn0`` to ``bn4`` for the tie switches.
+The 20 µA into ``ibias`` flows through the diode ``mbn0``, and ``mbn1`` draws the same from the PMOS diode ``mbp0``, which ``mbp1`` to ``mbp4`` copy into the four OTAs' own ``ibias`` pins (nfet_01v8 W 8 µm, L 1 µm and pfet_01v8 W 16 µm, L 1 µm).
+The only elements are kit transistors, res_xhigh_po segments and MiM units.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``inp``, ``inm``
+     - input
+     - differential input, common mode vcm
+   * - ``outp``, ``outm``
+     - output
+     - differential output into 20 kΩ
+   * - ``vcm``
+     - input
+     - common-mode reference, 0.9 V
+   * - ``b0`` to ``b4``
+     - input
+     - bank code from the tuner, high for a bit that is on
+   * - ``ibias``
+     - input
+     - 20 µA into the block
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 V to 1.98 V
+
+Files
+-----
+
+``blocks/filter.toml`` is the filter's device table: the switch and tie sizes, and the inverters and bias mirror as devices in the OTA table's form.
+``python -m ustena.filter_schematic`` (``make filter-schematic``) writes ``xschem/filter.sch``, ``xschem/bank.sch`` and both symbols from it and the design table.
+Resistor strings and a bank's units are xschem vector instances, such as ``RY_P[66:0]``, which xschem expands into one card a segment.
+``make filter`` netlists the schematic with xschem in batch into ``build/filter/filter.spice`` and then runs ``python -m ustena.filter_netlist``, which compares every resistor's segment count, device, length and ends, every bank's unit counts and every amplifier's nets with the design table and fails on any difference.
+A capacitor row of the design table holds ``banks``, the number of banks in parallel, so that a doubled capacitor is written in the table and the schematic alike.
+
+Benches
+-------
+
+``signoff/filter.toml`` includes the locked specification and lists the cell with no layout yet, so every row holds the schematic.
+Both benches are commands in ``benches/filter.py`` (``ustena.filter_bench``), with the 20 kΩ load between ``outp`` and ``outm``.
+
+Each run starts ngspice on a known operating point.
+Newton's method from hints on the stage nodes fails on this circuit, and source stepping or a transient from there passes, on some corners and samples, through points where single segments hold volts; there res_xhigh_po's voltage coefficient makes the segment's resistance negative (the kit's body term falls to zero near 20 V across a 0.8 µm segment) and ngspice stops on a singular matrix or an overflow.
+So one OTA of the netlist is first solved alone in an inverting stage of gain -1, which must settle with its outputs within 0.2 V of vcm and 0.1 V of each other.
+Its node voltages start each of the four OTAs, every resistor net and segment node and every bank plate start at vcm, and the inverters at their levels.
+From there every analysis of the bench converges without stepping, in about 0.3 s against 5.5 s.
+
+``op`` prints ``idd_ma``, all current from vdd and ibias, and ``vocm_err_mv``, the outputs' mean less vcm, with the inputs at vcm and the bits at the typical code 12.
+
+``ac`` holds the tuning replica of ``ustena.tune`` (64 segments and one bank, *Filter synthesis and tuning* in the README) in the same deck as the filter.
+The search runs one comparison a bit from the top and, where it keeps a bit, sets that bit's source to vdd.
+The same session then sweeps from 100 kHz to 100 MHz at 100 points a decade, and ``ustena.response`` gives ``gain_8m75_db``, ``atten_27m_db``, ``atten_32m_db``, ``f3db_mhz``, ``f3db_err_pct`` and ``hs_err_db``, all relative to the gain at 100 kHz.
+A last point at ωp2 reads each bank's bit phase error as |v(top) − v(x)| / |v(a) − v(top)|, which is ω Ron C for a bit that is on.
+``bit<k>_phase_mrad`` is the worst of the six banks for each bit that is on, and ``bank_phase_mrad`` the worst bank's sum over its bits that are on.
+The bench also prints the replica's resistance and unit capacitance.
+
+Design RC
+---------
+
+The time constant that the search aims at is fixed once from this schematic at tt.
+``python -m ustena.filter_rc`` (``make filter-rc``) runs the ac bench at tt through ``signoff sim`` and writes ``blocks/filter_rc.toml``: at code 12 the filter's -3 dB frequency was 16.876 MHz, so 25.222 units put it on the 17.40 MHz of H(s), and the design RC is the replica's R (364.01 kΩ) × unit (9.245 fF) × 25.222 = 84.88 ns.
+``python -m ustena.design`` writes that value into the design table with its source.
+It moved the codes by one at tt, ff_cold and ss_cold_low_rc (README, *Filter synthesis and tuning*), and the temperature study with the card's coefficient now lands on codes 1 to 28 (*Tuning study with the card's temperature coefficient*).
+
+Figures
+-------
+
+``signoff run signoff/filter.toml`` on the schematic, in the working tree of this change, gave these figures; every row that the two benches feed is met on the schematic at every corner and stands in ``signoff/pending`` only because the layout is not drawn.
+
+.. list-table:: After tuning, at each corner
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Droop (dB)
+     - At 27 MHz (dB)
+     - At 32 MHz (dB)
+     - f3db (MHz)
+     - f3db error (%)
+     - Error against H(s) (dB)
+     - idd (mA)
+     - Output CM (mV)
+   * - tt
+     - 11
+     - -2.025
+     - 29.62
+     - 40.74
+     - 17.542
+     - +0.84
+     - 0.540
+     - 1.709
+     - +2.4
+   * - ss_cold
+     - 4
+     - -2.043
+     - 30.51
+     - 39.72
+     - 17.382
+     - -0.08
+     - 0.598
+     - 1.600
+     - -9.4
+   * - ss_hot
+     - 4
+     - -2.013
+     - 30.76
+     - 39.03
+     - 17.377
+     - -0.11
+     - 0.489
+     - 1.689
+     - -6.9
+   * - ff_cold
+     - 22
+     - -2.022
+     - 28.80
+     - 42.17
+     - 17.679
+     - +1.62
+     - 0.588
+     - 1.714
+     - +11.4
+   * - ff_hot
+     - 23
+     - -2.026
+     - 31.42
+     - 38.51
+     - 17.259
+     - -0.79
+     - 0.396
+     - 1.784
+     - +15.9
+   * - ss_cold_low_rc
+     - 22
+     - -2.023
+     - 28.78
+     - 42.44
+     - 17.641
+     - +1.41
+     - 0.639
+     - 1.599
+     - -9.1
+
+The limits are a droop of -3 dB or more, 18 dB at 27 and at 32 MHz, f3db within ±5 % at every corner and ±3 % at tt, codes 1 to 30, 2.5 mA, ±50 mV, and 1 dB against H(s) at tt.
+The error against H(s) is judged at tt only; the other corners are printed for comparison.
+Over 40 mismatch samples at tt the droop lies between -2.224 dB (sample 17) and -1.848 dB, and the output CM between -14.8 mV and +18.2 mV (sample 33).
+
+At ss_cold_low_rc (finding 7) the search lands on code 22, bits 1, 2 and 4.
+Each bit's phase error at ωp2 is 1.96 mrad (bit 1), 1.96 mrad (bit 2) and 1.95 mrad (bit 4), 5.87 mrad for the bank against the budget of 10 mrad, the droop is -2.023 dB and f3db 17.641 MHz (+1.41 %).
+The largest bit phase error is at ss_cold, 2.92 mrad for bit 2 alone, where the high MiM corner puts more capacitance behind the same switch.
+These figures leave out the wiring's resistance, which the filter's R+C twin adds once the layout exists (finding 22).
+
+Fault
+-----
+
+``first_order_cap_doubled`` in ``signoff/filter.toml`` applies ``tests/faults/first_order_cap_doubled.patch`` to a copy: ``c1`` gets two banks on each side in the design table and in the schematic together, and ``make filter`` netlists the copy.
+The search reads only the replica, so it does not tune the doubled capacitor away, and the droop row must fail.
+
+Not built yet
+-------------
+
+The loop bench (stage_margin) and the sndr bench (sndr, out_of_band_power) come with the next change, and the layout, the area and the R+C twin with the one after.
+The model row waits for the s_xfer model.
+The mismatch rows ran on the schematic and are met there, and stand in ``signoff/pending`` with the other rows until the layout exists.

@@ -8,7 +8,7 @@ On a fresh machine with the tools below, two commands do everything:
 
 ```
 make primitives      # makes .venv/ with the Python packages, then builds every cell into build/
-make test            # pytest, then the OTA's netlist and signoff run on every configuration
+make test            # pytest, then the OTA's and the filter's netlists and signoff run on every configuration
 ```
 
 `make pictures` writes a PNG beside each GDS for review. `bash .ci/run` does the two commands from scratch, as CI does, and prints the time of each stage.
@@ -119,8 +119,8 @@ The filter is synthesised before it is drawn. Three generators write committed f
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_low_rc |
 |---|---|---|---|---|---|---|
-| code | 12 | 4 | 4 | 23 | 23 | 23 |
-| code with `--card-tc` | 12 | 2 | 8 | 18 | 29 | 18 |
+| code | 11 | 4 | 4 | 22 | 23 | 22 |
+| code with `--card-tc` | 11 | 1 | 7 | 18 | 28 | 18 |
 
 ## The OTA
 
@@ -134,6 +134,18 @@ make ota-sizing      # doc/ota_sizing.rst, every device's operating point and th
 ```
 
 `signoff/ota.toml` judges the schematic until the layout exists. Its two benches are commands in `benches/ota.py`: `op` prints the supply current, the output common-mode error, the least saturation margin (a row of the project's own, at least 50 mV) and the input noise, and `loop` probes the differential loop and both CMFB loops in the first-order section's lossy integrator and prints the loaded unity-gain frequency at codes 4, 12 and 23. `ustena.loopgain` turns a Tian probe's two AC runs into loop gain, crossover and phase margin. `python -m ustena.design` predistorts the filter for the model's tt entry, so `make ota-model` is followed by `make design` when the OTA changes.
+
+## The filter
+
+The filter is drawn at transistor level from the OTA's symbol, the design table's resistor strings and six 5-bit banks with their switches (see *The filter*, `doc/filter.rst`). Two tables are its source: the design table `blocks/filter_design.toml` (resistors, banks, amplifiers) and the device table `blocks/filter.toml` (bank switches, bit inverters, bias mirror):
+
+```
+make filter-schematic   # xschem/filter.sch, bank.sch and their symbols (python -m ustena.filter_schematic)
+make filter             # build/filter/filter.spice by xschem in batch, then held to the design table
+make filter-rc          # blocks/filter_rc.toml, the tuning's design RC from the schematic at tt; then make design
+```
+
+`make filter` ends with `python -m ustena.filter_netlist`, which compares every resistor's segment count and ends, every bank's unit counts and every amplifier's nets in the netlist with the design table, and fails on any difference. `signoff/filter.toml` judges the schematic until the layout exists. Its two benches are commands in `benches/filter.py`: `op` prints the supply current and the output common-mode error with the inputs at vcm, and `ac` runs the tuning search on the replica, applies the code to b0 to b4 and sweeps from 100 kHz to 100 MHz in the same ngspice session. `ustena.response` turns the sweep into the droop, the attenuation at 27 and 32 MHz, the -3 dB frequency and the largest error against H(s), and the bench prints each bit's phase error. The loop and sndr benches, the layout, the area, the mismatch rows and the model row are not built yet and stand in `signoff/pending`.
 
 ## Tools
 
