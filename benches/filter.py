@@ -1,6 +1,5 @@
 """Filter benches for signoff: `op` (supply current, output CM) and `ac` (tuning search, then the AC figures)."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ustena import design, filter_bench  # noqa: E402
-from ustena.bench import BenchError, environment, parameter  # noqa: E402
+from ustena.bench import BenchError, environment, parameter, report  # noqa: E402
 from ustena.spice import SimulationError  # noqa: E402
 
 
@@ -25,10 +24,7 @@ def main(argv=None):
         figures = run(folder, header, netlist, vdd, vcm, rload)
     except (BenchError, SimulationError, design.DesignError, OSError) as error:
         raise SystemExit(f"filter {argv[0]} bench: {error}")
-    for name, number in figures.items():
-        if not math.isfinite(number):
-            raise SystemExit(f"filter {argv[0]} bench: {name} is not finite")
-        print(f"{name} = {number:.6g}")
+    report(figures, f"filter {argv[0]}")
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ustena import design  # noqa: E402
-from ustena.bench import BenchError, environment, supplies, value  # noqa: E402
+from ustena.bench import BenchError, environment, report, supplies, value  # noqa: E402
 from ustena.bench import start_hints  # noqa: E402
 from ustena.loopgain import LoopError, differential, margins, read_ac, tian, unity_crossing  # noqa: E402
 from ustena.spice import SimulationError, batch, cards  # noqa: E402
@@ -292,10 +292,7 @@ def main(argv=None):
         figures = (op if argv[0] == "op" else loop)(folder, header, netlist, vdd, vcm)
     except (BenchError, SimulationError, LoopError, design.DesignError, OSError) as error:
         raise SystemExit(f"ota {argv[0]} bench: {error}")
-    for name, number in figures.items():
-        if not math.isfinite(number):
-            raise SystemExit(f"ota {argv[0]} bench: {name} is not finite")
-        print(f"{name} = {number:.6g}")
+    report(figures, f"ota {argv[0]}")
 
 
 if __name__ == "__main__":

@@ -1,30 +1,19 @@
 import math
-import os
-import subprocess
-from pathlib import Path
 
 import pytest
+from spice import built
 
 from ustena import cards, design, filter_bench, tune
 from ustena.bench import value
 from ustena.spice import batch
 
-ROOT = Path(__file__).resolve().parent.parent
 VDD, VCM, RLOAD = 1.8, 0.9, 20e3
 
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
     """The filter's netlist from the committed schematics, at the typical corner's models."""
-    folder = tmp_path_factory.mktemp("filter")
-    home = folder / "home"
-    home.mkdir()
-    subprocess.run(["make", "-s", "filter", f"OUT={folder}"], cwd=ROOT, check=True, capture_output=True,
-                   env=dict(os.environ, HOME=str(home)))
-    header = folder / "header.spice"
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    header.write_text(f'.lib "{library}" tt\n.temp 27\n')
-    return folder / "filter" / "filter.spice", header
+    return built(tmp_path_factory.mktemp("filter"), "filter")
 
 
 def with_lines(deck, lines):

@@ -1,11 +1,10 @@
 import importlib.util
 import math
-import os
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+from spice import built
 
 from ustena import design
 from ustena.spice import batch
@@ -21,15 +20,7 @@ VDD, VCM = 1.8, 0.9
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
     """The OTA's netlist from the committed schematic, at the typical corner's models."""
-    folder = tmp_path_factory.mktemp("ota")
-    home = folder / "home"
-    home.mkdir()
-    subprocess.run(["make", "-s", "ota", f"OUT={folder}"], cwd=ROOT, check=True, capture_output=True,
-                   env=dict(os.environ, HOME=str(home)))
-    header = folder / "header.spice"
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    header.write_text(f'.lib "{library}" tt\n.temp 27\n')
-    return folder / "ota" / "ota.spice", header
+    return built(tmp_path_factory.mktemp("ota"), "ota")
 
 
 def test_supply_current_equals_what_returns_through_vss(netlist, tmp_path):

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from ustena import schematic
+from ustena.spice import cards
 
 ROOT = Path(__file__).resolve().parent.parent
 SYMBOL = ROOT / "xschem" / "ota.sym"
@@ -50,12 +51,7 @@ def table():
 
 def subcircuit(text):
     """(name, ports, {instance: (nets, model, parameters)}) of the one .subckt in a SPICE text."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = cards(text)
     heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt ")]
     assert len(heads) == 1, f"{len(heads)} .subckt lines"
     head = lines[heads[0]].split()

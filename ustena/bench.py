@@ -74,3 +74,11 @@ def start_hints(text, vcm, nodes, inner):
     hints = [f"v({node})={vcm:g}" for node in nodes]
     hints += [f"v({path})={volts:g}" for path, volts in inner.items() if path.rsplit(".", 1)[-1] in nets]
     return [".nodeset " + " ".join(hints), ".option gminsteps=0"]
+
+
+def report(figures, bench):
+    """Print each figure as signoff reads it; a figure that is not finite ends the bench with a message."""
+    for name, number in figures.items():
+        if not math.isfinite(number):
+            raise SystemExit(f"{bench} bench: {name} is not finite")
+        print(f"{name} = {number:.6g}")

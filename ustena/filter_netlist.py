@@ -213,13 +213,19 @@ def resistor_differences(top, table):
     return found
 
 
+def placed_cells(top, cell, ports):
+    """The instances of cell in top, each of which must have a net for every port."""
+    found = [item for item in top.instances if item.model == cell]
+    for item in found:
+        if len(item.nets) != len(ports):
+            raise NetlistError(f".subckt {top.name}: {item.name} has {len(item.nets)} nets, the {cell} has "
+                               f"{len(ports)} ports")
+    return found
+
+
 def capacitor_differences(top, bank_ports, table):
     a, x = bank_ports.index("a"), bank_ports.index("x")
-    banks = [item for item in top.instances if item.model == BANK_CELL]
-    for item in banks:
-        if len(item.nets) != len(bank_ports):
-            raise NetlistError(f".subckt {top.name}: {item.name} has {len(item.nets)} nets, the bank has "
-                               f"{len(bank_ports)} ports")
+    banks = placed_cells(top, BANK_CELL, bank_ports)
 
     found = []
     claimed = set()
@@ -268,11 +274,7 @@ def bank_differences(bank, table):
 
 
 def amplifier_differences(top, ota_ports, table):
-    amplifiers = [item for item in top.instances if item.model == OTA_CELL]
-    for item in amplifiers:
-        if len(item.nets) != len(ota_ports):
-            raise NetlistError(f".subckt {top.name}: {item.name} has {len(item.nets)} nets, the ota has "
-                               f"{len(ota_ports)} ports")
+    amplifiers = placed_cells(top, OTA_CELL, ota_ports)
 
     found = []
     claimed = set()
