@@ -71,7 +71,7 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - About 125 to 150 CPU minutes, from 5 tuning runs per sample at 4 s per ngspice start, audit faults that repeat DRC and LVS through ``ustena check``, long SNDR transients and two extractions of about 540 MiM units.
      - serious
      - Tuning and AC share one ngspice session, audit faults use ``--audit-only``, and the SNDR transient is fixed at 5 µs with a 0.5 ns step. CI is timed under ``taskset -c 0,1`` against a 50-minute target, with the stage times printed.
-     - ``.ci/run`` prints the time of each stage, and the CI time under ``taskset -c 0,1`` is given in the closing note of this change. The faults ``ring_segment_deleted`` and ``dummy_removed`` in ``signoff/primitives.toml`` run ``ustena check --audit-only`` on a rebuilt ``pair4_n``, which takes about 2 s each and repeats neither DRC nor LVS. The filter's ac bench runs the tuning search and the AC sweep in one ngspice session, about 8 s a corner after a start run of one amplifier alone. The SNDR window is not built yet.
+     - ``.ci/run`` prints the time of each stage, and the CI time under ``taskset -c 0,1`` is given in the closing note of this change. The faults ``ring_segment_deleted`` and ``dummy_removed`` in ``signoff/primitives.toml`` run ``ustena check --audit-only`` on a rebuilt ``pair4_n``, which takes about 2 s each and repeats neither DRC nor LVS. The filter's ac bench runs the tuning search and the AC sweep in one ngspice session, after a start run of one amplifier alone: 8 s at tt and 33 s at ff_cold, where analyses fall back on source stepping (single runs of this change outside signoff). The SNDR window is not built yet.
    * - 10
      - trnoise does not repeat under a fixed seed.
      - Over 50 bins the noise estimate scatters by 0.6 dB, so a 1 dB match fails one run in ten and an SNDR row that is met can fail at random.

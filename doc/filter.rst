@@ -130,15 +130,18 @@ Benches
 Both benches are commands in ``benches/filter.py`` (``ustena.filter_bench``), with the 20 kΩ load between ``outp`` and ``outm``.
 
 Each run starts ngspice on a known operating point.
-Newton's method from hints on the stage nodes fails on this circuit, and source stepping or a transient from there passes, on some corners and samples, through points where single segments hold volts; there res_xhigh_po's voltage coefficient makes the segment's resistance negative (the kit's body term falls to zero near 20 V across a 0.8 µm segment) and ngspice stops on a singular matrix or an overflow.
+Newton's method from hints on the stage nodes fails on this circuit, and source stepping or a transient from there passes, on some corners and samples, through points where single segments hold volts.
+There res_xhigh_po's voltage coefficient makes a segment's resistance fall (the kit's body term reaches zero near 20 V across a 0.8 µm segment), and ngspice prints a singular matrix or an overflow, or a transient settles on a false point with an output above vdd (seen at tt with the combined library's tt section).
 So one OTA of the netlist is first solved alone in an inverting stage of gain -1, which must settle with its outputs within 0.2 V of vcm and 0.1 V of each other.
-Its node voltages start each of the four OTAs, every resistor net and segment node and every bank plate start at vcm, and the inverters at their levels.
-From there every analysis of the bench converges without stepping, in about 0.3 s against 5.5 s.
+Its node voltages start each of the four OTAs and the bias mirror, every resistor net and segment node and every bank plate start at vcm, and the inverters at their levels for the typical code.
+From there the op bench's operating point converges without stepping, in about 0.3 s against 5.5 s.
 
 ``op`` prints ``idd_ma``, all current from vdd and ibias, and ``vocm_err_mv``, the outputs' mean less vcm, with the inputs at vcm and the bits at the typical code 12.
 
 ``ac`` holds the tuning replica of ``ustena.tune`` (64 segments and one bank, *Filter synthesis and tuning* in the README) in the same deck as the filter.
-The search runs one comparison a bit from the top and, where it keeps a bit, sets that bit's source to vdd.
+The search runs one comparison a bit from the top with the filter's bits left at the typical code, where the start put them, and notes each bit it keeps.
+The replica is a circuit of its own, so the filter's state does not move its readings; where one of these analyses falls back on source stepping, a singular matrix or an overflow from a step that ngspice retries is let through, and any other failure line ends the bench.
+Then the chosen code is applied to ``b0`` to ``b4``, and from there on any failure line, retried or not, ends the bench, and an operating point must put every stage node within 0.15 V of vcm.
 The same session then sweeps from 100 kHz to 100 MHz at 100 points a decade, and ``ustena.response`` gives ``gain_8m75_db``, ``atten_27m_db``, ``atten_32m_db``, ``f3db_mhz``, ``f3db_err_pct`` and ``hs_err_db``, all relative to the gain at 100 kHz.
 A last point at ωp2 reads each bank's bit phase error as |v(top) − v(x)| / |v(a) − v(top)|, which is ω Ron C for a bit that is on.
 ``bit<k>_phase_mrad`` is the worst of the six banks for each bit that is on, and ``bank_phase_mrad`` the worst bank's sum over its bits that are on.

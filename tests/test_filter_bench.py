@@ -193,7 +193,7 @@ def test_start_line_without_its_value_fails(tmp_path):
         filter_bench.start_values(saved(tmp_path, START.replace("xdut.x1_p = 8.990000e-01", "xdut.x1_p =")))
 
 
-# the signal nets
+# the segments
 
 NETLIST = """\
 * filter toy
@@ -211,14 +211,14 @@ XREPLICA rep_a rep_b vss sky130_fd_pr__res_xhigh_po_0p35 L=0.8 mult=1 m=1
 """
 
 
-def test_signal_nets_are_the_filter_segments_ends():
-    assert filter_bench.signal_nets(NETLIST) == {"inp", "r1in_p_j1", "x1_p"}
+def test_segments_are_those_of_the_filter_with_their_ends():
+    assert filter_bench.segments(NETLIST) == [("xr1in_p[0]", "r1in_p_j1", "inp"), ("xr1in_p[1]", "x1_p", "r1in_p_j1")]
 
 
 def test_netlist_with_segments_only_outside_the_filter_fails():
     text = "\n".join(line for line in NETLIST.splitlines() if not line.startswith(("XR1IN", "+")))
     with pytest.raises(BenchError, match="holds no sky130_fd_pr__res_xhigh_po_0p35"):
-        filter_bench.signal_nets(text)
+        filter_bench.segments(text)
 
 
 # the bit sources

@@ -43,7 +43,7 @@ def test_code_is_the_replica_search_alone_and_a_bit_phase_error_is_omega_ron_c(n
     table = design.load()
     start = filter_bench.started(tmp_path, header, path, VDD, VCM, RLOAD, table)
     switch = "@m.xdut.xc2_m.xms3.msky130_fd_pr__nfet_01v8_lvt[gds]"
-    deck = with_lines(filter_bench.ac_deck(header, path, VDD, VCM, RLOAD, table, start=start), ["op", f"print {switch}"])
+    deck = with_lines(filter_bench.ac_deck(header, path, VDD, VCM, RLOAD, table, start), ["op", f"print {switch}"])
     output = batch(deck, tmp_path, "ac.sp")
     figures = filter_bench.ac_figures(output, tmp_path, table)
 

@@ -59,24 +59,6 @@ def segments(text):
     return found
 
 
-def signal_nets(text):
-    """The nets at both ends of every resistor segment in the filter's own subcircuit: stage nodes and joints."""
-    return {net for _, *ends in segments(text) for net in ends}
-
-
-def hints(text, table, vcm):
-    """Start hints: every resistor's ends and joints and every bank's bit plates at vcm, each amplifier's inner nets.
-
-    With the joints left to ngspice, its first Newton steps put volts across single segments, whose voltage
-    coefficients then overflow while source stepping recovers.
-    """
-    inner = {f"xdut.x{row['name']}.{net}": volts for row in table.amplifiers for net, volts in OTA_START.items()}
-    ports = {"inp", "inm", "outp", "outm"}
-    nodes = ["outp", "outm", *(f"xdut.{net}" for net in sorted(signal_nets(text) - ports))]
-    nodes += [f"xdut.{instance}.t{bit}" for instance, _, _ in banks(table) for bit in range(table.bank["bits"])]
-    return start_hints(text, vcm, nodes, inner)
-
-
 def bit_sources(vdd, code, bits):
     return [f"Vb{bit} b{bit} 0 dc {vdd if code >> bit & 1 else 0:g}" for bit in range(bits)]
 
@@ -88,9 +70,8 @@ def start_lines(start):
         ".option gminsteps=0"]
 
 
-def common(header, netlist, vdd, vcm, rload, code, table, title, start=None):
-    """The deck's circuit; start {node: volts} from an earlier run replaces the start hints."""
-    text = netlist.read_text()
+def common(header, netlist, vdd, vcm, rload, code, table, title, start):
+    """The deck's circuit, started at {node: volts} (see started)."""
     return [title,
             f'.include "{header}"',
             f'.include "{netlist}"',
@@ -101,12 +82,12 @@ def common(header, netlist, vdd, vcm, rload, code, table, title, start=None):
             f"Xdut inp inm outp outm vcm {' '.join(BITS)} ibias vdd vss {CELL}",
             "* the 20 kOhm differential load",
             f"Rload outp outm {rload:g}",
-            *(hints(text, table, vcm) if start is None else start_lines(start))]
+            *start_lines(start)]
 
 
 # op: supply current and output CM, inputs at vcm, bits at the typical code
 
-def op_deck(header, netlist, vdd, vcm, rload, table, start=None):
+def op_deck(header, netlist, vdd, vcm, rload, table, start):
     code = table.bank["typical_code"]
     lines = common(header, netlist, vdd, vcm, rload, code, table,
                    f"* {CELL} op bench: supply current and output CM with inputs at vcm, bits at code {code}", start)
@@ -152,7 +133,8 @@ def ota_deck(header, netlist, vdd, vcm):
         "Rfeedback_p outp inm 100k",
         "Rfeedback_m outm inp 100k",
         "Xdut inp inm outp outm vcm ibias vdd vss ota",
-        *start_hints(netlist.read_text(), vcm, ["outp", "outm", "inp", "inm"], {f"xdut.{net}": volts for net, volts in OTA_START.items()}),
+        *start_hints(netlist.read_text(), vcm, ["outp", "outm", "inp", "inm"],
+                     {f"xdut.{net}": volts for net, volts in OTA_START.items()}),
         ".control", "set num_threads=1", "op", "print all > start.txt", ".endc", ".end", ""])
 
 
@@ -228,7 +210,7 @@ def stage_nodes(table):
     return [node(net(row[key], side)) for row in table.amplifiers for key in ("input", "output") for side in SIDES]
 
 
-def ac_deck(header, netlist, vdd, vcm, rload, table, code=None, start=None):
+def ac_deck(header, netlist, vdd, vcm, rload, table, start, code=None):
     """The session: the search on the replica with the filter's bits at the typical code, where the start put them,
     then the chosen code (or code) applied, an operating point, the sweep and the phase-error point."""
     bits = table.bank["bits"]
@@ -301,11 +283,11 @@ def ac_figures(output, folder, table):
 
 
 def ac(folder, header, netlist, vdd, vcm, rload, code=None):
-    """The ac figures; the start run's operating point starts every analysis of the session, which then needs no
-    source stepping (about 0.3 s against 5.5 s an analysis)."""
+    """The ac figures; the start run's operating point starts every analysis of the session, and a step that ngspice
+    retried counts only before the chosen code (see final_part)."""
     table = design.load()
     start = started(folder, header, netlist, vdd, vcm, rload, table)
-    output = batch(ac_deck(header, netlist, vdd, vcm, rload, table, code, start), folder, "ac.sp", strict=False)
+    output = batch(ac_deck(header, netlist, vdd, vcm, rload, table, start, code), folder, "ac.sp", strict=False)
     final_part(output, table, vcm)
     figures = ac_figures(output, folder, table)
     if code is None:
