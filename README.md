@@ -137,7 +137,7 @@ make ota-sizing      # doc/ota_sizing.rst, every device's operating point and th
 
 ## The filter
 
-The filter is drawn at transistor level from the OTA's symbol, the design table's resistor strings and six 5-bit banks with their switches (see *The filter*, `doc/filter.rst`). Two tables are its source: the design table `blocks/filter_design.toml` (resistors, banks, amplifiers) and the device table `blocks/filter.toml` (bank switches, bit inverters, bias mirror):
+The filter is drawn at transistor level from the OTA's symbol, the design table's resistor strings and six 5-bit banks with their switches (see *The filter*). Two tables are its source: the design table `blocks/filter_design.toml` (resistors, banks, amplifiers) and the device table `blocks/filter.toml` (bank switches, bit inverters, bias mirror):
 
 ```
 make filter-schematic   # xschem/filter.sch, bank.sch and their symbols (python -m ustena.filter_schematic)
