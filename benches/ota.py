@@ -12,8 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ustena import design  # noqa: E402
-from ustena.bench import BenchError, environment, report, supplies, value  # noqa: E402
-from ustena.bench import start_hints  # noqa: E402
+from ustena.bench import BenchError, environment, report, start_hints, supplies, value  # noqa: E402
 from ustena.loopgain import LoopError, differential, margins, read_ac, tian, unity_crossing  # noqa: E402
 from ustena.spice import SimulationError, batch, cards  # noqa: E402
 

@@ -59,8 +59,13 @@ def segments(text):
     return found
 
 
+def bit_levels(vdd, code, bits):
+    """The voltage on b0, b1, ... for a code: vdd for a bit that is on."""
+    return [vdd if code >> bit & 1 else 0.0 for bit in range(bits)]
+
+
 def bit_sources(vdd, code, bits):
-    return [f"Vb{bit} b{bit} 0 dc {vdd if code >> bit & 1 else 0:g}" for bit in range(bits)]
+    return [f"Vb{bit} b{bit} 0 dc {level:g}" for bit, level in enumerate(bit_levels(vdd, code, bits))]
 
 
 def start_lines(start):
@@ -162,8 +167,11 @@ def started(folder, header, netlist, vdd, vcm, rload, table):
         start.update({node(net): vcm for net in ends})
         # the kit's segment holds a head, the body and a head, in a subcircuit x0
         start.update({f"xdut.{instance}.x0.{inner}": vcm for inner in ("t1", "t2")})
-    start.update({f"xdut.{instance}.t{bit}": vcm for instance, _, _ in banks(table) for bit in range(table.bank["bits"])})
-    start.update({f"xdut.bn{bit}": 0.0 if code >> bit & 1 else vdd for bit in range(table.bank["bits"])})
+    start.update({f"xdut.{instance}.t{bit}": vcm for instance, _, _ in banks(table)
+                  for bit in range(table.bank["bits"])})
+    # each inverter's output is the opposite of its bit
+    levels = bit_levels(vdd, code, table.bank["bits"])
+    start.update({f"xdut.bn{bit}": vdd - level for bit, level in enumerate(levels)})
     # the bias: the filter's diode and each amplifier's pin as the amplifier's own diode, the PMOS diode as its own
     start.update({f"xdut.ib{number}": alone["ibias"] for number in range(1, len(table.amplifiers) + 1)})
     start.update({"ibias": alone["ibias"], "xdut.pbias": alone["xdut.pb"], "inp": vcm, "inm": vcm})
@@ -223,10 +231,11 @@ def ac_deck(header, netlist, vdd, vcm, rload, table, start, code=None):
         lines += ["", *tune.replica(table), "", *search[:3], *(f"let filter_bit{bit} = 0" for bit in range(bits)),
                   *search[3:-1]]
         for bit in range(bits):
-            lines += [f"if filter_bit{bit} > 0.5", f"  alter vb{bit} dc = {vdd:g}", "else", f"  alter vb{bit} dc = 0", "end"]
+            lines += [f"if filter_bit{bit} > 0.5", f"  alter vb{bit} dc = {vdd:g}", "else", f"  alter vb{bit} dc = 0",
+                      "end"]
     else:
         lines += [".control", "set num_threads=1", f'echo "code = {code}"',
-                  *(f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(bits))]
+                  *(f"alter vb{bit} dc = {level:g}" for bit, level in enumerate(bit_levels(vdd, code, bits)))]
     lines += [f'echo "{FINAL}"', "op", *(f"print v({name})" for name in stage_nodes(table)),
               "set wr_singlescale", "set wr_vecnames",
               f"ac {SWEEP}", "let out = v(outp) - v(outm)", "wrdata ac.txt out",
