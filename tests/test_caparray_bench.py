@@ -96,8 +96,8 @@ def test_figures_printed(large_bit0):
 
 def test_large_bit0_unit(large_bit0):
     figures, capacitances = large_bit0
-    assert capacitances[0] == pytest.approx(14 * UNIT, rel=1e-6)
-    assert capacitances[31] == pytest.approx(45.1 * UNIT, rel=1e-6)
+    assert capacitances[0] == pytest.approx(14 * UNIT, rel=1e-6, abs=0)
+    assert capacitances[31] == pytest.approx(45.1 * UNIT, rel=1e-6, abs=0)
     for code, step in steps(capacitances).items():
         expected = 0.9 * 31 / 31.1 - 1 if code % 2 == 0 else 1.1 * 31 / 31.1 - 1
         assert step == pytest.approx(expected, abs=1e-6), code
@@ -155,13 +155,13 @@ def test_kit_bank_is_linear(kit_bank):
 def test_kit_bank_against_the_card(kit_bank):
     figures, capacitances = kit_bank
     unit = card_unit()
-    assert unit == pytest.approx(9.245e-15, rel=1e-6)
-    assert capacitances[31] - capacitances[0] == pytest.approx(31 * unit, rel=0.01)
-    assert capacitances[0] == pytest.approx(14 * unit, rel=0.01)
+    assert unit == pytest.approx(9.245e-15, rel=1e-6, abs=0)
+    assert capacitances[31] - capacitances[0] == pytest.approx(31 * unit, rel=0.01, abs=0)
+    assert capacitances[0] == pytest.approx(14 * unit, rel=0.01, abs=0)
     assert figures["lsb_ff"] == pytest.approx(unit * 1e15, rel=0.01)
 
     # the area and perimeter figures give 3 % more, because the card grows each edge by 0.15 um instead
-    assert capacitances[31] - capacitances[0] == pytest.approx(31 * area_and_perimeter_unit(), rel=0.05)
+    assert capacitances[31] - capacitances[0] == pytest.approx(31 * area_and_perimeter_unit(), rel=0.05, abs=0)
 
 
 def test_kit_bank_by_superposition(kit_bank, tmp_path):
@@ -197,8 +197,8 @@ def test_kit_bank_by_superposition(kit_bank, tmp_path):
     # code 21 is b4, b2 and b0
     code = 0b10101
     summed = float(plate["fix"]) + sum(float(plate[f"b{bit}"]) for bit in range(5) if code >> bit & 1)
-    assert summed == pytest.approx(capacitances[code], rel=1e-9)
-    assert float(plate["b4"]) == pytest.approx(16 * card_unit(), rel=0.01)
+    assert summed == pytest.approx(capacitances[code], rel=1e-9, abs=0)
+    assert float(plate["b4"]) == pytest.approx(16 * card_unit(), rel=0.01, abs=0)
 
 
 # runs that must fail

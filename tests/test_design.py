@@ -40,7 +40,7 @@ def test_table_follows_the_topology(table):
 
 def test_segment_is_the_cards(table):
     assert table.segment["ohm"] == pytest.approx(cards.segment_ohm(table.segment["l_um"], body_tc=False), rel=1e-5)
-    assert table.bank["unit_f"] == pytest.approx(9.245e-15)
+    assert table.bank["unit_f"] == pytest.approx(9.245e-15, abs=0)
 
 
 def test_tau_is_the_typical_bank_times_the_replica_without_a_measured_rc(tmp_path):

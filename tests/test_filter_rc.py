@@ -15,7 +15,7 @@ SEGMENTS = [16, 16, 9, 20, 7, 7, 30, 67, 10, 10]
 def test_units_and_tau_by_hand():
     units, tau = filter_rc.fix(FIGURES, FIXED, 17.4e6)
     assert units == pytest.approx(26 * 16.0 / 17.4, rel=1e-9)
-    assert tau == pytest.approx(400e3 * 10e-15 * 26 * 16.0 / 17.4, rel=1e-9)
+    assert tau == pytest.approx(400e3 * 10e-15 * 26 * 16.0 / 17.4, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("f3db_mhz", [17.5, 17.3])
@@ -54,7 +54,7 @@ def test_written_table_reads_back(good):
     assert (table["format"], table["corner"], table["code"]) == (1, "tt", 12)
     assert table["f3db_mhz"] == 16.0
     assert table["replica_r_ohm"] == pytest.approx(400e3, rel=1e-12)
-    assert table["replica_unit_f"] == pytest.approx(10e-15, rel=1e-12)
+    assert table["replica_unit_f"] == pytest.approx(10e-15, rel=1e-12, abs=0)
     assert table["units"] == pytest.approx(units, rel=1e-4)
     assert table["tau_s"] == pytest.approx(tau, rel=1e-5)
     assert table["segments"] == SEGMENTS

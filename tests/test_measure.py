@@ -77,7 +77,7 @@ def test_worst_of_two_bad_steps(first, second, worst_code):
 def test_every_step_is_listed():
     found = dnl(bank({7: 0.2}))
     assert list(found.steps) == list(range(1, 32))
-    assert found.lsb == pytest.approx(UNIT, rel=1e-12)
+    assert found.lsb == pytest.approx(UNIT, rel=1e-12, abs=0)
 
 
 # hand figures of a bank whose bit-0 unit is 10 % large
