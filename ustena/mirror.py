@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from . import kit
 from .device import UNIT_L, UNIT_NF, UNIT_W, Device
 from .guardring import well_kind
-from .pair import SOURCE, body_net, check_units, draw_rows
+from .pair import RAIL, SOURCE, body_net, check_units, draw_rows
 from .record import mirror_counts, mirror_drain_keys, mirror_letters
 
 MAX_UNITS = 32
@@ -40,6 +40,16 @@ def place(counts, centroid):
         pairs[letter] -= 1
         left, right = left - 1, right + 1
     return "".join(slots)
+
+
+def band(nets):
+    """The top band's order: the reference in the middle and the outputs in twins about it, so that ref, db, dc
+    gives db, ref, dc and ref, db, dc, de, df gives db, de, ref, df, dc. An odd output out goes first, beyond a rail."""
+    reference, outputs = nets[0], nets[1:]
+    paired = outputs[:len(outputs) // 2 * 2]
+    core = [*paired[0::2], reference, *reversed(paired[1::2])]
+    lone = outputs[len(paired):]
+    return [*lone, RAIL, *core] if lone else core
 
 
 @dataclass(frozen=True)
@@ -93,4 +103,4 @@ class Mirror:
         keys = mirror_drain_keys(self.ratio)
         letters = {letter: (GATE, nets[key]) for letter, key in keys.items()}
         return draw_rows(cell, outdir, size, [slots], self.dummies, self.ring, letters,
-                         [nets[key] for key in keys.values()])
+                         band([nets[key] for key in keys.values()]))

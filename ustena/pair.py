@@ -18,6 +18,9 @@ TRACK_CLEARANCE = 0.55
 ROW_GAP = 0.46
 RING_CLEARANCE = 0.45
 NETS = {"A": ("ga", "da"), "B": ("gb", "db")}
+# a rail inside the band; the pair's keeps each gate one track away from its own drain
+RAIL = None
+BAND = ["da", RAIL, "ga", "gb", RAIL, "db"]
 SOURCE = "s"
 
 
@@ -92,14 +95,15 @@ class Pair:
 
     def draw(self, cell, outdir):
         size, slots = self.check()
-        return draw_rows(cell, outdir, size, slots.split("/"), self.dummies, self.ring, NETS,
-                         ["ga", "gb", "da", "db"])
+        return draw_rows(cell, outdir, size, slots.split("/"), self.dummies, self.ring, NETS, BAND)
 
 
-def draw_rows(cell, outdir, size, rows, dummies, ring_kind, letters, signal_nets):
+def draw_rows(cell, outdir, size, rows, dummies, ring_kind, letters, band):
     """Rows of equal units with dummies at each row end, tracks above and below each row, one ring.
 
-    letters maps a slot letter to its (gate net, drain net); signal_nets orders the top band."""
+    letters maps a slot letter to its (gate net, drain net). band orders the top band's tracks between
+    its two outer rails, RAIL standing for a rail inside it, and must read the same backwards with the
+    twins swapped, so that each matched net has its twin's neighbours."""
     body = body_net(ring_kind)
     gds = draw_devices([size], Path(outdir) / "magic", guard=False)[size]
     drawing = Drawing(cell)
@@ -111,8 +115,9 @@ def draw_rows(cell, outdir, size, rows, dummies, ring_kind, letters, signal_nets
     pitch = max(outline.width + UNIT_GAP, LEAST_PITCH)
 
     route = Route(drawing)
-    track_nets_top = list(signal_nets) + [body]
+    track_nets_top = [body, *(body if net is RAIL else net for net in band), body]
     track_nets_bottom = [body, SOURCE]
+    signal_nets = {net for net in band if net is not RAIL}
     y = 0.0
     width = pitch * (len(rows[0]) + 2 * dummies) - UNIT_GAP
     rails = []
@@ -125,11 +130,13 @@ def draw_rows(cell, outdir, size, rows, dummies, ring_kind, letters, signal_nets
         origin_y = y - outline.y0
         y += outline.height + TRACK_CLEARANCE + half
         top = route.band(f"r{index}.top", track_nets_top, y, kit.MET2_PITCH, 0, width)
-        tracks = {track.net: track for track in top}
-        rail_top, rail_bottom = top[-1], bottom[0]
-        rails += [rail_top, rail_bottom]
+        band_rails = [track for track in top if track.net == body]
+        tracks = {track.net: track for track in top if track.net in signal_nets}
+        rails += [*band_rails, bottom[0]]
 
-        # each slot's gate, drain and source down its own stubs
+        # every signal stub runs across the whole band, so each crosses every track once;
+        # a dummy's stubs stop at the near rail
+        through = max(track.position for track in tracks.values())
         row_slots = "D" * dummies + row + "D" * dummies
         for slot, letter in enumerate(row_slots):
             origin_x = slot * pitch - outline.x0
@@ -139,23 +146,33 @@ def draw_rows(cell, outdir, size, rows, dummies, ring_kind, letters, signal_nets
             if not pins.gate.x0 + kit.MET1_STUB / 2 <= centre <= pins.gate.x1 - kit.MET1_STUB / 2:
                 gate_x = pins.gate.cx
             if letter == "D":
-                gate_track, drain_track, source_track = rail_top, rail_top, rail_bottom
-            else:
-                gate_net, drain_net = letters[letter]
-                gate_track, drain_track, source_track = tracks[gate_net], tracks[drain_net], bottom[1]
-            route.met1_pin(pins.gate, gate_x, gate_track)
-            route.met2_pin(pins.drain, centre, drain_track)
-            route.met2_pin(pins.source, centre, source_track)
+                route.met1_pin(pins.gate, gate_x, top[0])
+                route.met2_pin(pins.drain, centre, top[0])
+                route.met2_pin(pins.source, centre, bottom[0])
+                continue
+            gate_net, drain_net = letters[letter]
+            route.met1_pin(pins.gate, gate_x, tracks[gate_net], through)
+            route.met2_pin(pins.drain, centre, tracks[drain_net], through)
+            route.met2_pin(pins.source, centre, bottom[1])
+
+        # a rail wall between every two units, so each unit's stubs see the same whatever its neighbours are
+        for slot in range(1, len(row_slots)):
+            wall(drawing, slot * pitch - UNIT_GAP / 2, bottom[0], band_rails)
         y = top[-1].position + half + ROW_GAP
 
-    # columns join the rows' tracks of each signal net
+    # columns join the rows' tracks, in the band's order, with the source's column outside them;
+    # every signal track runs on to the last rail column, so each crosses every column
     right = width
     if len(rows) > 1:
         top_y = y - ROW_GAP
-        for index, net in enumerate(list(signal_nets) + [SOURCE]):
+        columns = []
+        for index, net in enumerate([*track_nets_top, SOURCE]):
             x = width + 0.6 + index * kit.MET3_PITCH
-            route.vertical(f"column.{net}", net, x, 0, top_y)
+            columns.append(route.vertical(f"column{index}.{net}", net, x, 0, top_y))
             right = x + kit.MET3_WIDTH / 2 + 0.3
+        for track in route.tracks.values():
+            if track.horizontal and track.net in signal_nets:
+                track.reach(columns[len(track_nets_top) - 1].position)
     route.join()
 
     # ring around everything, rails tied to its sides
@@ -164,3 +181,17 @@ def draw_rows(cell, outdir, size, rows, dummies, ring_kind, letters, signal_nets
         content = content.union(track.box())
     enclose(drawing, ring_kind, content, RING_CLEARANCE, body, rails, route.tracks.values())
     return drawing
+
+
+def wall(drawing, x, bottom_rail, band_rails):
+    """A rail wall at x: met3 from the bottom rail up through the band and met1 across the band, tied to every rail.
+
+    met1 stops at the band, because below it the units' gate bars and finger strips leave too little room."""
+    near, far = band_rails[0], band_rails[-1]
+    drawing.rect(kit.MET3, Box(x - kit.MET3_WIDTH / 2, bottom_rail.position - kit.MET3_WIDTH / 2,
+                               x + kit.MET3_WIDTH / 2, far.position + kit.MET3_WIDTH / 2))
+    drawing.rect(kit.MET1, Box(x - kit.MET1_STUB / 2, near.position, x + kit.MET1_STUB / 2, far.position))
+    drawing.via2(x, bottom_rail.position)
+    for rail in band_rails:
+        drawing.via1(x, rail.position)
+        drawing.via2(x, rail.position)

@@ -31,6 +31,15 @@ class Track:
         self.stop = max(self.stop, coordinate + margin)
 
 
+def stub_span(y_pin, y_track, through):
+    """The stub's extent in y, from the pin to the track or on to through, which must lie beyond the track."""
+    if through is None:
+        return min(y_pin, y_track), max(y_pin, y_track)
+    if not min(y_pin, through) - 1e-9 <= y_track <= max(y_pin, through) + 1e-9:
+        raise ValueError(f"a stub from y {y_pin:g} through y {through:g} does not pass its track at y {y_track:g}")
+    return min(y_pin, through), max(y_pin, through)
+
+
 class Route:
     def __init__(self, drawing):
         self.drawing = drawing
@@ -49,28 +58,37 @@ class Route:
         return self.add(Track(name, net, kit.MET3, kit.snap(x), y0, y1))
 
     def band(self, prefix, nets, y_first, step, x0, x1):
-        """Horizontal tracks for nets at y_first, y_first + step, ... named prefix.net."""
-        return [self.horizontal(f"{prefix}.{net}", net, y_first + index * step, x0, x1)
-                for index, net in enumerate(nets)]
+        """Horizontal tracks for nets at y_first, y_first + step, ... named prefix.net, or prefix.net.K
+        for the Kth repeat of a net in the band (a rail on each side of it)."""
+        tracks = []
+        for index, net in enumerate(nets):
+            repeat = nets[:index].count(net)
+            name = f"{prefix}.{net}.{repeat}" if repeat else f"{prefix}.{net}"
+            tracks.append(self.horizontal(name, net, y_first + index * step, x0, x1))
+        return tracks
 
-    def met1_pin(self, pin, x, track):
-        """A met1 pin reaches a horizontal track with a met1 stub and a via1."""
+    def met1_pin(self, pin, x, track, through=None):
+        """A met1 pin reaches a horizontal track with a met1 stub and a via1.
+
+        through, a y beyond the track, carries the stub on to there as if it ended on a via there too."""
         self.check_horizontal(track)
         y_pin = pin.cy
         half = kit.MET1_STUB / 2
-        self.drawing.rect(kit.MET1, Box(x - half, min(y_pin, track.position),
-                                        x + half, max(y_pin, track.position)))
+        start, stop = stub_span(y_pin, track.position, through)
+        if through is not None:
+            start, stop = (start, stop + half) if through > y_pin else (start - half, stop)
+        self.drawing.rect(kit.MET1, Box(x - half, start, x + half, stop))
         self.drawing.via1(x, track.position)
         track.reach(x)
 
-    def met2_pin(self, pin, x, track):
-        """A met2 pin reaches a horizontal track through via2, a met3 stub and via2."""
+    def met2_pin(self, pin, x, track, through=None):
+        """A met2 pin reaches a horizontal track through via2, a met3 stub and via2; through as for met1_pin."""
         self.check_horizontal(track)
         y_pin = pin.cy
         half = kit.MET3_WIDTH / 2
+        start, stop = stub_span(y_pin, track.position, through)
         self.drawing.via2(x, y_pin)
-        self.drawing.rect(kit.MET3, Box(x - half, min(y_pin, track.position) - half,
-                                        x + half, max(y_pin, track.position) + half))
+        self.drawing.rect(kit.MET3, Box(x - half, start - half, x + half, stop + half))
         self.drawing.via2(x, track.position)
         track.reach(x)
 
