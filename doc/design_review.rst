@@ -251,3 +251,62 @@ None eased a limit, and each is handled as the last column says.
      - A tuner replica of one segment follows its own mismatch.
      - One 0.35 µm × 0.51 µm segment mismatches by about 11 % (one standard deviation) by the kit's term, so one sample tuned to code 14 against 12.
      - The replica is a string of 64 segments, about 1.4 %, and the design table names its length. ``tests/test_tune.py::test_mismatch_sample`` requires a sample within one code of tt.
+
+Third review
+------------
+
+A reading of the built primitives by Magic extraction found findings 20 and 21, and one fresh reader of the plan as changed for them found 22 to 26 (*Design review*, section Third review).
+The failing cases are the review's figures, and the last column says what covers each finding now.
+
+.. list-table:: Table 5. Third review
+   :header-rows: 1
+   :widths: 3 14 26 6 25 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - ``signoff``'s R+C extraction counts every net's coupling capacitance twice.
+     - In the R+C netlist of ``mirror122_p``, db has 6.96 fF of coupling to its neighbours and again 6.96 fF to the substrate, which the C-only extraction does not hold.
+     - serious
+     - Every row that depends on capacitance reads a C-only extraction, and R+C is used only where DC wire drop sets the figure.
+     - The primitives' configuration extracts ``mirror122_p`` R+C for its ratio and every other cell C only. The match bench reads ``mirror144_n`` (C only) and not ``mirror122_p`` (*Differential pair*, section Match bench). The filter's figures from both modes are not built yet: build step 8, pending row ``filter:*``.
+   * - 21
+     - Matched nets of a pair or mirror see different neighbours.
+     - The band ga, gb, da, db, rail gave ``pair8_n`` ga 8.72 fF against gb 10.41 fF, and ``mirror122_p`` db-ref 2.92 fF against dc-ref 0.81 fF.
+     - serious
+     - Tracks of matched nets are placed so that the two sides are interchangeable in the wiring, and the row net_match holds the worst asymmetry within 2 %.
+     - The band rail, da, rail, ga, gb, rail, db, rail with stubs across it and rail walls between units, and the mirror's band with ``ref`` in the middle (*Differential pair*, section Wiring). Rows net_match_pair8, net_match_pair16 and net_match_mirror144 in ``signoff/primitives.toml`` give +0.49 %, +0.32 % and +0.76 % in the run at commit b7507f1. ``tests/test_match_sidewall.py`` holds one extracted met2 coupling, 2.174 fF, to the tech file's sidewall figure of 2174 aF within 10 %.
+   * - 22
+     - C-only extraction leaves the bank switch path without wire resistance.
+     - At ss_cold_low_rc, 0.01 rad at ωp2 allows about 540 Ω in the path, and 60 µm of minimum-width met2 alone is about 54 Ω.
+     - serious
+     - The filter's R+C twin at tt and ss_cold_low_rc prints the bit phase errors and the op figures, and the phase-error budget adds the twin's path resistance to Ron.
+     - not built yet: the filter's layout, pending row ``filter:*``.
+   * - 23
+     - A band above one row cannot be mirror-symmetric with short stubs.
+     - With rail, da, ga, gb, db, rail each db stub is 1.38 µm longer than da's, and ga crosses db on another layer than gb crosses da.
+     - serious
+     - Every stub of a matched net runs across the whole band, or two mirrored rows share one band.
+     - Every stub of A and B runs across the whole band to the outermost signal track. ``tests/test_band.py`` draws a four-unit ABBA pair and requires the four units' met1 gate stubs to be alike and their met3 drain stubs to end at one height, and requires the band orders of Pair and Mirror to read the same backwards with the twins swapped. Rows net_match_pair8 and net_match_pair16 as for finding 21.
+   * - 24
+     - net_match compared only totals and cross couplings.
+     - A mirror's C(db, dc) is one capacitor, so an order ref, db, dc, rail passes on totals with db-ref 2.7 fF against dc-ref near 0.
+     - serious
+     - Compare the two sides under the swap of A and B: totals, every coupling to a third net, and the cross couplings.
+     - ``ustena/match.py`` compares all three kinds. ``tests/test_match.py`` moves 1 fF of coupling from ``s`` on one side to ``da`` on the other at equal totals of 10 fF and requires the worst comparison to be C(ga, s) against C(gb, s) at 10 %, past the 2 % limit.
+   * - 25
+     - A relative limit on near-zero couplings is undefined.
+     - Shielded cross couplings of 0.02 to 0.03 fF make 2 % a fraction of an attofarad, and two zeros give 0/0.
+     - serious
+     - Every difference is a percentage of the two nets' mean total.
+     - ``ustena/match.py`` divides by the mean total of the twin. ``tests/test_match.py`` compares zero couplings on both sides (equal) and a twin with no capacitance at all (refused).
+   * - 26
+     - ``signoff`` extracts a cell in one mode.
+     - ``mirror122_p`` is R+C for its DC ratio, so a C-only reading of it does not exist in the configuration.
+     - serious
+     - The same GDS is listed twice under two cell names where both modes are needed, and net_match reads ``mirror144_n`` (C only).
+     - net_match reads ``mirror144_n``. The one C-only figure for ``mirror122_p`` in *Differential pair* comes from a separate Magic run outside the configuration. The filter's R+C twin is not built yet: the filter's layout, pending row ``filter:*``.

@@ -28,6 +28,13 @@ This gives CBRBC for 1:2:2 and CBCBRBCBC for 1:4:4, and refuses 1:1, which needs
 The cells built by ``make primitives`` are ``mirror11_n`` (nfet_01v8, 1:1, grouped), ``mirror122_p`` (pfet_01v8, 1:2:2, centroid) and ``mirror144_n`` (nfet_01v8, 1:4:4, centroid, two dummies at each end).
 Every unit is W = 2 µm, L = 0.5 µm and two fingers.
 
+The mirror is wired like the pair (*Differential pair*, section Wiring), with stubs across the whole band above the row and a rail wall between every two slots.
+A one-row mirror with a common centroid cannot swap its outputs by placement, so the band gives the outputs symmetric neighbours instead.
+``ref`` takes the middle of the band and the outputs sit in twins about it, each twin at the same distance from ``ref``.
+The band of ``mirror122_p`` is rail, db, ref, dc, rail, and a 1:2:2:2:2 mirror would get rail, db, de, ref, df, dc, rail.
+With an odd number of outputs the last one goes first, with a rail between it and the twins, so ``mirror11_n`` has rail, db, rail, ref, rail.
+``benches/match.py`` compares ``db`` with ``dc`` of ``mirror144_n`` after extraction (row net_match_mirror144, +0.76 % in the run at commit b7507f1).
+
 Ratio bench
 -----------
 
@@ -71,6 +78,7 @@ The cell is extracted with wire resistance (``parasitics = "rc"``), because capa
      - 0.966
 
 The figures come from ``signoff run signoff/primitives.toml`` in ``.ci/run`` on a clean clone of commit 99f6887, read from the bench's run logs under ``build/signoff/primitives/spec/mirror/``.
+The run at commit b7507f1, after the band above the row was made symmetric, gives the same ratio_err_pct at every corner to the digits shown, because the source track did not change.
 The worse output is C at every corner.
 On the schematic netlist the same bench gives -4e-12 % at tt (``signoff sim signoff/primitives.toml mirror --corner tt --schematic``), so the whole error comes from the wiring.
 The source track is tied to its port at the row's centre, where R sits, and its current flows outwards to B and then C.

@@ -135,6 +135,15 @@ def test_every_unit_stub_ends_at_one_height(pair4):
     assert sum(1 for extent in rising if extent[2] == unit_top) == 4
 
 
+def test_every_unit_gate_stub_is_the_same(pair4):
+    layout, cell = pair4
+    met3 = column_extents(layout, cell, kit.MET3)
+    walls = {x for x, _, top in met3 if top == max(extent[2] for extent in met3)}
+    gates = [(y0, y1) for x, y0, y1 in column_extents(layout, cell, kit.MET1) if x not in walls]
+    assert len(gates) == 4
+    assert len(set(gates)) == 1
+
+
 def test_a_wall_between_every_two_units(pair4):
     layout, cell = pair4
     met1 = [extent for extent in column_extents(layout, cell, kit.MET1)]

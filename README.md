@@ -165,6 +165,6 @@ The kit is sky130A under `$PDK_ROOT`.
 
 `signoff/primitives.toml` lists the cells that `make primitives` builds and includes the locked specification `signoff/primitives.limits.toml`, and `signoff/ota.toml` lists the OTA, whose layout is not drawn yet, so its rows hold the schematic and stand in `signoff/pending`. The locked files are copies, compared with the lock by `signoff run` itself. Everything that is not met or not built yet stands in `signoff/pending`, which CI prints.
 
-Two benches judge the primitives at every corner: `benches/mirror.sp` gives the ratio error of the extracted 1:2:2 mirror (row mirror_ratio), and `benches/caparray.py` gives the worst step of the extracted 5-bit bank over its 32 codes (row caparray_dnl, see `doc/caparray.rst`). The stretch row pair_offset has no bench yet. `signoff` prints it as not measured, and because a stretch row gates nothing and a pending row under which nothing fails is refused, it has no row in `signoff/pending`.
+Two benches judge the primitives at every corner: `benches/mirror.sp` gives the ratio error of the extracted 1:2:2 mirror (row mirror_ratio), and `benches/caparray.py` gives the worst step of the extracted 5-bit bank over its 32 codes (row caparray_dnl, see `doc/caparray.rst`). A third, `benches/match.py`, reads the C-only extraction of `pair8_n`, `pair16_n` and `mirror144_n` once, since no corner changes it, and compares each net with its twin under the swap of A and B: the totals and every coupling, each as a percentage of the two nets' mean total (rows net_match_pair8, net_match_pair16 and net_match_mirror144, at most 2 % in magnitude). The pair and the mirror lay out their tracks for it, with rails inside the band above the row, every unit's stubs across the whole band and a rail wall between units (see `doc/pair.rst`). The stretch row pair_offset has no bench yet. `signoff` prints it as not measured, and because a stretch row gates nothing and a pending row under which nothing fails is refused, it has no row in `signoff/pending`.
 
 The faults in `signoff/primitives.toml` plant what LVS cannot see, each as a patch to a copy under `tests/faults/`, and `ustena check --audit-only` must catch each: a deleted ring segment and a removed pair dummy, a 5-bit bank with bit 4 gathered into one corner, a bank with a dummy missing from its top row, and an isolated p-well without its deep n-well.
