@@ -20,7 +20,7 @@ The dummies and the ring sit on the body net, ``vss`` in a psub ring (NMOS) and 
      - the ring, the dummies and every rail of the cell
 
 The patterns are ABBA and ABAB in one row and ABBA/BAAB in two, tiled over the unit count (ABBAABBA for eight units).
-The cells built by ``make primitives`` are ``pair4_n`` (four units, ABBA), ``pair8_n`` and ``pair8_p`` (eight units, ABBA, NMOS and PMOS) and ``pair16_n`` (sixteen units, ABBA/BAAB).
+The cells built by ``make primitives`` are ``pair4_n`` (nfet_01v8, four units, ABBA), ``pair8_n`` (nfet_01v8, eight units, ABBA), ``pair8_p`` (pfet_01v8_lvt, eight units, ABAB) and ``pair16_n`` (nfet_01v8, sixteen units, ABBA/BAAB).
 Every unit is W = 2 µm, L = 0.5 µm with two fingers.
 
 Wiring
@@ -43,7 +43,8 @@ A dummy's gate and drain go only to the nearest rail.
 
 A rail wall stands between every two neighbouring slots.
 It is a met3 strip from the bottom rail up through the band and a met1 strip across the band, tied by vias to every rail it crosses.
-ABBA puts A at the row ends and B side by side in the middle, so without walls each A unit's stubs see a dummy's stubs on one side while each B unit's see another B unit's, and that alone left 2.2 % between ``da`` and ``db`` in ``pair8_n``.
+ABBA puts an A unit at each row end, beside a dummy, while every B unit sits between two units.
+Without walls the end units' stubs see a dummy's short stubs on one side, and that alone left 2.2 % between ``da`` and ``db`` in ``pair8_n``.
 The met1 part stops at the band, because below it the gate bars and finger strips leave no room for it.
 
 The source stubs go down to ``s`` in the band below, so they are the same for every unit.
@@ -223,8 +224,8 @@ In ``pair8_n`` the total of ``ga`` is now 13.18 fF, against 8.72 fF for ``ga`` a
      - 476.96
      - 611.26
    * - ``mirror11_n``
-     - 89.00
-     - 94.40
+     - 89.01
+     - 99.72
    * - ``mirror122_p``
      - 169.46
      - 178.70
@@ -238,7 +239,7 @@ What was tried
 Each step below was drawn, extracted by ``signoff`` and read with the bench, and the figures are the bench's for ``pair8_n``, ``pair4_n`` and ``mirror144_n``.
 
 #. The symmetric band with stubs across the whole band, and no walls, gave +2.24 %, +3.90 % and +2.18 %.
-   The rest came from the row ends, as above: ABAB in ``pair8_p``, where A and B both have a neighbour of the other kind, gave 0.43 %.
+   The rest came from the row ends, as above: ABAB in ``pair8_p``, which puts A at one row end and B at the other, gave 0.43 %.
    Leaving the dummies' gates and drains unwired gave 2.04 %, running the dummies' stubs across the band 2.14 %, spacing the dummies 1 µm further out 1.80 %, and a shorter drain strap changed nothing.
 #. met3 walls between the units within the band only gave 1.19 % for ``pair8_n``.
 #. met3 walls from the bottom rail through the band, with met1 walls across the band, gave the figures above: 0.49 %, 0.78 % and 0.76 %.
