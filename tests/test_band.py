@@ -1,4 +1,3 @@
-import klayout.db as db
 import pytest
 
 from ustena import build, kit
