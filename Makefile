@@ -82,6 +82,8 @@ ota:
 	xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o $(OUT)/ota -N ota.spice \
 		-l $(OUT)/ota/xschem.log xschem/ota.sch
 	test -s $(OUT)/ota/ota.spice
+	rm -f $(OUT)/ota/ota.gds $(OUT)/ota/ota.json
+	$(PYTHON) blocks/ota.py --out $(OUT)
 
 # the OTA's single-pole model for synthesis from its loop bench at every corner, and its sizing report
 ota-model: ota | $(VENV)/bin/ustena

@@ -76,6 +76,7 @@ def probed(text, net):
     """The netlist with every MOS gate on net moved onto net_probe, both nets brought out as two more ports.
 
     A diode-connected device on net is the driver's own load and keeps its gate, so the cut breaks the CMFB loop alone.
+    An extracted netlist may list a diode's drain as its source, so either end on net makes a diode.
     """
     lines = cards(text)
     out = []
@@ -89,7 +90,7 @@ def probed(text, net):
         elif head == ".ends":
             inside = 0
         elif (inside and head.startswith("x") and len(words) > 5 and MOS.fullmatch(words[5]) and words[2].lower() == net
-              and words[1].lower() != net):
+              and net not in (words[1].lower(), words[3].lower())):
             words[2] = f"{net}_probe"
             line = " ".join(words)
             moved += 1

@@ -47,12 +47,12 @@ BAD = [
     pytest.param("pair nfet_01v8 --dummies 5", "from 0 to 4 (got 5)", id="dummies-past-4"),
     pytest.param("pair nfet_01v8 --dummies -1", "from 0 to 4 (got -1)", id="dummies-negative"),
     pytest.param("pair --dummies nfet_01v8", "not a whole number: 'nfet_01v8'", id="dummies-eats-device"),
-    pytest.param("mirror nfet_01v8 --ratio 1", "must be 2 to 5 whole numbers", id="ratio-one-branch"),
-    pytest.param("mirror nfet_01v8 --ratio 1:2:2:2:2:2", "must be 2 to 5 whole numbers", id="ratio-six-branches"),
-    pytest.param("mirror nfet_01v8 --ratio 1:x", "must be 2 to 5 whole numbers", id="ratio-text"),
-    pytest.param("mirror nfet_01v8 --ratio 1:-2", "must be 2 to 5 whole numbers", id="ratio-negative"),
+    pytest.param("mirror nfet_01v8 --ratio 1", "must be 2 to 9 whole numbers", id="ratio-one-branch"),
+    pytest.param("mirror nfet_01v8 --ratio 1:2:2:2:2:2:2:2:2:2", "must be 2 to 9 whole numbers", id="ratio-ten-branches"),
+    pytest.param("mirror nfet_01v8 --ratio 1:x", "must be 2 to 9 whole numbers", id="ratio-text"),
+    pytest.param("mirror nfet_01v8 --ratio 1:-2", "must be 2 to 9 whole numbers", id="ratio-negative"),
     pytest.param("mirror nfet_01v8 --ratio 1:0", "gives a branch no unit", id="ratio-zero"),
-    pytest.param("mirror nfet_01v8 --ratio 1:16:16", "takes 33 units, more than 32", id="ratio-33-units"),
+    pytest.param("mirror nfet_01v8 --ratio 1:24:24", "takes 49 units, more than 48", id="ratio-49-units"),
     pytest.param("mirror nfet_01v8 --ratio 1:1 --centroid", "R, B are odd", id="centroid-two-odd"),
     pytest.param("mirror pfet_01v8 --ring psub", "takes the ring kind nwell", id="mirror-pmos-psub"),
     pytest.param("mirror nfet_01v8 --dummies 5", "from 0 to 4 (got 5)", id="mirror-dummies-past-4"),
@@ -257,7 +257,7 @@ def test_resarray_help_shows_the_defaults(capsys):
         parser().parse_args(["resarray", "--help"])
     text = " ".join(capsys.readouterr().out.split())
     for shown in ("--segments SEGMENTS segments of the string (default: 4)",
-                  "--l L body length of a segment, um (default: 2)", "kit resistor: res_xhigh_po"):
+                  "--l L body length of a segment, um (default: 2)", "kit resistor: res_high_po, res_xhigh_po"):
         assert shown in text
 
 

@@ -25,10 +25,11 @@ def centres(slots):
     ([2, 2], True, "BRRB"),
     ([3, 2, 2], True, "CBRRRBC"),
     ([2, 4, 2, 2, 2], True, "FECBRBBRBCEF"),
+    ([2, 4, 12, 16, 4, 1, 2, 2, 1], False, "RRBBBB" + "C" * 12 + "E" * 16 + "FFFFGHHIIJ"),
 ])
 def test_place(counts, centroid, slots):
     assert place(counts, centroid) == slots
-    assert [slots.count(letter) for letter in "RBCEF"[:len(counts)]] == counts
+    assert [slots.count(letter) for letter in "RBCEFGHIJ"[:len(counts)]] == counts
 
 
 @pytest.mark.parametrize("counts", [[1, 2, 2], [1, 4, 4], [2, 2], [3, 2, 2], [1, 2, 4, 6], [2, 4, 2, 2, 2]])
@@ -44,14 +45,14 @@ def test_centroid_refuses_two_odd_branches(counts):
         place(counts, True)
 
 
-@pytest.mark.parametrize("ratio, good", [("1:15:16", True), ("1:16:16", False)])
+@pytest.mark.parametrize("ratio, good", [("1:23:24", True), ("1:24:24", False)])
 def test_unit_count_limit(ratio, good):
     request = Mirror(ratio=ratio)
     assert sum(int(part) for part in ratio.split(":")) in (MAX_UNITS, MAX_UNITS + 1)
     if good:
         request.check()
     else:
-        with pytest.raises(ValueError, match="more than 32"):
+        with pytest.raises(ValueError, match=f"more than {MAX_UNITS}"):
             request.check()
 
 

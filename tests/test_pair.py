@@ -76,6 +76,8 @@ def test_record_names_every_slot(pair16):
     ("ABBA", 4, "ABBA"),
     ("ABBA", 8, "ABBAABBA"),
     ("abab", 8, "ABABABAB"),
+    ("ABAB", 2, "AB"),
+    ("ABAB", 10, "ABABABABAB"),
     ("ABBA/BAAB", 8, "ABBA/BAAB"),
     ("ABBA/BAAB", 16, "ABBAABBA/BAABBAAB"),
 ])

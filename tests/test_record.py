@@ -70,7 +70,7 @@ BAD = [
     pytest.param({key: value for key, value in PAIR.items() if key != "centroid"},
                  "pair record lacks 'centroid'", id="missing-centroid"),
     pytest.param(dict(MIRROR, pattern="CBRBB"), "does not hold the ratio 1:2:2", id="mirror-count"),
-    pytest.param(dict(MIRROR, ratio="1"), "must be 2 to 5 whole numbers", id="mirror-ratio"),
+    pytest.param(dict(MIRROR, ratio="1"), "must be 2 to 9 whole numbers", id="mirror-ratio"),
 ]
 
 

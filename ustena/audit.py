@@ -365,17 +365,22 @@ def namer(record):
     """How a unit's gate and source-drain nets name it: a pair by gate, a mirror by drain."""
     primitive = record["primitive"]
     if primitive in ("dev", "switch"):
-        return lambda gates, ends: "A" if (gates, ends) == ({"g"}, {"d", "s"}) else None
+        nets = record.get("nets", {})
+        gate, ends = nets.get("g", "g"), {nets.get("d", "d"), nets.get("s", "s")}
+        return lambda found_gates, found_ends: "A" if (found_gates, found_ends) == ({gate}, ends) else None
     nets = record["nets"]
     if primitive == "pair":
-        by_gate = {nets["ga"]: "A", nets["gb"]: "B"}
+        gate = {"A": nets["ga"], "B": nets["gb"]}
         drain = {"A": nets["da"], "B": nets["db"]}
 
-        # a unit whose drain is not its own side's is wired wrong, whatever its gate says
+        # a unit whose drain is not its own side's is wired wrong, whatever its gate says;
+        # a load pair has one gate net, and its drain alone then names the side
         def by_gate_net(gates, ends):
-            letter = by_gate.get(next(iter(gates))) if len(gates) == 1 else None
-            if letter and ends == {nets["s"], drain[letter]}:
-                return letter
+            if len(gates) != 1:
+                return None
+            for letter in "AB":
+                if gates == {gate[letter]} and ends == {nets["s"], drain[letter]}:
+                    return letter
             return None
         return by_gate_net
     drains = mirror_drain_keys(record["ratio"])
@@ -523,7 +528,18 @@ def audit(folder):
     if record["cell"] != name:
         raise AuditError(f"the record in {folder} names the cell {record['cell']}, not {name}")
     layout, cell = read_cell(folder / f"{name}.gds", name)
+    return audit_record(layout, cell, record)
+
+
+def audit_record(layout, cell, record):
+    """Verdicts for one cell of a layout against its record; a block's placed cells are each judged in place."""
     primitive = record["primitive"]
+    if primitive == "block":
+        from .audit_block import audit_block
+        return audit_block(layout, cell, record)
+    if primitive == "mim":
+        from .audit_block import audit_mim
+        return audit_mim(layout, cell, record)
 
     # a bank and a string hold no MOS, and each is read by its own module
     if primitive == "caparray":
@@ -545,7 +561,7 @@ def audit(folder):
                 Verdict("dummy", summary="a switch has no dummies", judged=False),
                 pattern(extraction, reading, dict(record, pattern="A", centroid=False))]
     if primitive == "dev":
-        reading = classify(extraction, record, "b")
+        reading = classify(extraction, record, record.get("nets", {}).get("b", "b"))
         return [Verdict("ring", summary="a lone device keeps the generator's own ring, which is not audited",
                         judged=False),
                 Verdict("dummy", summary="a lone device has no dummies", judged=False),
@@ -557,4 +573,4 @@ def audit(folder):
             pattern(extraction, reading, record)]
 
 
-__all__ = ["audit", "AuditError", "GeometryError", "Verdict"]
+__all__ = ["audit", "audit_record", "AuditError", "GeometryError", "Verdict"]

@@ -77,10 +77,19 @@ class StringExtraction:
         return net_name(self.l2n.probe_net(self.regions[region_name], point))
 
 
-def letter(segment, body):
-    """D when both ends are on the body net, ? when one is, R otherwise."""
+def letter(segment, body, ends=()):
+    """D when both ends are on the body net, ? when one is, R otherwise.
+
+    A string whose own end is the body net (a resistor to ground) has one segment with one end there."""
     on_body = segment.ends.count(body)
+    if on_body == 1 and body in ends:
+        return "R"
     return {2: "D", 1: "?"}.get(on_body, "R")
+
+
+def string_ends(record):
+    nets = record["nets"]
+    return (nets["a"], nets["b"])
 
 
 def where(segment):
@@ -91,7 +100,7 @@ def dummy(extraction, record):
     verdict = Verdict("dummy")
     wanted = record["dummies"]
     body = record["nets"]["body"]
-    text = "".join(letter(segment, body) for segment in extraction.segments)
+    text = "".join(letter(segment, body, string_ends(record)) for segment in extraction.segments)
     left, right = end_dummies(text)
     for side, found in (("left", left), ("right", right)):
         if found < wanted:
@@ -144,7 +153,7 @@ def pattern(extraction, record):
     verdict = Verdict("pattern")
     body = record["nets"]["body"]
     segments = extraction.segments
-    text = "".join(letter(segment, body) for segment in segments)
+    text = "".join(letter(segment, body, string_ends(record)) for segment in segments)
     if text != record["pattern"]:
         verdict.problems.append(f"the GDS holds the segments as {text}, not {record['pattern']}")
     heights = sorted(segment.y for segment in segments)

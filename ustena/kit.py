@@ -113,6 +113,7 @@ class ResKind:
 # so a finer L would be drawn longer than asked. It offers L = 0.5, but Magic's DRC
 # then finds the body under 0.35 um (P+ poly.1a), so the least L here is one step more.
 RESISTORS = {
+    "res_high_po": ResKind("res_high_po", "sky130_fd_pr__res_high_po_0p35", 0.35, 0.51, 0.01),
     "res_xhigh_po": ResKind("res_xhigh_po", "sky130_fd_pr__res_xhigh_po_0p35", 0.35, 0.51, 0.01),
 }
 

@@ -8,7 +8,7 @@ from .guardring import well_kind
 from .pair import RAIL, SOURCE, body_net, check_units, draw_rows
 from .record import mirror_counts, mirror_drain_keys, mirror_letters
 
-MAX_UNITS = 32
+MAX_UNITS = 48
 GATE = "ref"
 
 

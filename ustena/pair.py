@@ -36,11 +36,13 @@ def expand(pattern, units):
     if base not in PATTERNS:
         raise ValueError(f"unknown pattern '{pattern}': use one of {', '.join(PATTERNS)}")
     rows = base.split("/")
+    # ABAB alternates, so it tiles by AB and takes any even count
+    tiles = ["AB"] if base == "ABAB" else rows
     per_row = units // len(rows)
-    if units % len(rows) or per_row % len(rows[0]):
+    if units % len(rows) or per_row % len(tiles[0]):
         raise ValueError(f"pattern {base} does not fit {units} units: "
-                         f"each of its {len(rows)} row(s) takes a multiple of {len(rows[0])}")
-    return "/".join(row * (per_row // len(row)) for row in rows)
+                         f"each of its {len(rows)} row(s) takes a multiple of {len(tiles[0])}")
+    return "/".join(tile * (per_row // len(tile)) for tile in tiles)
 
 
 def check_units(request):

@@ -22,10 +22,12 @@ FIELDS = {
                  "pattern": str, "nets": dict},
     "resarray": {"device": str, "segments": int, "l": float, "connection": str, "taps": bool,
                  "dummies": int, "ring": str, "pattern": str, "nets": dict},
+    "mim": {"device": str, "w": float, "l": float, "side": str, "nets": dict},
+    "block": {"placements": list},
 }
 CAPACITORS = ("cap_mim_m3_1",)
 PAIR_NETS = ("ga", "gb", "da", "db", "s", "body")
-MIRROR_OUTPUTS = "BCEF"
+MIRROR_OUTPUTS = "BCEFGHIJ"
 SWITCH_NETS = ("d", "g", "s", "body", "well")
 
 
@@ -56,7 +58,7 @@ def check(record):
             raise RecordError(f"'{key}' must be positive and finite, not {value!r}")
         if kind is int and value < least:
             raise RecordError(f"'{key}' must be at least {least}, not {value!r}")
-    devices = {"caparray": CAPACITORS, "resarray": kit.RESISTORS}.get(primitive, kit.MOS)
+    devices = {"caparray": CAPACITORS, "mim": CAPACITORS, "resarray": kit.RESISTORS}.get(primitive, kit.MOS)
     if "device" in record and record["device"] not in devices:
         raise RecordError(f"unknown device {record['device']!r}")
     if primitive == "pair":
@@ -71,7 +73,55 @@ def check(record):
         check_guardring(record)
     if primitive == "switch":
         check_switch(record)
+    if primitive == "mim":
+        check_mim(record)
+    if primitive == "block":
+        check_block(record)
     return record
+
+
+def check_mim(record):
+    if record["side"] not in ("left", "right"):
+        raise RecordError(f"a MiM's leads go left or right, not {record['side']!r}")
+    nets = record["nets"]
+    if sorted(nets) != ["bottom", "top"] or not all(isinstance(net, str) for net in nets.values()):
+        raise RecordError("a MiM record names the nets top and bottom, and only those")
+
+
+def check_block(record):
+    """Each placement names its cell, its position in um and the placed primitive's own record."""
+    placements = record["placements"]
+    if not placements:
+        raise RecordError("a block record places no cell")
+    cells, names = set(), set()
+    for placement in placements:
+        if not isinstance(placement, dict):
+            raise RecordError("a placement must be a JSON object")
+        for key in ("name", "cell", "x", "y", "record"):
+            if key not in placement:
+                raise RecordError(f"a placement lacks '{key}'")
+        for key in ("name", "cell"):
+            if not isinstance(placement[key], str) or not placement[key]:
+                raise RecordError(f"a placement's {key} must be a name, not {placement[key]!r}")
+        if placement["name"] in names:
+            raise RecordError(f"the placement name {placement['name']} is used twice")
+        names.add(placement["name"])
+        if placement["cell"] == record["cell"]:
+            raise RecordError(f"the block {record['cell']} places itself")
+        for key in ("x", "y"):
+            value = placement[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise RecordError(f"placement {placement['name']}: '{key}' must be a finite number, not {value!r}")
+        inner = placement["record"]
+        if not isinstance(inner, dict) or inner.get("primitive") == "block":
+            raise RecordError(f"placement {placement['name']}: the record must be a primitive's")
+        check(inner)
+        if inner["cell"] != placement["cell"]:
+            raise RecordError(f"placement {placement['name']}: the record names the cell {inner['cell']}, "
+                              f"not {placement['cell']}")
+        if placement["cell"] in cells:
+            raise RecordError(f"the cell {placement['cell']} is placed twice")
+        cells.add(placement["cell"])
 
 
 def check_pair(record):

@@ -37,7 +37,10 @@ def failures(text, retried=True):
 
 
 def batch(text, folder, name, minutes=60, strict=True):
-    """ngspice's output for the deck text, run as folder/name, its error lines in their place; the log goes beside it.
+    """ngspice's output for the deck text, run as folder/name, with its error stream after it; the log goes beside it.
+
+    The two streams are read apart because ngspice can write a note from source stepping into the middle of a
+    printed line when they share one pipe.
 
     strict False lets through the lines of a step that ngspice retried (RETRIED), for a caller that judges the result
     itself: a search for a starting point, or a session whose early analyses may fall back on source stepping.
@@ -51,12 +54,12 @@ def batch(text, folder, name, minutes=60, strict=True):
     # the timeout only guards against a hang
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
+                                stderr=subprocess.PIPE, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice hung for {minutes} minutes") from None
     except OSError as error:
         raise SimulationError(f"can't start ngspice: {error.strerror}") from None
-    output = result.stdout
+    output = "\n".join(stream for stream in (result.stdout, result.stderr) if stream)
     (folder / "ngspice.log").write_text(output)
 
     found = failures(output, retried=strict)

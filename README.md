@@ -68,7 +68,7 @@ Pairs and mirrors take psub or nwell, and a switch always takes pwell_iso. The s
 
 A mirror's ratio counts units, so `1:2:2` gives an output two units wide for each unit of the reference. With `--centroid` each branch's units are set in pairs either side of the centre, and a branch with an odd count takes the centre slot, so at most one branch may be odd: `1:2:2` is placed CBRBC, while `1:1` is refused and `2:2` (BRRB) is what a matched 1:1 mirror needs.
 
-Bad input (an unknown device, a size that is not positive or is below the kit's least, a pattern that does not fit the units, a ratio that has fewer than two or more than five branches or more than 32 units, a string of more than 64 segments or with more than 2 dummies at an end, taps on a parallel string, an unknown ring kind or one that does not fit the device, a switch that is a PMOS or has L below 0.35 µm, body and well nets that are equal or take a port's name) is refused with a message and exit code 2, and nothing is written.
+Bad input (an unknown device, a size that is not positive or is below the kit's least, a pattern that does not fit the units, a ratio that has fewer than two or more than nine branches or more than 48 units, a string of more than 64 segments or with more than 2 dummies at an end, taps on a parallel string, an unknown ring kind or one that does not fit the device, a switch that is a PMOS or has L below 0.35 µm, body and well nets that are equal or take a port's name) is refused with a message and exit code 2, and nothing is written.
 
 ## Python
 
