@@ -18,9 +18,11 @@ from ustena.place import Block, Placed, build  # noqa: E402
 
 NAME = "ota"
 
-# the channel's columns from left to right, twins side by side
-CHANNEL = ["vss", "ibias", "pb", "t4", "vbp", "t1", "t2a", "t2b", "t3", "fa", "fr", "f1p", "f1m", "a1d", "cz1",
-           "cmc1", "o1p", "o1m", "inp", "inm", "vcm", "outp", "outm", "c2s", "cmc2", "a2d", "cz2", "vdd"]
+# the channel's columns from left to right, twins side by side with an empty place between them,
+# because two neighbouring columns of opposite signals count their coupling twice in the differential load
+CHANNEL = ["vss", "ibias", "pb", "t4", "vbp", "t1", "t2a", "t2b", "t3", "fa", "fr", "f1p", None, "f1m", "a1d", "cz1",
+           "cmc1", "o1p", None, "o1m", "inp", None, "inm", "vcm", "outp", None, "outm", "c2s", "cmc2", "a2d", "cz2",
+           "vdd"]
 
 
 def nmos_pair(w, l, nf, units, ga, da, gb, db, s, device="nfet_01v8_lvt"):
@@ -40,7 +42,7 @@ def placed(name, pair):
 
 def cells():
     """The rows of the floorplan from the bottom, each (left cell, right cell)."""
-    bias_n = Placed("bias_n", Mirror("nfet_01v8", 4, 1, 1, "2:4:12:16:4:1:2:2:1", False, 1, "psub"),
+    bias_n = Placed("bias_n", Mirror("nfet_01v8", 4, 1, 1, "2:4:12:16:4:1:2:2:1", False, 1, "psub", rows=2),
                     {"ref": "ibias", "db": "t1", "dc": "t2a", "de": "t2b", "df": "t3", "dg": "pb", "dh": "vbp",
                      "di": "fa", "dj": "fr", "s": "vss", "vss": "vss"})
     bias_p = Placed("bias_p", Mirror("pfet_01v8", 4, 1, 1, "4:1", False, 1, "nwell"),
@@ -54,10 +56,10 @@ def cells():
                      {"a": "f1p", "t1": "fa", "b": "f1m", "vss": "vss"})
     first = placed("input", nmos_pair(2, 0.3, 2, 4, "inp", "o1m", "inm", "o1p", "t1"))
     loads1 = placed("loads1", pmos_pair(1.2, 1, 1, 2, "ABAB", "cmc1", "o1m", "cmc1", "o1p", "vdd"))
-    second = placed("second", nmos_pair(3, 0.3, 2, 8, "o1p", "outm", "o1m", "outp", "t2a"))
-    forward = placed("forward", nmos_pair(3, 0.3, 2, 8, "inm", "outp", "inp", "outm", "t2b"))
+    second = placed("second", nmos_pair(3, 0.3, 4, 4, "o1p", "outm", "o1m", "outp", "t2a"))
+    forward = placed("forward", nmos_pair(3, 0.3, 4, 4, "inm", "outp", "inp", "outm", "t2b"))
     loads2 = placed("loads2", pmos_pair(4.2, 1, 1, 10, "ABAB", "cmc2", "outp", "cmc2", "outm", "vdd"))
-    fixed = Placed("fixed", Mirror("pfet_01v8_lvt", 4, 1, 1, "2:8:8", True, 1, "nwell"),
+    fixed = Placed("fixed", Mirror("pfet_01v8_lvt", 4, 1, 2, "1:4:4", True, 1, "nwell"),
                    {"ref": "vbp", "db": "outp", "dc": "outm", "s": "vdd", "vdd": "vdd"})
     divider = Placed("divider", ResArray("res_xhigh_po", 2, 30, "series", True, 1),
                      {"a": "outp", "t1": "c2s", "b": "outm", "vss": "vss"})

@@ -121,3 +121,26 @@ def test_one_tap_loop_and_one_well(mirror144):
 def test_built_record(mirror144):
     record = read(mirror144 / "m144.json")
     assert (record["pattern"], record["dummies"], record["ratio"]) == ("CBCBRBCBC", 2, "1:4:4")
+
+
+# two rows
+
+def test_two_rows_split_the_grouped_row_in_half():
+    _, slots = Mirror("nfet_01v8", 4, 1, 1, "2:4:12:16:4:1:2:2:1", rows=2).check()
+    assert slots == "RRBBBBCCCCCCCCCCCCEEEE/EEEEEEEEEEEEFFFFGHHIIJ"
+
+
+@pytest.mark.parametrize("change, problem", [
+    ({"rows": 3}, "1 or 2 rows"),
+    ({"rows": True}, "1 or 2 rows"),
+    ({"rows": 2, "centroid": True}, "common centroid is drawn in one row"),
+    ({"rows": 2, "ratio": "1:2"}, "can't share equally"),
+])
+def test_rows_refused(change, problem):
+    request = Mirror(**{"ratio": "1:1", **change})
+    with pytest.raises(ValueError, match=problem):
+        request.check()
+
+
+def test_a_two_row_mirror_is_named_apart():
+    assert Mirror(ratio="1:1", rows=2).name != Mirror(ratio="1:1").name

@@ -112,3 +112,11 @@ def test_the_loop_bench_codes_are_the_readme_extremes():
     readme = (ROOT / "README.md").read_text()
     codes = [int(code) for code in re.search(r"(?m)^\| code \| (.*) \|$", readme).group(1).split(" | ")]
     assert (bench.LOW_CODE, bench.HIGH_CODE) == (min(codes), max(codes))
+
+
+def test_an_extracted_diode_listed_with_its_drain_as_source_keeps_its_gate():
+    # Magic may write a diode-connected unit with vdd first, so its drain on the net stands in the source's place
+    extracted = NETLIST.replace("XM23 cmc2 cmc2 vdd vdd", "X23 vdd cmc2 cmc2 vdd")
+    gates = {device[0]: device[3] for device in bench.transistors(bench.subcircuit(bench.probed(extracted, "cmc2"))[1])}
+    assert gates["x23"] == "cmc2"
+    assert gates["xm18"] == "cmc2_probe"

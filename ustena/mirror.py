@@ -63,6 +63,7 @@ class Mirror:
     centroid: bool = False
     dummies: int = 1
     ring: str | None = None
+    rows: int = 1
 
     def __post_init__(self):
         if self.ring is None and self.device in kit.MOS:
@@ -76,14 +77,23 @@ class Mirror:
             raise ValueError(f"ratio {self.ratio} takes {sum(counts)} units, more than {MAX_UNITS}")
         if not isinstance(self.centroid, bool):
             raise ValueError(f"centroid must be True or False (got {self.centroid!r})")
-        return size, place(counts, self.centroid)
+        if isinstance(self.rows, bool) or self.rows not in (1, 2):
+            raise ValueError(f"a mirror takes 1 or 2 rows (got {self.rows!r})")
+        if self.rows > 1 and self.centroid:
+            raise ValueError("a common centroid is drawn in one row")
+        if sum(counts) % self.rows:
+            raise ValueError(f"ratio {self.ratio} takes {sum(counts)} units, which {self.rows} rows can't share equally")
+        slots = place(counts, self.centroid)
+        length = len(slots) // self.rows
+        return size, "/".join(slots[index * length:(index + 1) * length] for index in range(self.rows))
 
     @property
     def name(self):
         size = Device(self.device, self.w, self.l, self.nf).name.removeprefix("dev_")
         ratio = self.ratio.replace(":", "_")
         centroid = "_centroid" if self.centroid else ""
-        return f"mirror_{size}_r{ratio}{centroid}_d{self.dummies}"
+        rows = f"_rows{self.rows}" if self.rows > 1 else ""
+        return f"mirror_{size}_r{ratio}{centroid}{rows}_d{self.dummies}"
 
     def nets(self):
         nets = {key: key for key in mirror_drain_keys(self.ratio).values()}
@@ -102,5 +112,5 @@ class Mirror:
         nets = self.nets()
         keys = mirror_drain_keys(self.ratio)
         letters = {letter: (GATE, nets[key]) for letter, key in keys.items()}
-        return draw_rows(cell, outdir, size, [slots], self.dummies, self.ring, letters,
+        return draw_rows(cell, outdir, size, slots.split("/"), self.dummies, self.ring, letters,
                          band([nets[key] for key in keys.values()]))

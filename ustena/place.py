@@ -139,7 +139,8 @@ def overlaps(a, b):
 
 
 class Block:
-    """Rows of (left cell, right cell) with the channel between; nets lists the channel's columns in order."""
+    """Rows of (left cell, right cell) with the channel between; nets lists the channel's columns in order,
+    None leaving a column's place empty."""
 
     def __init__(self, name, rows, nets, twins=()):
         self.name = name
@@ -147,7 +148,8 @@ class Block:
         self.nets = list(nets)
         self.twins = list(twins)
         self.spans = {}
-        if len(set(self.nets)) != len(self.nets):
+        named = [net for net in self.nets if net is not None]
+        if len(set(named)) != len(named):
             raise PlaceError("a net is named twice in the channel")
         self.drawing = Drawing(name)
         self.layout = self.drawing.layout
@@ -155,7 +157,7 @@ class Block:
         self.channel_x1 = 2 * COLUMN_MARGIN + (len(self.nets) - 1) * kit.MET3_PITCH
 
     def column_x(self, net):
-        if net not in self.nets:
+        if net is None or net not in self.nets:
             raise PlaceError(f"the net {net} has no column in the channel")
         return kit.snap(self.channel_x0 + COLUMN_MARGIN + self.nets.index(net) * kit.MET3_PITCH)
 
@@ -217,7 +219,11 @@ class Block:
         # a lone device's body is b, every other primitive's is body
         body_role = "b" if placed.record["primitive"] == "dev" else "body"
         found, bodies = [], []
+        # a met3 column inside a cell joins that net's met2 tracks, which the leads take instead
+        reached = {port.role for port in placed.ports if port.layer != kit.MET3}
         for port in placed.ports:
+            if port.layer == kit.MET3 and port.role in reached:
+                continue
             if port.role == body_role:
                 bodies.append(port)
             else:
@@ -317,7 +323,7 @@ class Block:
                     count += 1
                     low, high = spans.get(lead.net, (lead.y, lead.y))
                     spans[lead.net] = (min(low, lead.y), max(high, lead.y))
-        for net in self.nets:
+        for net in filter(None, self.nets):
             if net not in spans:
                 raise PlaceError(f"the channel's net {net} reaches no port")
 
@@ -327,7 +333,7 @@ class Block:
             high = max(spans[first][1], spans[second][1])
             spans[first] = spans[second] = (low, high)
         self.spans = spans
-        for net in self.nets:
+        for net in filter(None, self.nets):
             low, high = spans[net]
             # long enough for met3's least area when a single lead reaches the column
             route.vertical(f"column.{net}", net, self.column_x(net), low - COLUMN_END, high + COLUMN_END)
