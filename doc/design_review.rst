@@ -310,3 +310,81 @@ The failing cases are the review's figures, and the last column says what covers
      - serious
      - The same GDS is listed twice under two cell names where both modes are needed, and net_match reads ``mirror144_n`` (C only).
      - net_match reads ``mirror144_n``. The one C-only figure for ``mirror122_p`` in *Differential pair* comes from a separate Magic run outside the configuration. The filter's R+C twin is not built yet: the filter's layout, pending row ``filter:*``.
+
+Review of the OTA's layout plan
+-------------------------------
+
+Before the OTA was drawn (build step 6), one fresh reader was given the plan, the locked OTA specification and the OTA's device table, and nothing of the code, and reported the ten findings below.
+The failing cases are the reader's, some from hand figures that no extraction has checked.
+The plan it read asked for MiM leads on met3 and said nothing of where the leads of the two columns cross, so findings 1 and 2 were fixed in the drawing before the first run.
+
+.. list-table:: Table 6. Review of the OTA's layout plan
+   :header-rows: 1
+   :widths: 3 14 26 6 25 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - MiM plates led out on met3 would cross every met3 column between them and the channel.
+     - ``cd2p``'s bottom plate (outp) would short to any column it crosses.
+     - serious
+     - Each plate goes down to met2 through via2 beside the plate, and enters the channel as every other lead does.
+     - ``ustena/mim.py``. DRC and LVS of the block in ``signoff/ota.toml``, passed at commit 343c1c1.
+   * - L2
+     - Leads of the left and the right cell of a row share the channel on met2 with no rule for their heights.
+     - A left lead to a column at x = 12 µm and a right lead to one at x = 6 µm, 0.1 µm apart in y, overlap from 6 to 12 µm.
+     - serious
+     - The right cell of a row is raised in 0.5 µm steps until no lead of it comes within 0.46 µm of a left lead where both cross the channel.
+     - ``Block.meet`` in ``ustena/place.py``. DRC and LVS as for L1.
+   * - L3
+     - The fault's met1 strap between the met3 output columns touches neither.
+     - With no via under it the strap joins nothing, LVS still matches, and the fault is not caught.
+     - serious
+     - A via1 and via2 stack at each end of the strap.
+     - ``tests/faults/ota_outputs_shorted.patch``. signoff's faults check at commit 343c1c1: "the ports outp and outm are shorted".
+   * - L4
+     - The MiM units have no ring and ``m7`` is a lone device, so the ring audit cannot pass on them as planned.
+     - A clean build would fail the ring verdict on ``c1``, ``c2``, ``cd2p`` and ``cd2m``.
+     - serious
+     - A MiM's ring and dummy verdicts are not judged and its one capm is checked against the record's size. The reader also proposed drawing ``m7`` in the followers' cell as a third gate group (ABCCBA), so that the replica matches the followers.
+     - ``audit_mim`` in ``ustena/audit_block.py`` and ``tests/test_block_audit.py``. ``m7`` stays a lone device with the generator's ring, which is not audited: open, because no primitive holds three gate groups.
+   * - L5
+     - A placement check by cell name and position within 1 nm misses swaps, mirrors, arrays and extra instances.
+     - Swapping ``cd2p`` and ``cd2m`` or mirroring ``bias_n`` would pass.
+     - serious
+     - Each placement is its own cell. Position, angle, mirror, magnification and array are compared exactly in database units, and an instance that the record does not list fails.
+     - ``placement`` in ``ustena/audit_block.py``. ``tests/test_block_audit.py`` moves a cell by one database unit and by 1 µm in both orders, mirrors, rotates, doubles, drops and adds an instance. ``tests/test_ota_block.py`` moves the input pair one unit pitch in the block's record.
+   * - L6
+     - The CMFB probe keeps a gate only where the drain is on the control net, and an extraction may list a diode's drain as its source.
+     - A unit of ``m23`` written with its source on ``cmc2`` would have its gate moved, and the CMFB2 loop would be another loop.
+     - serious
+     - A device with either end on the control net counts as a diode and keeps its gate.
+     - ``probed`` in ``benches/ota.py`` and a case in ``tests/test_ota_bench.py``. The reader's second proposal, that the bench require the moved devices to be exactly the units of ``m3``, ``m4``, ``m18`` and ``m19``, is not built: open.
+   * - L7
+     - The saturation margin and the probes need the schematic's net names in the extracted netlist.
+     - Nets named only by labels in subcells would come out with hierarchical names.
+     - serious
+     - Every net's column is labelled in the top cell.
+     - The op and loop benches ran on the extraction at all five corners at commit 343c1c1. The run also found ngspice writing a note from source stepping into the middle of a printed value, so ``ustena.spice`` now reads the error stream apart (``tests/test_spice_batch.py``).
+   * - L8
+     - No budget for the wiring capacitance of sensitive nets.
+     - inp beside inm over 80 µm couples about 6.4 fF.
+     - minor
+     - Empty places between twin columns, the CMFB2 group (divider, ``cd2p``, ``cd2m``, ``amp2``) in neighbouring rows.
+     - The extraction at commit 343c1c1 gives C(inp, inm) 8.7 fF and 83 fF to 86 fF on each output, which lower the loaded unity-gain frequency by a third (*The OTA*, section Results). No limit on them is written yet: open, for the filter's layout.
+   * - L9
+     - Several matched cells fall short of the matching rules.
+     - ``loads2`` as ABABABABAB puts A's centroid one pitch from B's, and twin columns differ in length.
+     - minor
+     - Twin columns are drawn to the same length. Every pair and mirror already had one dummy at each row end.
+     - ``TWINS`` in ``blocks/ota.py``. ``loads2`` keeps ABAB: open.
+   * - L10
+     - A resistor drawn at another width would extract as another device class.
+     - res_xhigh_po at any width but 0.35 µm is not ``sky130_fd_pr__res_xhigh_po_0p35``.
+     - minor
+     - Resistor strings draw the kit's 0.35 µm bodies only, for both res_high_po and res_xhigh_po.
+     - ``kit.RESISTORS``. LVS at commit 343c1c1.

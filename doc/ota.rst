@@ -3,7 +3,7 @@ The OTA
 
 The OTA is the filter's only active circuit: four of them, one a stage, set the filter's supply current, stability and much of its SNDR.
 It is the two-stage feed-forward NMOS-NMOS amplifier of the reference design (*Design of Low-pass Anti-aliasing Filter with Variable Bandwidth*, chapter 3), redrawn for sky130 at 1.62 V to 1.98 V.
-This page covers the schematic and its benches; the layout follows in a later change.
+This page covers the schematic, the layout drawn from Ustena's own primitives, and the benches on both.
 
 Circuit
 -------
@@ -53,8 +53,9 @@ Files
 
 ``blocks/ota.toml`` is the device table, with every device's model, nets, size and role.
 ``python -m ustena.schematic`` (``make ota-schematic``) writes the xschem schematic ``xschem/ota.sch`` from it, drawn with the kit's own symbols, and ``make ota`` netlists that schematic with xschem in batch into ``build/ota/ota.spice``.
-``xschem/ota.sym`` is the symbol that the filter's schematic will use.
-``signoff/ota.toml`` includes the locked specification and lists the cell with no layout yet, so every row holds the schematic.
+``xschem/ota.sym`` is the symbol that the filter's schematic uses.
+``blocks/ota.py`` places the primitives and wires them, and ``make ota`` also runs it, writing ``build/ota/ota.gds`` and the block's record ``build/ota/ota.json``.
+``signoff/ota.toml`` includes the locked specification and holds that layout to the xschem netlist, extracted with C only.
 
 Sizing
 ------
@@ -75,6 +76,191 @@ Most values are ordinary; these need a word.
 - ``r5``, ``r6``, ``rz1`` and ``rz2`` are res_high_po_0p35, not the filter's res_xhigh_po_0p35.
   The res_xhigh_po model divides its body resistance by a factor that turns negative a few volts across a short segment, and ngspice then found operating points with the averaging node at 39 V and the first stage off.
   res_high_po has a linear body, and the remaining res_xhigh_po, the 30 µm divider, would need over 300 V across it.
+
+Layout
+------
+
+``blocks/ota.py`` draws the OTA from the primitives and reads like its floorplan.
+Every device of the schematic sits in one placed cell, and each cell is an ordinary primitive with its own guard ring, dummies and request record, drawn with its own port names (``ga``, ``da``, ``ref``, ``a``, ...) and then renamed to the block's nets.
+The finger width of every unit is the schematic's W/nf, so after signoff merges parallel devices each schematic device meets its sizes.
+
+.. list-table:: Placed cells
+   :header-rows: 1
+
+   * - Cell
+     - Primitive
+     - Devices
+     - Unit (W, L, fingers)
+     - Pattern
+     - Nets
+   * - ``input``
+     - Pair, nfet_01v8_lvt
+     - m1, m2
+     - 2 µm, 0.3 µm, 2
+     - ABBA
+     - ga inp, da o1m, gb inm, db o1p, s t1
+   * - ``second``
+     - Pair, nfet_01v8_lvt
+     - m12, m13
+     - 3 µm, 0.3 µm, 4
+     - ABBA
+     - ga o1p, da outm, gb o1m, db outp, s t2a
+   * - ``forward``
+     - Pair, nfet_01v8_lvt
+     - m14, m15
+     - 3 µm, 0.3 µm, 4
+     - ABBA
+     - ga inm, da outp, gb inp, db outm, s t2b
+   * - ``loads1``
+     - Pair, pfet_01v8_lvt
+     - m3, m4
+     - 1.2 µm, 1 µm, 1
+     - AB
+     - ga and gb cmc1, da o1m, db o1p, s vdd
+   * - ``loads2``
+     - Pair, pfet_01v8_lvt
+     - m18, m19
+     - 4.2 µm, 1 µm, 1
+     - ABABABABAB
+     - ga and gb cmc2, da outp, db outm, s vdd
+   * - ``fixed``
+     - Mirror, pfet_01v8_lvt
+     - mbp, m18f, m19f
+     - 4 µm, 1 µm, 2
+     - 1:4:4, common centroid
+     - ref vbp, db outp, dc outm, s vdd
+   * - ``followers``
+     - Pair, nfet_01v8_lvt
+     - m5, m6
+     - 5 µm, 0.5 µm, 1
+     - ABBA
+     - ga o1p, da f1p, gb o1m, db f1m, s vdd
+   * - ``replica``
+     - Device, nfet_01v8_lvt
+     - m7
+     - 5 µm, 0.5 µm, 2
+     - lone, with the generator's ring
+     - d vdd, g vcm, s fr, b vss
+   * - ``amp1``
+     - Pair, pfet_01v8
+     - m8, m9
+     - 4 µm, 0.5 µm, 2
+     - ABBA
+     - ga fa, da a1d, gb fr, db cmc1, s t4
+   * - ``mirror1``
+     - Mirror, nfet_01v8
+     - m10, m11
+     - 2 µm, 1 µm, 1
+     - 1:1
+     - ref a1d, db cmc1, s vss
+   * - ``amp2``
+     - Pair, nfet_01v8_lvt
+     - m20, m21
+     - 4 µm, 0.5 µm, 1
+     - ABBA
+     - ga c2s, da a2d, gb vcm, db cmc2, s t3
+   * - ``loads3``
+     - Pair, pfet_01v8_lvt
+     - m22, m23
+     - 4 µm, 1 µm, 1
+     - ABBA
+     - ga and da a2d, gb and db cmc2, s vdd
+   * - ``bias_n``
+     - Mirror, nfet_01v8
+     - mb0, mt1, mta, mtb, mt3, mpbn, mbpn, m5s, m6s, m7s
+     - 4 µm, 1 µm, 1
+     - 2:4:12:16:4:1:2:2:1, grouped in two rows of 22
+     - ref ibias, outputs t1, t2a, t2b, t3, pb, vbp, fa (m5s and m6s), fr
+   * - ``bias_p``
+     - Mirror, pfet_01v8
+     - mpb, mt4
+     - 4 µm, 1 µm, 1
+     - 4:1
+     - ref pb, db t4, s vdd
+   * - ``average``
+     - ResArray, res_high_po
+     - r5, r6
+     - 3.4 µm segments
+     - two in series, joint tapped
+     - a f1p, t1 fa, b f1m
+   * - ``divider``
+     - ResArray, res_xhigh_po
+     - r18, r19
+     - 30 µm segments
+     - two in series, joint tapped
+     - a outp, t1 c2s, b outm
+   * - ``zero1``, ``zero2``
+     - ResArray, res_high_po
+     - rz1, rz2
+     - 7.6 µm segment
+     - one
+     - a cz1 (cz2), b vss
+   * - ``c1``, ``c2``, ``cd2p``, ``cd2m``
+     - MiM unit, cap_mim_m3_1
+     - c1, c2, cd2p, cd2m
+     - 25 x 25, 20 x 20, 3 x 3, 3 x 3 µm
+     - no ring (no diffusion)
+     - top cmc1, cmc2, c2s, c2s; bottom cz1, cz2, outp, outm
+
+Every pair and mirror has one dummy at each row end.
+Two kinds of cell were added to the library for the block: a Mirror may hold up to eight outputs and 48 units, drawn grouped in two rows, and a lone MiM unit (``ustena.mim``) leads both plates out on met2 to one side.
+ABAB now takes any even unit count (AB for two units), and a pair whose two gates share a net, as the load pairs do, is told apart by drain in the audit.
+res_high_po joins res_xhigh_po as a resistor string's device, for the averaging and zero resistors.
+
+The cells stand in two columns on either side of one wiring channel, in rows from the bottom, so that each group's nets meet near one height: bias at the bottom, then CMFB1, the first stage, the second stage with its loads, the CMFB2 divider and amplifier, and ``c2`` at the top.
+
+.. list-table:: Floorplan, rows from the bottom
+   :header-rows: 1
+
+   * - Row
+     - Left of the channel
+     - Right of the channel
+   * - 0
+     - ``bias_n``
+     - ``c1``
+   * - 1
+     - ``zero1``
+     - ``mirror1``
+   * - 2
+     - ``amp1``
+     - ``bias_p``
+   * - 3
+     - ``followers``
+     - ``replica``
+   * - 4
+     - ``average``
+     - ``input``
+   * - 5
+     - ``loads1``
+     - ``second``
+   * - 6
+     - ``forward``
+     - ``loads2``
+   * - 7
+     - ``fixed``
+     - ``divider``
+   * - 8
+     - ``cd2p``
+     - ``cd2m``
+   * - 9
+     - ``loads3``
+     - ``amp2``
+   * - 10
+     - ``zero2``
+     - ``c2``
+
+The channel holds one met3 column per net, in the order of ``CHANNEL``, each running only between its lowest and highest lead, with twin nets side by side and an empty place between them, and twin columns drawn to the same length.
+Every labelled port of a cell is carried on met2 from its end nearest the channel, over the cell's ring, to its net's column, where a via2 joins it.
+A port whose way is blocked inside its cell (the far end of a resistor string's line) leaves from its other end, drops on met3 beside the cell and comes back on a lane under it.
+A met1 port takes a via1 first, moved up or down by up to 0.3 µm where the met2 beside it needs the room.
+Only one lead of each cell goes to its body net, since the ring joins its rails.
+The right cell of each row is raised in 0.5 µm steps until none of its leads comes within 0.46 µm of a lead of the left cell where both cross the channel.
+Every net's column is labelled in the top cell, so the ports and both CMFB control nets (``cmc1``, ``cmc2``) keep their names through extraction.
+
+The block's record lists each placed cell's name, position and the primitive's own record with its nets renamed.
+``ustena check build/ota`` finds each placed cell in the top cell and fails when it is missing, placed twice, rotated, mirrored, scaled, arrayed or a single database unit from the record's position, or when the top cell holds an instance that the record does not list.
+It then runs the cell's own ring, dummy and pattern audit in place (a MiM gets a check of its one capm instead), and last DRC and LVS through signoff on ``signoff/ota.toml``.
+The fault ``ota_outputs_shorted`` (``tests/faults/ota_outputs_shorted.patch``) draws a met1 strap with a via stack onto the ``outp`` and ``outm`` columns, and signoff's LVS reports the two ports shorted.
 
 Benches
 -------
@@ -98,10 +284,11 @@ Without them, small changes to the deck moved ngspice between the amplifier's op
 Results
 -------
 
-The figures below are from ``signoff run signoff/ota.toml`` on the schematic, run on 2026-12-24 for this change.
-The verdict is SIGNOFF OPEN: every binding row is met on the schematic, and each stands in ``signoff/pending`` until the layout exists.
+Each cell below gives the schematic's figure, then the extracted layout's.
+The schematic's come from ``signoff run`` on a copy of ``signoff/ota.toml`` with ``layout = ""`` at commit 343c1c1, and the layout's from ``signoff run signoff/ota.toml`` at the same commit, which ends SIGNOFF PASS: DRC and LVS clean, the C-only extraction simulated at every corner, every binding row met and the fault caught.
+The cell's area is 27,120 µm² (signoff's ``ota.area_um2``), 119 µm by 228 µm.
 
-.. list-table:: Figures per corner
+.. list-table:: Figures per corner, schematic / layout
    :header-rows: 1
 
    * - Figure
@@ -111,104 +298,119 @@ The verdict is SIGNOFF OPEN: every binding row is met on the schematic, and each
      - ff_cold
      - ff_hot
      - Limit
-   * - supply current (µA)
-     - 422.0
-     - 412.4
-     - 421.2
-     - 420.2
-     - 429.1
+   * - Supply current (µA)
+     - 422 / 422
+     - 412.4 / 410.4
+     - 421.2 / 419.7
+     - 420.2 / 422.1
+     - 429.1 / 430.7
      - at most 500
-   * - output CM error (mV)
-     - 1.9
-     - -8.1
-     - -5.6
-     - 9.4
-     - 12.7
-     - ±25
-   * - saturation margin (mV)
-     - 120
-     - 91
-     - 95
-     - 141
-     - 147
+   * - Output CM error (mV)
+     - 1.88 / 1.925
+     - -8.11 / -7.713
+     - -5.641 / -5.197
+     - 9.406 / 8.966
+     - 12.74 / 12.31
+     - within ±25
+   * - Least saturation margin (mV)
+     - 120.1 / 120.7
+     - 91.22 / 90.67
+     - 94.67 / 94.17
+     - 141.5 / 143.2
+     - 147.4 / 149
      - at least 50 (own row)
-   * - loop gain at 100 kHz (dB)
-     - 50.7
-     - 50.3
-     - 45.4
-     - 52.0
-     - 50.2
+   * - Input noise, 0.5 to 50 MHz (µV rms)
+     - 87.39 / 87.66
+     - 69.17 / 69.56
+     - 101.9 / 102.6
+     - 68.34 / 68.42
+     - 102.8 / 103
+     - 
+   * - Loop gain at 100 kHz (dB)
+     - 50.74 / 50.73
+     - 50.32 / 50.36
+     - 45.42 / 45.59
+     - 52.03 / 51.97
+     - 50.22 / 50.2
      - at least 50 (stretch)
-   * - phase margin (°)
-     - 52.6
-     - 49.8
-     - 50.7
-     - 55.6
-     - 56.0
+   * - Phase margin (°)
+     - 52.61 / 56.36
+     - 49.81 / 54.14
+     - 50.72 / 55.06
+     - 55.59 / 58.47
+     - 56.04 / 59.02
      - at least 45 (stretch)
-   * - CMFB1 phase margin (°)
-     - 78.5
-     - 88.1
-     - 108.6
-     - 64.4
-     - 68.6
-     -
-   * - CMFB2 phase margin (°)
-     - 63.6
-     - 71.0
-     - 72.8
-     - 58.2
-     - 57.4
-     -
-   * - CMFB phase margin (°)
-     - 63.6
-     - 71.0
-     - 72.8
-     - 58.2
-     - 57.4
-     - at least 45 (stretch)
-   * - crossover (MHz)
-     - 782
-     - 803
-     - 647
-     - 963
-     - 772
-     -
-   * - gain in place at 100 kHz (dB)
-     - 56.1
-     - 55.9
-     - 50.8
-     - 57.4
-     - 55.5
-     -
-   * - loaded unity-gain frequency, code 4 (MHz)
-     - 788
-     - 785
-     - 628
-     - 1019
-     - 810
-     -
-   * - loaded unity-gain frequency, code 12 (MHz)
-     - 909
-     - 908
-     - 725
-     - 1176
-     - 933
-     -
-   * - loaded unity-gain frequency, code 23 (MHz)
-     - 1242
-     - 1247
-     - 992
-     - 1604
-     - 1269
-     -
-   * - input noise, 0.5 to 50 MHz (µV)
-     - 87.4
-     - 69.2
-     - 101.9
-     - 68.3
-     - 102.8
-     -
+   * - Loop crossover (MHz)
+     - 781.7 / 484.9
+     - 802.7 / 513.2
+     - 647.1 / 412.1
+     - 962.7 / 579.3
+     - 772 / 461.7
+     - 
+   * - Loaded UGF at code 4 (MHz)
+     - 787.8 / 553.8
+     - 785.3 / 558.6
+     - 628.3 / 445.5
+     - 1019 / 708.4
+     - 810.1 / 560.4
+     - 
+   * - Loaded UGF at code 12 (MHz)
+     - 909.4 / 613.7
+     - 908.1 / 623.1
+     - 725.2 / 496.3
+     - 1176 / 779.7
+     - 933.3 / 616.5
+     - 
+   * - Loaded UGF at code 23 (MHz)
+     - 1242 / 744.4
+     - 1247 / 768.5
+     - 991.7 / 610.8
+     - 1604 / 930.6
+     - 1269 / 734.9
+     - 
+   * - CMFB1 margin (°)
+     - 78.54 / 63.35
+     - 88.08 / 75.76
+     - 108.6 / 92.07
+     - 64.37 / 54.21
+     - 68.59 / 51.91
+     - at least 45 (stretch, the lesser of the two)
+   * - CMFB2 margin (°)
+     - 63.56 / 59.35
+     - 71.05 / 67.97
+     - 72.85 / 69.92
+     - 58.16 / 53.25
+     - 57.35 / 51.43
+     - at least 45 (stretch, the lesser of the two)
+   * - CMFB1 crossover (MHz)
+     - 34.03 / 17.72
+     - 39.13 / 20.1
+     - 9.778 / 8.397
+     - 51.69 / 24.85
+     - 30.31 / 16.55
+     - 
+   * - CMFB2 crossover (MHz)
+     - 63.75 / 43.07
+     - 67.36 / 46.43
+     - 50.23 / 33.67
+     - 78.36 / 52.48
+     - 60.35 / 40.97
+     - 
+
+The operating point hardly moves: supply current, output CM and saturation margin change by at most 2 µA, 0.5 mV and 2 mV.
+The loaded unity-gain frequency does move, by a third: 909 MHz on the schematic against 614 MHz on the layout at tt and code 12.
+The extraction puts 83 fF to 86 fF of wiring on each output and 41 fF on each first-stage output (``o1p``, ``o1m``), against about 175 fF of off-bit load at code 12 (19 units of 9.2 fF).
+Of each output's wiring, roughly 50 fF lies in the pair and mirror cells and the rest in the channel. In a Magic extraction of the placed cells alone, ``fixed`` put 28 fF on each output when it had 18 units, ``loads2`` 19 fF, and ``second`` and ``forward`` 15 fF each with 8 units.
+Most of the cells' share is the price of the matched bands (*Differential pair*, section Wiring): every drain stub crosses the whole band and runs beside a rail wall, so each unit adds its stub's coupling to the rails, which are vdd in the PMOS cells.
+The differential loop's crossover falls with the unity-gain frequency (782 MHz to 485 MHz at tt), while its second pole moves less, so the phase margin rises by 2.9° to 4.3°.
+The CMFB margins fall, by 3° to 17°, to a least of 51.4° (CMFB2 at ff_hot). The sense nodes ``fa`` and ``fr`` carry 80 fF and 72 fF of wiring from the bias mirror's long rows and the channel, which lowers the poles inside both loops.
+
+Three attempts at the outputs' wiring were run with ``signoff run signoff/ota.toml --only drc,lvs,pex,spec`` while this change was made, each measured at tt and code 12.
+An empty place between twin columns in the channel raised the loaded unity-gain frequency from 578 MHz to 587 MHz, and drawing ``second`` and ``forward`` in 4 units of 4 fingers (for 8 of 2) and ``fixed`` as 1:4:4 units of 2 fingers (for 2:8:8 of 1) raised it to 614 MHz; both are kept.
+Drawing ``loads2`` as one 5-finger unit a side raised it only to 625 MHz and gave up the interleaving, so it was not kept.
+
+The filter's synthesis predistorts for the schematic's 909 MHz (``blocks/ota_model.toml``).
+On the extracted OTA the figure is two thirds of that, and finite bandwidth raises Q by roughly 4Qωp2/ωt, so the filter's layout must fit the single-pole model to the extracted OTA before its rows are judged after extraction.
 
 The stretch row loop_gain is missed at ss_hot, 45.4 dB.
 There the first-stage loads come closest to triode and the pairs' gm/Id is lowest, so the first stage's gain falls by about 5 dB.
@@ -235,4 +437,8 @@ How the figures are checked
 - the saturation margin against the tail's drain voltage less its vdsat, within 1 mV, because the card adds a few ohms between the node and the device;
 - the noise total against the spectrum's density integrated over the band, which tells volts from volts squared.
 
-``tests/test_ota_bench.py`` covers the netlist reading, the probe's move of the gates, the least margin in both orders, and a missing or garbled printout, all of which must fail.
+``tests/test_ota_bench.py`` covers the netlist reading, the probe's move of the gates (a diode that an extraction lists with its drain last keeps its gate), the least margin in both orders, and a missing or garbled printout, all of which must fail.
+
+The layout's own checks are signoff's DRC, LVS against the xschem netlist and the benches above on the extraction.
+``tests/test_ota_block.py`` builds the block twice and compares the two GDS files shape by shape and label by label, runs the audit on every placed cell, moves the input pair by one unit pitch in a copy of the record in both directions (which must fail the placement check), and checks the record's renamed nets and the top cell's port labels.
+``tests/test_block_audit.py`` holds the placement check on small layouts (a move of one database unit, a mirrored, rotated, doubled, missing or unlisted instance, each in both orders where it compares) and the block and MiM records' refusals.

@@ -34,10 +34,10 @@ A test runs every line of this list as written: the drawing lines and the audit 
 | Command | Draws | Ports |
 |---|---|---|
 | `ustena dev` | one device, with the generator's own tap ring | d, g, s, b |
-| `ustena pair` | units A and B in the pattern ABBA, ABAB or ABBA/BAAB (two rows), dummies at each row end on the ring's net, one psub or nwell ring | da, db, ga, gb, s, and vss (psub) or vdd (nwell) |
-| `ustena mirror` | a diode-connected reference R and outputs B, C, E and F of whole units in one row, grouped or (with `--centroid`) point-symmetric about the row's centre, dummies at each row end, one ring | ref (common gate and reference drain), db, dc, ..., s, and vss or vdd |
+| `ustena pair` | units A and B in the pattern ABBA, ABAB (any even count, AB for two units) or ABBA/BAAB (two rows), dummies at each row end on the ring's net, one psub or nwell ring | da, db, ga, gb, s, and vss (psub) or vdd (nwell) |
+| `ustena mirror` | a diode-connected reference R and up to eight outputs B, C, E, F, G, H, I and J of whole units in one row, grouped or (with `--centroid`) point-symmetric about the row's centre (from Python, `Mirror(..., rows=2)` splits a grouped row in two), dummies at each row end, one ring | ref (common gate and reference drain), db, dc, ..., s, and vss or vdd |
 | `ustena caparray` | a binary-weighted bank of equal cap_mim_m3_1 units: bit k of 2^k units, a fixed part, bit 0 on the core's centre and every other unit paired with its point reflection, a ring of dummy units round the core | com (every unit's bottom plate), fix, b0, b1, ..., vss (the dummies) |
-| `ustena resarray` | equal res_xhigh_po segments (0.35 µm wide) side by side in one row, joined end to end on met1 as a serpentine from a to b, or with `--parallel` each from a to b, dummies at each end with both ends on vss, one psub ring | a, b, t1 to t(N−1) with `--taps` (every joint of a series string), vss |
+| `ustena resarray` | equal res_xhigh_po or res_high_po segments (0.35 µm wide) side by side in one row, joined end to end on met1 as a serpentine from a to b, or with `--parallel` each from a to b, dummies at each end with both ends on vss, one psub ring | a, b, t1 to t(N−1) with `--taps` (every joint of a series string), vss |
 | `ustena switch` | one NMOS (nfet_01v8 or nfet_01v8_lvt, L ≥ 0.35 µm) in an isolated p-well, that is a pwell_iso ring, with d, g and s led out past the ring on met2 (s to the left, d to the right, g upwards) | d, g, s, vcm (the p-well, `--body`), vdd (the n-well ring, `--well`) |
 | `ustena ring` | a guard ring alone around a box, of kind psub, nwell or pwell_iso | its net, or for pwell_iso the body and well nets |
 | `ustena check` | nothing: it audits a built cell and signs it off | |
@@ -128,12 +128,12 @@ The filter's amplifier is a two-stage feed-forward OTA at transistor level (see 
 
 ```
 make ota-schematic   # xschem/ota.sch from blocks/ota.toml (python -m ustena.schematic)
-make ota             # build/ota/ota.spice, the schematic netlisted by xschem in batch
+make ota             # build/ota/ota.spice, the schematic netlisted by xschem in batch, then build/ota/ota.gds and its record (blocks/ota.py)
 make ota-model       # blocks/ota_model.toml, the single-pole model for synthesis, from the loop bench at every corner
 make ota-sizing      # doc/ota_sizing.rst, every device's operating point and the headroom at ss, 1.62 V, -40 °C
 ```
 
-`signoff/ota.toml` judges the schematic until the layout exists. Its two benches are commands in `benches/ota.py`: `op` prints the supply current, the output common-mode error, the least saturation margin (a row of the project's own, at least 50 mV) and the input noise, and `loop` probes the differential loop and both CMFB loops in the first-order section's lossy integrator and prints the loaded unity-gain frequency at codes 4, 12 and 23. `ustena.loopgain` turns a Tian probe's two AC runs into loop gain, crossover and phase margin. `python -m ustena.design` predistorts the filter for the model's tt entry, so `make ota-model` is followed by `make design` when the OTA changes.
+The layout is drawn from the primitives: `blocks/ota.py` places each pair, mirror, resistor string and MiM unit with its own ring in two columns about one wiring channel, and writes the block's record, which lists every placed primitive's record and position (see *The OTA*, section Layout). `ustena check build/ota` audits each placed cell where the record puts it and then runs DRC and LVS through signoff. `signoff/ota.toml` holds the layout to the xschem netlist, extracted with C only. Its two benches are commands in `benches/ota.py`: `op` prints the supply current, the output common-mode error, the least saturation margin (a row of the project's own, at least 50 mV) and the input noise, and `loop` probes the differential loop and both CMFB loops in the first-order section's lossy integrator and prints the loaded unity-gain frequency at codes 4, 12 and 23. `ustena.loopgain` turns a Tian probe's two AC runs into loop gain, crossover and phase margin. `python -m ustena.design` predistorts the filter for the model's tt entry, so `make ota-model` is followed by `make design` when the OTA changes.
 
 ## The filter
 
@@ -163,7 +163,7 @@ The kit is sky130A under `$PDK_ROOT`.
 
 ## Sign-off
 
-`signoff/primitives.toml` lists the cells that `make primitives` builds and includes the locked specification `signoff/primitives.limits.toml`, and `signoff/ota.toml` lists the OTA, whose layout is not drawn yet, so its rows hold the schematic and stand in `signoff/pending`. The locked files are copies, compared with the lock by `signoff run` itself. Everything that is not met or not built yet stands in `signoff/pending`, which CI prints.
+`signoff/primitives.toml` lists the cells that `make primitives` builds and includes the locked specification `signoff/primitives.limits.toml`, and `signoff/ota.toml` lists the OTA's layout, with its benches run on the extraction at every corner and the fault ota_outputs_shorted, a met1 strap between the outputs that LVS must catch. The locked files are copies, compared with the lock by `signoff run` itself. Everything that is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 Two benches judge the primitives at every corner: `benches/mirror.sp` gives the ratio error of the extracted 1:2:2 mirror (row mirror_ratio), and `benches/caparray.py` gives the worst step of the extracted 5-bit bank over its 32 codes (row caparray_dnl, see `doc/caparray.rst`). A third, `benches/match.py`, reads the C-only extraction of `pair8_n`, `pair16_n` and `mirror144_n` once, since no corner changes it, and compares each net with its twin under the swap of A and B: the totals and every coupling, each as a percentage of the two nets' mean total (rows net_match_pair8, net_match_pair16 and net_match_mirror144, at most 2 % in magnitude). The pair and the mirror lay out their tracks for it, with rails inside the band above the row, every unit's stubs across the whole band and a rail wall between units (see `doc/pair.rst`). The stretch row pair_offset has no bench yet. `signoff` prints it as not measured, and because a stretch row gates nothing and a pending row under which nothing fails is refused, it has no row in `signoff/pending`.
 
