@@ -82,6 +82,9 @@ class Placed:
     record: dict = None
     x: float = 0.0
     y: float = 0.0
+    index: int = None
+    # leads in the cell's own microns, by side, found once
+    found: dict = field(default_factory=dict)
 
 
 def mapped_nets(placed, record):
@@ -213,6 +216,11 @@ class Block:
 
     def leads(self, placed, side):
         """Leads of a placed cell on the given side of the channel, in block microns."""
+        if side not in placed.found:
+            placed.found[side] = self.cell_leads(placed, side)
+        return [lead.moved(placed.x, placed.y) for lead in placed.found[side]]
+
+    def cell_leads(self, placed, side):
         toward = 1 if side == "left" else -1
         cell = self.layout.cell(placed.index)
         shapes = {spec: flat_boxes(self.layout, cell, spec) for spec in (kit.MET1, kit.MET2)}
@@ -240,7 +248,7 @@ class Block:
         lanes = [lead for lead in found if lead.detour]
         for index, lead in enumerate(lanes):
             lead.y = placed.bbox.y0 - DETOUR_LANE - index * LEAD_PITCH
-        return [lead.moved(placed.x, placed.y) for lead in found]
+        return found
 
     def lead(self, placed, port, toward, shapes, taken, detour=True):
         box, bbox = port.box, placed.bbox
