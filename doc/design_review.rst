@@ -369,7 +369,7 @@ The plan it read asked for MiM leads on met3 and said nothing of where the leads
      - Nets named only by labels in subcells would come out with hierarchical names.
      - serious
      - Every net's column is labelled in the top cell.
-     - The op and loop benches ran on the extraction at all five corners at commit 343c1c1. The run also found ngspice writing a note from source stepping into the middle of a printed value, so ``ustena.spice`` now reads the error stream apart (``tests/test_spice_batch.py``).
+     - The op and loop benches ran on the extraction at all five corners at commit 343c1c1. The run also found a note from source stepping in the middle of a printed value, because ngspice writes its printout into a pipe in 4 kB blocks, so ``ustena.spice`` now runs ngspice under stdbuf with line-buffered output (``tests/test_spice_batch.py``).
    * - L8
      - No budget for the wiring capacitance of sensitive nets.
      - inp beside inm over 80 µm couples about 6.4 fF.

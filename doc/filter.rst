@@ -141,7 +141,7 @@ From there the op bench's operating point converges without stepping, in about 0
 ``ac`` holds the tuning replica of ``ustena.tune`` (64 segments and one bank, *Filter synthesis and tuning* in the README) in the same deck as the filter.
 The search runs one comparison a bit from the top with the filter's bits left at the typical code, where the start put them, and notes each bit it keeps.
 The replica is a circuit of its own, so the filter's state does not move its readings; where one of these analyses falls back on source stepping, a singular matrix or an overflow from a step that ngspice retries is let through, and any other failure line ends the bench.
-Then the chosen code is applied to ``b0`` to ``b4``, and from there on any failure line, retried or not, ends the bench, and an operating point must put every stage node within 0.15 V of vcm.
+Then the chosen code is applied to ``b0`` to ``b4``, and from there on any failure line ends the bench, a retried step too unless the source stepping it belongs to completed, and an operating point must put every stage node within 0.15 V of vcm.
 The same session then sweeps from 100 kHz to 100 MHz at 100 points a decade, and ``ustena.response`` gives ``gain_8m75_db``, ``atten_27m_db``, ``atten_32m_db``, ``f3db_mhz``, ``f3db_err_pct`` and ``hs_err_db``, all relative to the gain at 100 kHz.
 A last point at ωp2 reads each bank's bit phase error as |v(top) − v(x)| / |v(a) − v(top)|, which is ω Ron C for a bit that is on.
 ``bit<k>_phase_mrad`` is the worst of the six banks for each bit that is on, and ``bank_phase_mrad`` the worst bank's sum over its bits that are on.

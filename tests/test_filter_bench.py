@@ -295,6 +295,27 @@ def test_a_retried_step_at_the_chosen_code_fails(table):
         filter_bench.final_part(final(table, extra="Warning: singular matrix:  check node xdut.x1_p"), table, 0.9)
 
 
+STEPPING = ("Note: Starting source stepping\nWarning: singular matrix:  check node xdut.rf_p_j2\n"
+            "Warning: spfactor.c, 230, Pivot for step = 2575 not found\n")
+
+
+def test_a_retried_step_of_a_completed_stepping_at_the_chosen_code_passes(table):
+    # the ff_cold op at code 22 stepped its sources like this, and its stage nodes sat at 0.911 V
+    text = final(table, extra=STEPPING + "Note: Source stepping completed")
+    assert filter_bench.FINAL in filter_bench.final_part(text, table, 0.9)
+
+
+def test_a_retried_step_of_a_stepping_that_never_completed_fails(table):
+    with pytest.raises(BenchError, match="singular matrix"):
+        filter_bench.final_part(final(table, extra=STEPPING), table, 0.9)
+
+
+def test_an_error_inside_a_completed_stepping_still_fails(table):
+    text = final(table, extra=STEPPING + "Error: simulation(s) aborted\nNote: Source stepping completed")
+    with pytest.raises(BenchError, match="aborted"):
+        filter_bench.final_part(text, table, 0.9)
+
+
 def test_a_log_that_never_reaches_the_chosen_code_fails(table):
     with pytest.raises(BenchError, match="never reached"):
         filter_bench.final_part(final(table).replace(filter_bench.FINAL, "search aborted"), table, 0.9)

@@ -10,7 +10,7 @@ import re
 
 from . import design, response, tune
 from .bench import BenchError, start_hints, supplies, value
-from .spice import batch, cards, failures
+from .spice import batch, cards, failures, settled
 
 CELL = "filter"
 BITS = ("b0", "b1", "b2", "b3", "b4")
@@ -248,12 +248,14 @@ def final_part(output, table, vcm):
 
     The search's analyses before it solve the filter too, and where ngspice falls back on source stepping there it
     may print a singular matrix from a step that it retries; the replica they measure is not part of the filter.
+    From the chosen code on, such a line counts unless the stepping it belongs to completed, and the stage nodes
+    then show whether the point it reached is the filter's.
     """
     marker = output.find(FINAL)
     if marker < 0:
         raise BenchError(f"ngspice never reached the {FINAL}")
     part = output[marker:]
-    found = failures(part)
+    found = failures(settled(part))
     if found:
         raise BenchError(f"ngspice failed at the chosen code: {'; '.join(found[:3])}")
     far = {name: level for name in stage_nodes(table)

@@ -10,6 +10,9 @@ FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|unable to
                      r"|too (few|many) parameters|unknown subckt|could not find|singular matrix|not available")
 
 
+LINE_BUFFERED = ["stdbuf", "-oL", "-eL"]
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -30,6 +33,25 @@ def cards(text):
 RETRIED = re.compile(r"(?i)^\s*warning: singular matrix|^\s*error: \S+, \S+ out of range for \^")
 
 
+def settled(text):
+    """The log without the retried steps of every source stepping that ngspice went on to complete.
+
+    A stepping that never completed keeps all its lines, so its warnings still count."""
+    kept, stepping = [], None
+    for line in text.splitlines():
+        if "Starting source stepping" in line:
+            kept += stepping or []
+            stepping = [line]
+        elif stepping is not None and "Source stepping completed" in line:
+            kept += [entry for entry in stepping if not RETRIED.search(entry)] + [line]
+            stepping = None
+        elif stepping is not None:
+            stepping.append(line)
+        else:
+            kept.append(line)
+    return "\n".join(kept + (stepping or []))
+
+
 def failures(text, retried=True):
     """The lines of an ngspice log that void its results; retried False leaves out those of a step it retried."""
     return [line.strip() for line in text.splitlines()
@@ -37,10 +59,10 @@ def failures(text, retried=True):
 
 
 def batch(text, folder, name, minutes=60, strict=True):
-    """ngspice's output for the deck text, run as folder/name, with its error stream after it; the log goes beside it.
+    """ngspice's output for the deck text, run as folder/name, its error lines in their place; the log goes beside it.
 
-    The two streams are read apart because ngspice can write a note from source stepping into the middle of a
-    printed line when they share one pipe.
+    ngspice runs under stdbuf with line-buffered output: into a pipe its printout is otherwise written in 4 kB
+    blocks, and a note from source stepping on the error stream then lands in the middle of a printed value.
 
     strict False lets through the lines of a step that ngspice retried (RETRIED), for a caller that judges the result
     itself: a search for a starting point, or a session whose early analyses may fall back on source stepping.
@@ -53,13 +75,13 @@ def batch(text, folder, name, minutes=60, strict=True):
 
     # the timeout only guards against a hang
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=subprocess.PIPE,
-                                stderr=subprocess.PIPE, text=True, timeout=minutes * 60)
+        result = subprocess.run([*LINE_BUFFERED, "ngspice", "-b", path.name], cwd=folder, env=environment,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice hung for {minutes} minutes") from None
     except OSError as error:
         raise SimulationError(f"can't start ngspice: {error.strerror}") from None
-    output = "\n".join(stream for stream in (result.stdout, result.stderr) if stream)
+    output = result.stdout
     (folder / "ngspice.log").write_text(output)
 
     found = failures(output, retried=strict)
