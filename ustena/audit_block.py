@@ -3,9 +3,7 @@
 import klayout.db as db
 
 from . import kit
-from .audit import Verdict, audit_record
-
-MIM_TOLERANCE = 0.001
+from .audit import SIZE_TOLERANCE, Verdict, audit_record
 
 
 def placement(layout, top, record):
@@ -67,7 +65,7 @@ def audit_mim(layout, cell, record):
         width, height = box.width() * layout.dbu, box.height() * layout.dbu
         if polygons[0].area() != box.area():
             verdict.problems.append(f"capm is not a rectangle (its box is {width:g} x {height:g} um)")
-        if abs(width - record["w"]) > MIM_TOLERANCE or abs(height - record["l"]) > MIM_TOLERANCE:
+        if abs(width - record["w"]) > SIZE_TOLERANCE or abs(height - record["l"]) > SIZE_TOLERANCE:
             verdict.problems.append(f"capm is {width:g} x {height:g} um, the record asks {record['w']:g} x {record['l']:g}")
         verdict.summary = f"one capm of {width:g} x {height:g} um"
     return [Verdict("ring", summary="a MiM holds no diffusion and takes no ring", judged=False),

@@ -100,7 +100,8 @@ def dummy(extraction, record):
     verdict = Verdict("dummy")
     wanted = record["dummies"]
     body = record["nets"]["body"]
-    text = "".join(letter(segment, body, string_ends(record)) for segment in extraction.segments)
+    ends = string_ends(record)
+    text = "".join(letter(segment, body, ends) for segment in extraction.segments)
     left, right = end_dummies(text)
     for side, found in (("left", left), ("right", right)):
         if found < wanted:
@@ -153,7 +154,8 @@ def pattern(extraction, record):
     verdict = Verdict("pattern")
     body = record["nets"]["body"]
     segments = extraction.segments
-    text = "".join(letter(segment, body, string_ends(record)) for segment in segments)
+    ends = string_ends(record)
+    text = "".join(letter(segment, body, ends) for segment in segments)
     if text != record["pattern"]:
         verdict.problems.append(f"the GDS holds the segments as {text}, not {record['pattern']}")
     heights = sorted(segment.y for segment in segments)

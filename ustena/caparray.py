@@ -119,12 +119,7 @@ class CapArray:
             raise ValueError(f"unknown capacitor '{self.device}': use {DEVICE}")
         if not (isinstance(self.bits, int) and not isinstance(self.bits, bool) and 1 <= self.bits <= MAX_BITS):
             raise ValueError(f"bits must be a whole number from 1 to {MAX_BITS} (got {self.bits})")
-        for name, value in (("W", self.w), ("L", self.l)):
-            if not kit.positive_finite(value) or not UNIT - 1e-9 <= value <= LARGEST + 1e-9:
-                raise ValueError(f"{name}={value} must lie from {UNIT:g} to {LARGEST:g} um, "
-                                 "the generator's range")
-            if abs(kit.snap(value) - value) > 1e-9:
-                raise ValueError(f"{name}={value} is off the {kit.GRID} um grid")
+        check_unit(self.w, self.l)
         if self.fixed is not None and not (isinstance(self.fixed, int) and not isinstance(self.fixed, bool)
                                            and self.fixed >= 0 and self.fixed % 2 == 0):
             raise ValueError(f"the fixed part must be an even whole number of units, because its units "
@@ -181,6 +176,24 @@ class MimCell:
             raise RuntimeError(f"{self.cell.name}: expected one met4 pad on the top plate and one strip "
                                f"on the bottom plate, found {len(pads)} and {len(strips)}")
         self.pad, self.strip = pads[0], strips[0]
+
+
+def check_unit(w, l):
+    """A MiM unit's W and L within the generator's range and on the grid."""
+    for name, value in (("W", w), ("L", l)):
+        if not kit.positive_finite(value) or not UNIT - 1e-9 <= value <= LARGEST + 1e-9:
+            raise ValueError(f"{name}={value} must lie from {UNIT:g} to {LARGEST:g} um, "
+                             "the generator's range")
+        if abs(kit.snap(value) - value) > 1e-9:
+            raise ValueError(f"{name}={value} is off the {kit.GRID} um grid")
+
+
+def via3(drawing, x, y):
+    """via3 with a met3 landing and a met4 pad."""
+    size = kit.VIA3_SIZE
+    drawing.rect(kit.VIA3, Box.around(x, y, size, size))
+    drawing.rect(kit.MET3, Box.around(x, y, LANDING, LANDING))
+    drawing.rect(kit.MET4, Box.around(x, y, size + 2 * kit.MET4_OVER_VIA3, size + 2 * kit.MET4_OVER_VIA3))
 
 
 def overlaps(a, b):
@@ -261,11 +274,7 @@ class Bank:
         span[0], span[1] = min(span[0], stub_x), max(span[1], stub_x)
 
     def via3(self, x, y):
-        drawing = self.drawing
-        size = kit.VIA3_SIZE
-        drawing.rect(kit.VIA3, Box.around(x, y, size, size))
-        drawing.rect(kit.MET3, Box.around(x, y, LANDING, LANDING))
-        drawing.rect(kit.MET4, Box.around(x, y, size + 2 * kit.MET4_OVER_VIA3, size + 2 * kit.MET4_OVER_VIA3))
+        via3(self.drawing, x, y)
 
     def strap_x(self, column):
         strip = self.placed(self.unit.strip, 0, column)

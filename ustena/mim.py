@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit, magic
-from .caparray import GENERATOR, LANDING, LANDING_RISE, LARGEST, UNIT, MimCell
+from .caparray import GENERATOR, LANDING, LANDING_RISE, UNIT, MimCell, check_unit, via3
 from .layout import Box, Drawing
 from .route import Route
 
@@ -23,11 +23,7 @@ class Mim:
     side: str = "right"
 
     def check(self):
-        for name, value in (("W", self.w), ("L", self.l)):
-            if not kit.positive_finite(value) or not UNIT - 1e-9 <= value <= LARGEST + 1e-9:
-                raise ValueError(f"{name}={value} must lie from {UNIT:g} to {LARGEST:g} um, the generator's range")
-            if abs(kit.snap(value) - value) > 1e-9:
-                raise ValueError(f"{name}={value} is off the {kit.GRID} um grid")
+        check_unit(self.w, self.l)
         if self.side not in SIDES:
             raise ValueError(f"side must be left or right (got {self.side!r})")
 
@@ -70,10 +66,3 @@ class Mim:
         route.horizontal("bottom", "bottom", bottom_y, min(bottom_x, edge), max(bottom_x, edge))
         route.finish()
         return drawing
-
-
-def via3(drawing, x, y):
-    size = kit.VIA3_SIZE
-    drawing.rect(kit.VIA3, Box.around(x, y, size, size))
-    drawing.rect(kit.MET3, Box.around(x, y, LANDING, LANDING))
-    drawing.rect(kit.MET4, Box.around(x, y, size + 2 * kit.MET4_OVER_VIA3, size + 2 * kit.MET4_OVER_VIA3))

@@ -14,6 +14,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit, record as records
+from .device import overlaps
 from .layout import Box, Drawing
 from .route import Route
 
@@ -22,11 +23,9 @@ CELL_GAP = 1.6
 ROW_GAP = 2.4
 COLUMN_MARGIN = 0.6
 COLUMN_END = 0.4
-MET2_SPACE = 0.14
-MET1_SPACE = 0.14
 VIA1_PAD_WIDTH = kit.VIA1_SIZE + 2 * kit.MET1_OVER_VIA1
 VIA1_PAD_HEIGHT = kit.MET1_STUB
-LEAD_CLEARANCE = kit.MET2_WIDTH / 2 + MET2_SPACE
+LEAD_CLEARANCE = kit.MET2_WIDTH / 2 + kit.MET2_SPACE
 LEAD_PITCH = kit.MET2_PITCH
 # detours: out past the cell's far side on met3, then under the cell on met2
 DETOUR_OUT = 0.8
@@ -135,10 +134,6 @@ def flat_boxes(layout, cell, spec):
         return []
     return [Box.of(item.shape().dbbox().transformed(item.dtrans()))
             for item in cell.begin_shapes_rec(index).each()]
-
-
-def overlaps(a, b):
-    return a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1
 
 
 class Block:
@@ -282,7 +277,7 @@ class Block:
         if self.blocked(shapes[kit.MET2], own, y, start, edge):
             return False
         if met1:
-            pad = Box.around(start, y, VIA1_PAD_WIDTH, VIA1_PAD_HEIGHT).grown(MET1_SPACE - 0.005)
+            pad = Box.around(start, y, VIA1_PAD_WIDTH, VIA1_PAD_HEIGHT).grown(kit.MET1_SPACE - 0.005)
             if any(overlaps(shape, pad) and not overlaps(shape, own) for shape in shapes[kit.MET1]):
                 return False
         return all(abs(lead.y - y) >= LEAD_PITCH - 1e-6 or lead.detour for lead in taken)
@@ -360,7 +355,7 @@ class Block:
 
 
 def build(block, outdir):
-    """Draw the block into outdir/NAME/NAME.gds with its record NAME.json; nothing is left on a failure."""
+    """Draw the block into outdir/NAME/NAME.gds with its record NAME.json; a drawing that fails writes nothing."""
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     scratch = Path(tempfile.mkdtemp(prefix=".ustena-", dir=outdir))
