@@ -7,7 +7,7 @@ OUT ?= build
 PRIMITIVES = dev_s dev_m dev_l pair4_n pair8_n pair8_p pair16_n mirror11_n mirror122_p mirror144_n \
 	caparray3 caparray4 caparray5 res4 res8 res12 switch_iso ring_s ring_m ring_l
 
-.PHONY: venv primitives design ota-schematic ota ota-model ota-sizing filter-schematic filter filter-rc pictures test signoff clean \
+.PHONY: venv primitives design ota-schematic ota ota-model ota-sizing filter-schematic filter filter-rc bank bank-rc bank-sizing first-order-fault pictures test signoff clean \
 	$(PRIMITIVES)
 
 venv: $(VENV)/bin/ustena
@@ -104,9 +104,53 @@ filter: | $(VENV)/bin/ustena
 	test -s $(OUT)/filter/filter.spice
 	$(PYTHON) -m ustena.filter_netlist $(OUT)/filter/filter.spice
 
+# the bank cell: its netlist from the committed schematic, its layout, and the R+C twin of both under the name
+# bank_rc, which signoff extracts with resistance for the switch paths
+bank: | $(VENV)/bin/ustena
+	rm -f $(OUT)/bank/bank.spice $(OUT)/bank/bank_rc.spice $(OUT)/bank/bank.gds $(OUT)/bank/bank_rc.gds $(OUT)/bank/bank.json
+	mkdir -p $(OUT)/bank
+	xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o $(OUT)/bank -N bank.spice \
+		-l $(OUT)/bank/xschem.log xschem/bank.sch
+	test -s $(OUT)/bank/bank.spice
+	sed -e 's/^\.subckt bank /.subckt bank_rc /' $(OUT)/bank/bank.spice > $(OUT)/bank/bank_rc.spice
+	grep -q '^\.subckt bank_rc ' $(OUT)/bank/bank_rc.spice
+	$(PYTHON) blocks/bank.py --out $(OUT) --twin bank_rc
+
 # the design RC that the tuning search aims at, from the filter's ac bench at tt; make design writes it into the table
 filter-rc: filter | $(VENV)/bin/ustena
 	$(PYTHON) -m ustena.filter_rc
+
+# the wiring per unit from the bank cell's C-only extraction at tt into blocks/bank_rc.toml; make bank-sizing then
+# carries it into the design
+bank-rc: bank | $(VENV)/bin/ustena
+	$(PYTHON) -m ustena.bank_rc
+
+# the bank sized in units with their wiring (blocks/bank_rc.toml), after that file changes: the design table, the
+# schematics and the netlist, the design RC measured again on the new replica, the design table on that RC with the
+# reference and the tuning study, the README's code table and the first-order fault's patch
+bank-sizing: | $(VENV)/bin/ustena
+	$(PYTHON) -m ustena.design
+	$(MAKE) filter-schematic filter-rc
+	$(MAKE) design
+	$(PYTHON) -m ustena.tune --readme
+	$(MAKE) first-order-fault
+
+# tests/faults/first_order_cap_doubled.patch from the committed design table and schematic: c1 in two banks on each side
+FAULT = $(OUT)/first_order_cap_doubled
+first-order-fault: | $(VENV)/bin/ustena
+	rm -rf $(FAULT)
+	mkdir -p $(FAULT)/blocks $(FAULT)/xschem
+	sed '/^name = "c1"$$/,/^banks = /s/^banks = 1$$/banks = 2/' blocks/filter_design.toml > $(FAULT)/blocks/filter_design.toml
+	$(PYTHON) -m ustena.filter_schematic --design $(FAULT)/blocks/filter_design.toml --folder $(FAULT)/xschem
+	head -4 tests/faults/first_order_cap_doubled.patch > $(FAULT)/patch
+	grep -q '^Deliberate test bug' $(FAULT)/patch
+	for file in blocks/filter_design.toml xschem/filter.sch; do \
+		echo "diff -ruN a/$$file b/$$file"; \
+		diff -u --label a/$$file --label b/$$file $$file $(FAULT)/$$file; \
+		test $$? -eq 1 || exit 1; \
+	done >> $(FAULT)/patch
+	git apply --check $(FAULT)/patch
+	cp $(FAULT)/patch tests/faults/first_order_cap_doubled.patch
 
 # one PNG a cell, beside its GDS, for looking at a change
 pictures:
@@ -118,7 +162,7 @@ test: | $(VENV)/bin/ustena
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
-signoff: ota filter
+signoff: ota filter bank
 	signoff run signoff/primitives.toml
 	signoff run signoff/ota.toml
 	signoff run signoff/filter.toml

@@ -28,7 +28,7 @@ CONTROLS = {"cm1": "cmc1", "cm2": "cmc2"}
 TRIODE_GATES = {"cmc1"}
 
 # the lowest and highest codes that the locked corners tune to (README, "Filter synthesis and tuning")
-LOW_CODE, HIGH_CODE = 4, 23
+LOW_CODE, HIGH_CODE = 6, 24
 SWEEP = "dec 40 10k 10g"
 START_NODES = {"o1p": 1.0, "o1m": 1.0, "fa": 0.35}
 MOS = re.compile(r"(?i)sky130_fd_pr__([np]fet_\w+)")

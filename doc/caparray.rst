@@ -13,7 +13,9 @@ Placement
 The core is the smallest grid of odd rows by odd columns that holds 2^N − 1 bit units and the fixed part, with no more columns than twice the rows less one, and the squarest such grid when two have the same size.
 Bit 0 takes the centre slot, and every other slot is paired with its point reflection about the centre.
 The pairs are handed out from the centre outwards, each to the group (a bit or the fixed part) with the largest share of its pairs still to place, so every group spreads over the core and its centroid falls on the centre.
-The fixed part must be even, and a core that the units do not fill exactly is refused, because inner dummies are not drawn yet.
+The fixed part must be even.
+Core slots that the bits and the fixed part leave spare hold dummy units with both plates on vss, taken in point-symmetric pairs from the core's corners inwards, so the active units stay together and each group's spread is unchanged.
+An inner dummy's bottom plate joins the ring's over the met3 links between dummies, so spare slots need the ring, and a bank without one is refused.
 With ``--dummies`` a ring of dummy units surrounds the core on every side.
 
 .. list-table:: Cells in ``make primitives``

@@ -76,7 +76,7 @@ The counts are the design table's (``blocks/filter_design.toml``), the same on b
      - 56.88
 
 Each integrating capacitor (``c1`` from ``v1`` to ``x1``, ``c2`` from ``bp`` to ``x2``, ``c3`` from ``lp`` to ``x3``) is one bank on each side, six in all.
-A bank (``xschem/bank.sch``) holds 14 fixed units and bit k's 2^k units, all 2 µm × 2 µm cap_mim_m3_1, 9.245 fF each at tt.
+A bank (``xschem/bank.sch``) holds 12 fixed units and bit k's 2^k units, all 2 µm × 2 µm cap_mim_m3_1, 9.245 fF each at tt, and the 34 dummy units of the drawn bank (its ring of 32 and the two spare slots of its 5 × 9 core) with both plates on ``vss``.
 The bottom plates (met3) sit on the amplifier's output ``a``, where the impedance is low, and the top plates face the virtual ground ``x``.
 The fixed units join ``x`` directly.
 Bit k's units join ``x`` through a series switch ``ms<k>``, an nfet_01v8_lvt of L 0.35 µm and 2^k × 4 µm wide in 2 µm fingers, so every bit has the same Ron × C.
@@ -136,7 +136,7 @@ So one OTA of the netlist is first solved alone in an inverting stage of gain -1
 Its node voltages start each of the four OTAs and the bias mirror, every resistor net and segment node and every bank plate start at vcm, and the inverters at their levels for the typical code.
 From there the op bench's operating point converges without stepping, in about 0.3 s against 5.5 s.
 
-``op`` prints ``idd_ma``, all current from vdd and ibias, and ``vocm_err_mv``, the outputs' mean less vcm, with the inputs at vcm and the bits at the typical code 12.
+``op`` prints ``idd_ma``, all current from vdd and ibias, and ``vocm_err_mv``, the outputs' mean less vcm, with the inputs at vcm and the bits at the typical code 14.
 
 ``ac`` holds the tuning replica of ``ustena.tune`` (64 segments and one bank, *Filter synthesis and tuning* in the README) in the same deck as the filter.
 The search runs one comparison a bit from the top with the filter's bits left at the typical code, where the start put them, and notes each bit it keeps.
@@ -151,14 +151,16 @@ Design RC
 ---------
 
 The time constant that the search aims at is fixed once from this schematic at tt.
-``python -m ustena.filter_rc`` (``make filter-rc``) runs the ac bench at tt through ``signoff sim`` and writes ``blocks/filter_rc.toml``: at code 12 the filter's -3 dB frequency was 16.876 MHz, so 25.222 units put it on the 17.40 MHz of H(s), and the design RC is the replica's R (364.01 kΩ) × unit (9.245 fF) × 25.222 = 84.88 ns.
+``python -m ustena.filter_rc`` (``make filter-rc``) runs the ac bench at tt through ``signoff sim`` and writes ``blocks/filter_rc.toml``: at code 13 the filter's -3 dB frequency was 17.544 MHz, so 25.212 units put it on the 17.40 MHz of H(s), and the design RC is the replica's R (364.01 kΩ) × unit (10.28 fF, the model's 9.245 fF and 1.035 fF of wiring) × 25.212 = 94.34 ns.
 ``python -m ustena.design`` writes that value into the design table with its source.
-It moved the codes by one at tt, ff_cold and ss_cold_low_rc (README, *Filter synthesis and tuning*), and the temperature study with the card's coefficient now lands on codes 1 to 28 (*Tuning study with the card's temperature coefficient*).
+The replica's units carry the wiring that the extracted bank adds to each unit (``blocks/bank_rc.toml``), and the schematic's banks do not, so on the schematic the low MiM corners tune up to 2 % high (ff_hot +1.98 %) and the high ones just low (ss_hot -0.17 %).
+The corners land on codes 6 to 24 (README, *Filter synthesis and tuning*), and the temperature study with the card's coefficient on codes 4 to 29 (*Tuning study with the card's temperature coefficient*).
+``make bank-sizing`` reruns the design table, the schematics, this measurement, the code table and the fault's patch once the wiring changes.
 
 Figures
 -------
 
-``signoff run signoff/filter.toml`` on the schematic, in the working tree of this change, gave these figures; every row that the two benches feed is met on the schematic at every corner and stands in ``signoff/pending`` only because the layout is not drawn.
+``signoff run signoff/filter.toml`` on the schematic, in the working tree of this change (12 fixed units, the replica with 1.035 fF of wiring a unit), gave these figures; every row that the two benches feed is met on the schematic at every corner and stands in ``signoff/pending`` only because the layout is not drawn.
 
 .. list-table:: After tuning, at each corner
    :header-rows: 1
@@ -174,73 +176,74 @@ Figures
      - idd (mA)
      - Output CM (mV)
    * - tt
-     - 11
-     - -2.025
-     - 29.62
-     - 40.74
-     - 17.542
-     - +0.84
-     - 0.540
+     - 13
+     - -2.024
+     - 29.63
+     - 40.69
+     - 17.544
+     - +0.85
+     - 0.531
      - 1.709
      - +2.4
    * - ss_cold
-     - 4
-     - -2.043
-     - 30.51
+     - 6
+     - -2.045
+     - 30.52
      - 39.72
-     - 17.382
-     - -0.08
-     - 0.598
+     - 17.374
+     - -0.13
+     - 0.605
      - 1.600
      - -9.4
    * - ss_hot
-     - 4
-     - -2.013
-     - 30.76
-     - 39.03
-     - 17.377
-     - -0.11
-     - 0.489
+     - 6
+     - -2.014
+     - 30.78
+     - 39.01
+     - 17.368
+     - -0.17
+     - 0.493
      - 1.689
      - -6.9
    * - ff_cold
-     - 22
-     - -2.022
-     - 28.80
-     - 42.17
-     - 17.679
-     - +1.62
-     - 0.588
+     - 24
+     - -2.021
+     - 28.81
+     - 42.11
+     - 17.682
+     - +1.64
+     - 0.580
      - 1.714
      - +11.4
    * - ff_hot
-     - 23
-     - -2.026
-     - 31.42
-     - 38.51
-     - 17.259
-     - -0.79
-     - 0.396
+     - 24
+     - -2.001
+     - 28.73
+     - 41.55
+     - 17.741
+     - +1.98
+     - 0.482
      - 1.784
      - +15.9
    * - ss_cold_low_rc
-     - 22
+     - 24
      - -2.023
-     - 28.78
-     - 42.44
-     - 17.641
-     - +1.41
-     - 0.639
+     - 28.80
+     - 42.42
+     - 17.638
+     - +1.39
+     - 0.638
      - 1.599
      - -9.1
 
 The limits are a droop of -3 dB or more, 18 dB at 27 and at 32 MHz, f3db within ±5 % at every corner and ±3 % at tt, codes 1 to 30, 2.5 mA, ±50 mV, and 1 dB against H(s) at tt.
 The error against H(s) is judged at tt only; the other corners are printed for comparison.
-Over 40 mismatch samples at tt the droop lies between -2.224 dB (sample 17) and -1.848 dB, and the output CM between -14.8 mV and +18.2 mV (sample 33).
+Over 40 mismatch samples at tt the search lands on code 13 (33 samples) or 14 (7), the droop lies between -2.300 dB (sample 27) and -1.835 dB, and the output CM between -14.9 mV and +17.9 mV (sample 33).
+These moved from the samples before the bank's dummy units were drawn in, although the dummies are shorted, because each dummy draws its own mismatch and shifts the draws of the devices after it; with the dummies left out of the netlist, a run of the ac bench at tt before the re-sizing repeated its 40 samples exactly.
 
-At ss_cold_low_rc (finding 7) the search lands on code 22, bits 1, 2 and 4.
-Each bit's phase error at ωp2 is 1.96 mrad (bit 1), 1.96 mrad (bit 2) and 1.95 mrad (bit 4), 5.87 mrad for the bank against the budget of 10 mrad, the droop is -2.023 dB and f3db 17.641 MHz (+1.41 %).
-The largest bit phase error is at ss_cold, 2.92 mrad for bit 2 alone, where the high MiM corner puts more capacitance behind the same switch.
+At ss_cold_low_rc (finding 7) the search lands on code 24, bits 3 and 4.
+Each bit's phase error at ωp2 is 1.95 mrad (bit 3) and 1.95 mrad (bit 4), 3.90 mrad for the bank against the budget of 10 mrad, the droop is -2.023 dB and f3db 17.638 MHz (+1.39 %).
+The largest bank phase error is at ss_hot, 6.03 mrad for bits 1 and 2 (3.02 and 3.01 mrad), where the high MiM corner puts more capacitance behind the same switches.
 These figures leave out the wiring's resistance, which the filter's R+C twin adds once the layout exists (finding 22).
 
 Fault

@@ -271,11 +271,11 @@ Both benches are commands in ``benches/ota.py`` that signoff runs at each of the
 It prints ``idd_ua``, the current from vdd and ibias together, ``vocm_err_mv``, the outputs' mean less vcm, and ``sat_margin_mv``, the least vds - vdsat over every MOS device except the first-stage loads (gates on ``cmc1``) and shorted dummies.
 It also prints ``noise_uv``, the input-referred noise integrated from 0.5 MHz to 50 MHz by ngspice's ``.noise``.
 
-**loop** places the OTA in the first-order section's lossy integrator: ``r1in`` and ``r1f`` as strings of the design table's res_xhigh_po_0p35 segments, the bank's 14 fixed units and the code's units as cap_mim_m3_1 instances in feedback, and the off bits' units from the output to vcm.
+**loop** places the OTA in the first-order section's lossy integrator: ``r1in`` and ``r1f`` as strings of the design table's res_xhigh_po_0p35 segments, the bank's fixed units and the code's units as cap_mim_m3_1 instances in feedback, and the off bits' units from the output to vcm.
 A differential Tian probe sits in both output lines, one voltage and one current injection in antiphase, and ``ustena.loopgain`` turns the two AC runs into ``gain_db`` at 100 kHz, the last 0 dB crossing and ``pm_deg``.
 Each CMFB loop is probed on its control net: every MOS gate on ``cmc1`` or ``cmc2`` moves onto a new node, except a diode-connected device's, which belongs to the driver, and a probe goes between the two.
 ``cm_pm_deg`` is the lesser of ``cm1_pm_deg`` and ``cm2_pm_deg``.
-A third run drives the integrator's input and prints the OTA's own gain in place, ``dc_gain_db`` at 100 kHz and the loaded unity-gain frequency ``ugf_mhz``, at the typical code and at codes 4 and 23, the lowest and highest that the locked corners tune to.
+A third run drives the integrator's input and prints the OTA's own gain in place, ``dc_gain_db`` at 100 kHz and the loaded unity-gain frequency ``ugf_mhz``, at the typical code and at the lowest and highest codes that the locked corners tune to (``LOW_CODE`` and ``HIGH_CODE`` in ``benches/ota.py``, held to the README's code table by a test).
 A loop with no 0 dB crossing, an operating point whose outputs sit more than 0.2 V from vcm, or any ngspice error fails the bench.
 
 Both benches give ngspice a ``.nodeset`` of the outputs, the first stage's outputs and the averaging node, and use source stepping in place of gmin stepping.
@@ -396,6 +396,9 @@ The cell's area is 27,120 µm² (signoff's ``ota.area_um2``), 119 µm by 228 µm
      - 78.36 / 52.48
      - 60.35 / 40.97
      - 
+
+The table comes from the run of the OTA's layout change, when the bank had 14 fixed units and the corners tuned to codes 4 to 23.
+With the bank of 12 fixed units (*The bank cell*) the corners tune to codes 6 to 24, and ``signoff run signoff/ota.toml`` at that change gave SIGNOFF PASS on the layout with the phase margin at least 55.1° (ss_cold), the CMFB margin at least 51.7° (CMFB2, ff_hot), the loop gain least 45.59 dB (ss_hot, the stretch row still missed), and a loaded unity-gain frequency at tt of 570, 636 and 765 MHz at codes 6, 14 and 24.
 
 The operating point hardly moves: supply current, output CM and saturation margin change by at most 2 µA, 0.5 mV and 2 mV.
 The loaded unity-gain frequency does move, by a third: 909 MHz on the schematic against 614 MHz on the layout at tt and code 12.

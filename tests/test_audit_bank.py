@@ -6,7 +6,7 @@ import shutil
 import klayout.db as db
 import pytest
 
-from test_audit_patched import FAULTS, patched_build
+from test_audit_patched import CASES, FAULTS, patched_build
 from ustena import build, kit
 from ustena.audit import AuditError, audit
 from ustena.audit_bank import rule_problems, worst_offset
@@ -24,6 +24,15 @@ def bank3(tmp_path_factory):
 @pytest.fixture(scope="module")
 def bank5(tmp_path_factory):
     return build.cell(CapArray(bits=5, fixed=14), "bank5", tmp_path_factory.mktemp("bank5"))
+
+
+@pytest.fixture(scope="module")
+def bank5_inner(tmp_path_factory):
+    """The filter's bank with 12 fixed units, so 2 core slots hold inner dummies at rows 1 and 5."""
+    return build.cell(CapArray(bits=5, fixed=12), "bank5i", tmp_path_factory.mktemp("bank5i"))
+
+
+INNER = [(1, 9), (5, 1)]
 
 
 def units_by_place(cell):
@@ -105,6 +114,58 @@ def test_finding_4_bit_4_in_one_corner_fails_pattern(tmp_path):
     assert any("centroid of bit 4" in problem for problem in problems)
 
 
+# inner dummies, in the core's spare slots
+
+def test_bank_with_inner_dummies_passes(bank5_inner):
+    record = json.loads((bank5_inner / "bank5i.json").read_text())
+    rows = record["pattern"].split("/")
+    assert [(row, column) for row in range(1, 6) for column in range(1, 10) if rows[row][column] == "D"] == INNER
+    found = verdicts(bank5_inner)
+    assert found["dummy"].passed and found["pattern"].passed, found
+    assert "the ring's 32 slots and the core's 2 spare slots" in found["dummy"].summary
+
+
+def test_inner_dummy_top_plate_on_a_bit_fails(tmp_path):
+    """The deliberate test bug wires the lower inner dummy's top plate to bit 4 and leaves its bottom plate on vss."""
+    _, folder = patched_build(tmp_path, "bank_inner_dummy_on_bit.patch",
+                              ["caparray", "cap_mim_m3_1", "--bits", "5", "--fixed", "12", "--name", "bank5i"],
+                              CASES)
+    found = verdicts(folder)
+    assert found["dummy"].problems == ["the unit at row 1, column 9 of the core is not a dummy tied to vss "
+                                       "(top plate on b4, bottom plate on vss)"]
+    assert any("row 1, column 9 is none of the bank's units" in problem for problem in found["pattern"].problems)
+
+
+def test_inner_dummy_gone_fails(bank5_inner, tmp_path):
+    found = verdicts(edited(bank5_inner, tmp_path, lambda layout, cell: units_by_place(cell)[INNER[1]].delete()))
+    assert found["dummy"].problems == ["a dummy is missing at row 5, column 1 of the core"]
+    assert not found["pattern"].passed
+
+
+def test_inner_dummy_top_plate_left_floating_fails(bank5_inner, tmp_path):
+    """The met4 tie from the upper inner dummy's top plate to its bottom plate is cut away."""
+    def cut(layout, cell):
+        unit = units_by_place(cell)[INNER[1]].dbbox()
+        shapes = cell.shapes(layout.find_layer(*kit.MET4))
+        for shape in list(shapes.each()):
+            if unit.contains(shape.dbbox().center()):
+                shapes.erase(shape)
+    found = verdicts(edited(bank5_inner, tmp_path, cut))
+    assert len(found["dummy"].problems) == 1
+    assert "row 5, column 1 of the core is not a dummy tied to vss" in found["dummy"].problems[0]
+
+
+def test_record_without_the_inner_dummy_fails(bank5_inner, tmp_path):
+    """The record gives the spare pair to the fixed part (14 units), the drawing holds dummies there."""
+    record = json.loads((bank5_inner / "bank5i.json").read_text())
+    rows = [list(row) for row in record["pattern"].split("/")]
+    for row, column in INNER:
+        rows[row][column] = "F"
+    found = verdicts(edited(bank5_inner, tmp_path, record={"pattern": "/".join(map("".join, rows)), "fixed": 14}))
+    assert found["dummy"].passed
+    assert any(f"not {'/'.join(map(''.join, rows))}" in problem for problem in found["pattern"].problems)
+
+
 # the bank's rules, on strings
 
 PLAN = "DDDDD/D212D/DF0FD/D212D/DDDDD"
@@ -134,6 +195,36 @@ def test_rules_catch_a_wrong_weight():
 ])
 def test_rules_refuse(pattern, fixed, message):
     assert any(message in problem for problem in rule_problems(pattern, 3, fixed, 1))
+
+
+INNER_PATTERN = "DDDDDDDDDDD/D4444134FDD/D33F342F2FD/D4F4F0F4F4D/DF2F243F33D/DDF4314444D/DDDDDDDDDDD"
+
+
+def test_rules_pass_a_point_symmetric_pair_of_inner_dummies():
+    assert rule_problems(INNER_PATTERN, 5, 12, 1) == []
+
+
+def test_rules_judge_the_fixed_part_against_the_record_with_inner_dummies():
+    """12 fixed units on either side of the record's count: 10 and 14 both fail."""
+    for fixed in (10, 14):
+        assert rule_problems(INNER_PATTERN, 5, fixed, 1) == [f"the fixed part holds 12 units, not {fixed}"]
+
+
+def test_rules_refuse_an_inner_dummy_without_its_reflection():
+    """The upper inner dummy swapped with the bit 4 unit beside it: counts hold, symmetry does not."""
+    rows = [list(row) for row in INNER_PATTERN.split("/")]
+    rows[5][1], rows[5][2] = rows[5][2], rows[5][1]
+    problems = rule_problems("/".join(map("".join, rows)), 5, 12, 1)
+    assert problems and all("not point-symmetric" in problem for problem in problems)
+
+
+def test_rules_refuse_a_single_inner_dummy():
+    """One spare slot given to bit 4's place leaves bit 4 one unit short and the core asymmetric."""
+    rows = [list(row) for row in INNER_PATTERN.split("/")]
+    rows[3][1] = "D"
+    problems = rule_problems("/".join(map("".join, rows)), 5, 12, 1)
+    assert "bit 4 holds 15 units, not 16" in problems
+    assert any("not point-symmetric" in problem for problem in problems)
 
 
 # the centroid limit, on points in dbu

@@ -11,8 +11,11 @@ import pytest
 
 from ustena import design, filter_netlist
 from ustena.filter_netlist import NetlistError, differences
+from ustena.filter_schematic import BANK_PORTS, dummy_units
 
 ROOT = Path(__file__).resolve().parent.parent
+BANKS = [f"XC{number}_{side}" for number in (1, 2, 3) for side in ("P", "M")]
+OWN_NAME = "each bank port other than a and x belongs on the net of its own name"
 
 
 @pytest.fixture(scope="module")
@@ -69,6 +72,35 @@ def split(text, name):
     first = [name, words[1], joint, *words[3:]]
     second = [f"{name}X", joint, words[2], *words[3:]]
     return text.replace(card(text, name), " ".join(first) + "\n" + " ".join(second))
+
+
+def bank_nets(text, name):
+    """{port: net} of a bank instance, read in the order of BANK_PORTS."""
+    words = card(text, name).split(" ")
+    assert len(words) == len(BANK_PORTS) + 2 and words[-1] == "bank", name
+    return dict(zip(BANK_PORTS, words[1:-1]))
+
+
+def bank_rewired(text, name, changes, left_out=()):
+    """The text with the bank instance's ports moved to other nets ({port: net}) and the ports left_out dropped."""
+    nets = dict(bank_nets(text, name), **changes)
+    words = [name, *(nets[port] for port in BANK_PORTS if port not in left_out), "bank"]
+    return text.replace(card(text, name), " ".join(words))
+
+
+def bank_ports_line(ports):
+    return ".subckt bank " + " ".join(ports)
+
+
+def bank_ports_changed(text, ports):
+    """The text with the bank's .subckt listing ports in place of BANK_PORTS, and every bank instance listing the
+    nets of those ports (a port not in BANK_PORTS on the net of its own name)."""
+    assert text.count(bank_ports_line(BANK_PORTS) + "\n") == 1
+    text = text.replace(bank_ports_line(BANK_PORTS) + "\n", bank_ports_line(ports) + "\n")
+    for name in BANKS:
+        nets = bank_nets(text, name)
+        text = text.replace(card(text, name), " ".join([name, *(nets.get(port, port) for port in ports), "bank"]))
+    return text
 
 
 def with_banks(table, name, banks):
@@ -134,9 +166,21 @@ def test_bank_unit_removed_from_bit_3_is_caught(text, table):
 
 
 def test_fixed_unit_added_is_caught(text, table):
-    fixed = card(text, "XCF[13]")
-    found = differences(text.replace(fixed, fixed + "\n" + fixed.replace("XCF[13]", "XCF[14]")), table)
-    assert found == ["bank: 15 fixed units between x and a, the table has 14"]
+    count = table.bank["fixed_units"]
+    fixed = card(text, f"XCF[{count - 1}]")
+    found = differences(text.replace(fixed, fixed + "\n" + fixed.replace(f"XCF[{count - 1}]", f"XCF[{count}]")), table)
+    assert found == [f"bank: {count + 1} fixed units between x and a, the table has {count}"]
+
+
+def test_dummy_unit_removed_is_caught(text, table):
+    wanted = dummy_units(table.bank)
+    found = differences(text.replace(card(text, "XCD[0]") + "\n", ""), table)
+    assert found == [f"bank: {wanted - 1} dummy units between vss and vss, the table has {wanted}"]
+
+
+def test_dummy_unit_on_a_bit_plate_is_caught(text, table):
+    found = differences(rewired(text, "XCD[0]", 0, "t2"), table)
+    assert "bank: MiM units in no place of the table: XCD[0] (t2 vss)" in found
 
 
 def test_unit_with_its_plates_swapped_is_caught(text, table):
@@ -161,6 +205,61 @@ def test_second_bank_agrees_only_with_a_table_of_two(text, table):
     text = second_banks(text)
     assert differences(text, with_banks(table, "c1", 2)) == []
     assert "c1 p side: 2 banks from v1_p to x1_p, the table has 1" in differences(text, table)
+
+
+def test_built_banks_have_every_port_on_its_own_net(text):
+    assert bank_ports_line(BANK_PORTS) + "\n" in text
+    for name in BANKS:
+        nets = bank_nets(text, name)
+        assert {port: net for port, net in nets.items() if port not in ("a", "x")} == {
+            port: port for port in BANK_PORTS if port not in ("a", "x")}
+
+
+@pytest.mark.parametrize("name", ["XC1_P", "XC3_M"])
+def test_bank_with_b1_and_b2_swapped_is_caught(text, table, name):
+    found = differences(bank_rewired(text, name, {"b1": "b2", "b2": "b1"}), table)
+    assert found == [f"{name} has b1 on b2, b2 on b1, but {OWN_NAME}"]
+
+
+@pytest.mark.parametrize("port, wrong", [("bn2", "bn3"), ("bn4", "b4"), ("bn0", "vcm"), ("vcm", "bn0")])
+def test_bank_port_on_the_wrong_net_is_caught(text, table, port, wrong):
+    found = differences(bank_rewired(text, "XC2_M", {port: wrong}), table)
+    assert found == [f"XC2_M has {port} on {wrong}, but {OWN_NAME}"]
+
+
+@pytest.mark.parametrize("port", ["a", "vcm", "b3", "bn4"])
+def test_bank_instance_with_a_port_missing_raises(text, table, port):
+    with pytest.raises(NetlistError, match=rf"XC2_P has {len(BANK_PORTS) - 1} nets, the bank has {len(BANK_PORTS)} "):
+        differences(bank_rewired(text, "XC2_P", {}, left_out=[port]), table)
+
+
+def test_bank_instance_with_a_net_too_many_raises(text, table):
+    with pytest.raises(NetlistError, match=rf"XC1_M has {len(BANK_PORTS) + 1} nets, the bank has {len(BANK_PORTS)} "):
+        differences(bank_rewired(text, "XC1_M", {"b4": "b4 vcm"}), table)
+
+
+def ports_line(ports):
+    return f"bank: the .subckt's ports are {' '.join(ports)}, the schematic's are {' '.join(BANK_PORTS)}"
+
+
+def test_bank_subcircuit_ports_out_of_order_are_caught(text, table):
+    # the instances follow the .subckt, so both lists name b1 and b2 in the other order
+    ports = list(BANK_PORTS)
+    first, second = ports.index("b1"), ports.index("b2")
+    ports[first], ports[second] = ports[second], ports[first]
+    assert differences(bank_ports_changed(text, ports), table) == [ports_line(ports)]
+
+
+@pytest.mark.parametrize("ports", [[port for port in BANK_PORTS if port != "bn4"], [*BANK_PORTS, "extra"],
+                                   [*BANK_PORTS[1:], BANK_PORTS[0]]])
+def test_bank_subcircuit_with_other_ports_is_caught(text, table, ports):
+    assert differences(bank_ports_changed(text, ports), table) == [ports_line(ports)]
+
+
+def test_bank_subcircuit_ports_changed_alone_are_caught(text, table):
+    ports = [port for port in BANK_PORTS if port != "vcm"]
+    with pytest.raises(NetlistError, match=rf"XC1_P has {len(BANK_PORTS)} nets, the bank has {len(ports)} "):
+        differences(text.replace(bank_ports_line(BANK_PORTS) + "\n", bank_ports_line(ports) + "\n"), table)
 
 
 def test_amplifier_with_its_inputs_swapped_is_caught(text, table):

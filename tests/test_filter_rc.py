@@ -113,3 +113,19 @@ def test_committed_tau_is_what_fix_gives_from_its_own_figures():
 
 def test_design_table_tau_is_the_committed_tau():
     assert design.load().tuning["tau_s"] == filter_rc.load()["tau_s"]
+
+
+# signoff's output: a missed row still gives figures, a row without a value does not
+
+MET = "row droop, met on the schematic: -1.93 dB (at least -3) at tt"
+MISSED = "row f3db_error, missed on the schematic: 9.56 % (at least -3, at most 3) at tt"
+UNMEASURED = "row droop, not measured: 1 of 1 runs gave no value: at tt, the command of bench ac exited with 3"
+
+
+@pytest.mark.parametrize("rows, judged", [
+    ([MET], True), ([MET, MISSED], True), ([MISSED, MET], True),
+    ([MET, UNMEASURED], False), ([UNMEASURED, MET], False), ([], False),
+])
+def test_rows_judged(rows, judged):
+    output = "\n".join(["ac tt: code=11, f3db_mhz=19.06", *rows, "Not a sign-off."])
+    assert filter_rc.judged(output) == judged

@@ -226,3 +226,40 @@ def test_bit_holds_two_to_the_bit_units_on_its_plate(bank, bit):
     name = f"C{bit}[{2 ** bit - 1}:0]" if bit else "C0"
     _, joined = pins_of(bank, name)
     assert joined == {"c0": f"t{bit}", "c1": "a"}
+
+
+def test_dummies_have_both_plates_on_vss(bank, table):
+    filters = filter_schematic.design.load()
+    count = filter_schematic.dummy_units(filters.bank)
+    attributes, joined = pins_of(bank, f"CD[{count - 1}:0]")
+    assert joined == {"c0": "vss", "c1": "vss"}
+    assert (float(attributes["W"]), float(attributes["L"])) == (filters.bank["unit_w_um"], filters.bank["unit_l_um"])
+
+
+# a 5 x 9 core in a ring of 32: 77 slots, less the 31 bit units and the fixed part
+@pytest.mark.parametrize("fixed, dummies", [(14, 32), (12, 34), (10, 36)])
+def test_dummies_fill_the_ring_and_the_core_spare_slots(fixed, dummies):
+    assert filter_schematic.dummy_units({"bits": 5, "fixed_units": fixed}) == dummies
+
+
+def test_fixed_part_past_the_core_takes_the_next_core_and_its_ring():
+    # 47 units need a 7 x 7 core, 9 x 9 with its ring
+    assert filter_schematic.dummy_units({"bits": 5, "fixed_units": 16}) == 81 - 47
+
+
+def test_bank_symbol_lists_the_ports_in_the_subcircuit_order(written):
+    text = (written / "bank.sym").read_text()
+    assert tuple(re.findall(r"(?m)^B 5 \S+ \S+ \S+ \S+ \{name=(\S+) dir=\S+\}$", text)) == filter_schematic.BANK_PORTS
+    assert filter_schematic.BANK_PORTS[-2:] == ("vdd", "vss")
+
+
+def test_every_bank_takes_the_filter_supplies_and_code():
+    text = (filter_schematic.FOLDER / "filter.sch").read_text()
+    nets = points(text)
+    pins = {name.lower(): (x, y) for name, x, y in schematic.symbol_pins(filter_schematic.FOLDER / "bank.sym")}
+    banks = re.findall(r"(?m)^C \{bank\.sym\} (\S+) (\S+) 0 0 \{name=(\S+)\}$", text)
+    assert len(banks) == 6
+    for x, y, name in banks:
+        joined = {pin: nets.get((float(x) + pin_x, float(y) + pin_y)) for pin, (pin_x, pin_y) in pins.items()}
+        for port in filter_schematic.BANK_PORTS[2:]:
+            assert joined[port] == port, name

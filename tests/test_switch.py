@@ -115,6 +115,18 @@ def test_record_refused(record, problem):
         check(record)
 
 
+def test_a_tie_switchs_source_may_sit_on_its_body():
+    assert check(dict(SWITCH, nets=dict(SWITCH["nets"], s="vcm", body="vcm")))
+
+
+@pytest.mark.parametrize("nets", [{"g": "vcm", "body": "vcm"}, {"d": "n1", "s": "n1"}, {"g": "n1", "d": "n1"},
+                                  {"s": "vdd", "well": "vdd"}, {"d": "vdd", "well": "vdd"}],
+                         ids=["gate-on-body", "drain-on-source", "gate-on-drain", "source-on-well", "drain-on-well"])
+def test_a_switch_net_on_another_is_refused(nets):
+    with pytest.raises(RecordError, match="gives two of its nets one name"):
+        check(dict(SWITCH, nets=dict(SWITCH["nets"], **nets)))
+
+
 # the command
 
 def call(argv, out):

@@ -31,7 +31,8 @@ def table_with(tmp_path, old, new):
 def ideal_code(tmp_path, exact):
     """The code found with ideal elements when tau asks for the code exact."""
     table = design.load()
-    tau = table.tuning["replica_segments"] * IDEAL_OHM * IDEAL_FARAD * (table.bank["fixed_units"] + exact)
+    unit = IDEAL_FARAD + table.bank["wiring_f"]
+    tau = table.tuning["replica_segments"] * IDEAL_OHM * unit * (table.bank["fixed_units"] + exact)
     table = design.load(table_with(tmp_path, r"^tau_s = .*$", f"tau_s = {tau!r}"))
     return tune.run(tune.deck(table, IDEAL), tmp_path)
 
@@ -62,6 +63,31 @@ def test_ideal_search_past_the_ends(tmp_path, exact, expected):
 
 def test_deck_opens_with_its_title():
     assert tune.deck(design.load(), IDEAL).startswith("* tuning search:")
+
+
+def test_every_replica_unit_has_the_wiring_beside_it():
+    table = design.load()
+    lines = tune.replica(table)
+    units = [line.split()[1:3] for line in lines if re.match(r"Xtune_(fixed|half|bit)", line)]
+    wiring = [line.split() for line in lines if re.match(r"Ctune_\w+_wiring ", line)]
+    assert len(units) == table.bank["fixed_units"] + 1 + 2 ** table.bank["bits"] - 1
+    assert [line[1:3] for line in wiring] == units
+    assert {float(line[3]) for line in wiring} == {table.bank["wiring_f"]}
+
+
+def test_wiring_moves_the_ideal_search(tmp_path):
+    # tau that asks for code 14 on units with their wiring asks for more units when the wiring is all but gone
+    table = design.load()
+    fixed, wiring = table.bank["fixed_units"], table.bank["wiring_f"]
+    tau = table.tuning["replica_segments"] * IDEAL_OHM * (IDEAL_FARAD + wiring) * (fixed + 14)
+    wired = table_with(tmp_path, r"^tau_s = .*$", f"tau_s = {tau!r}")
+    (tmp_path / "bare").mkdir()
+    bare = table_with(tmp_path / "bare", r"^wiring_f = .*$", "wiring_f = 1e-21")
+    bare.write_text(re.sub(r"(?m)^tau_s = .*$", f"tau_s = {tau!r}", bare.read_text()))
+    assert tune.run(tune.deck(design.load(wired), IDEAL), tmp_path / "wired_run") == 14
+    expected = round((IDEAL_FARAD + wiring) / IDEAL_FARAD * (fixed + 14) - fixed)
+    assert expected > 14
+    assert tune.run(tune.deck(design.load(bare), IDEAL), tmp_path / "bare_run") == expected
 
 
 # every corner with the kit
@@ -168,7 +194,7 @@ def test_mismatch_sample(tmp_path, corners):
     code, resistance = runs[0]
     assert abs(resistance / corners["tt"][2] - 1) > 1e-4
     assert abs(code - corners["tt"][1]) <= 1
-    unit = cards.mim_farad(table.bank["unit_w_um"], table.bank["unit_l_um"])
+    unit = cards.mim_farad(table.bank["unit_w_um"], table.bank["unit_l_um"]) + table.bank["wiring_f"]
     predicted = table.tuning["tau_s"] / (resistance * unit) - table.bank["fixed_units"]
     assert 1 <= code <= 30
     assert agrees(code, predicted), f"code {code}, predicted {predicted:.3f}"
@@ -215,3 +241,31 @@ def test_missing_code_named_with_a_folder_given_as_text(tmp_path):
     deck = tune.deck(design.load(), IDEAL).replace(CODE_LINE, "")
     with pytest.raises(tune.TuneError, match="see .*ngspice.log"):
         tune.run(deck, str(tmp_path))
+
+
+# the README's code table
+
+CODES = {"tt": (13, 13), "ss_cold": (6, 4)}
+
+
+def test_code_table_rows():
+    assert tune.code_table(CODES) == ("| Corner | tt | ss_cold |\n|---|---|---|\n| code | 13 | 6 |\n"
+                                      "| code with `--card-tc` | 13 | 4 |\n")
+
+
+def test_code_table_replaces_the_one_in_the_text():
+    old = tune.code_table({"tt": (11, 11), "ss_cold": (4, 1)})
+    text = tune.with_code_table(f"before\n\n{old}\nafter\n", tune.code_table(CODES))
+    assert text == f"before\n\n{tune.code_table(CODES)}\nafter\n"
+
+
+@pytest.mark.parametrize("copies", [0, 2])
+def test_readme_without_exactly_one_code_table_is_refused(copies):
+    with pytest.raises(tune.TuneError, match=f"holds {copies} code tables"):
+        tune.with_code_table("text\n" + tune.code_table(CODES) * copies, tune.code_table(CODES))
+
+
+def test_committed_readme_table_is_what_the_corners_give(tmp_path):
+    readme = (design.PATH.parents[1] / "README.md").read_text()
+    table = tune.code_table(tune.corner_codes(design.load(), tmp_path))
+    assert table in readme

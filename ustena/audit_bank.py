@@ -180,11 +180,15 @@ def rule_problems(pattern, bits, fixed, dummies):
 
 
 def dummy(grid, record):
+    """Every ring slot, and every core slot the record gives a D, must hold a unit with both plates on the dummy net."""
     verdict = Verdict("dummy")
     wanted = record["pattern"].split("/")
-    if not record["dummies"]:
+    dummies = record["dummies"]
+    inner = {(row, column) for row, text in enumerate(wanted) for column, letter in enumerate(text)
+             if letter == "D" and not is_ring(wanted, row, column, dummies)}
+    if not dummies and not inner:
         verdict.judged = False
-        verdict.summary = "the bank was asked for no dummy ring"
+        verdict.summary = "the bank was asked for no dummy ring and has no spare slot"
         return verdict
     if (len(grid.rows), len(grid.rows[0])) != (len(wanted), len(wanted[0])):
         verdict.problems.append(f"a dummy is missing: the GDS holds a grid of {len(grid.rows)} x "
@@ -193,17 +197,22 @@ def dummy(grid, record):
     body = record["nets"]["body"]
     for row, text in enumerate(grid.rows):
         for column, letter in enumerate(text):
-            if not is_ring(grid.rows, row, column, True) or letter == "D":
+            ring = is_ring(grid.rows, row, column, dummies)
+            if letter == "D" or not (ring or (row, column) in inner):
                 continue
-            where = f"row {row}, column {column} of the ring"
+            where = f"row {row}, column {column} of the {'ring' if ring else 'core'}"
             if letter == MISSING:
                 verdict.problems.append(f"a dummy is missing at {where}")
             else:
                 unit = grid.units[(row, column)]
                 verdict.problems.append(f"the unit at {where} is not a dummy tied to {body} "
                                         f"(top plate on {unit.top}, bottom plate on {unit.bottom})")
-    ring = 2 * (len(grid.rows) + len(grid.rows[0])) - 4
-    verdict.summary = f"every one of the ring's {ring} slots holds a dummy with both plates on {body}"
+    parts = []
+    if dummies:
+        parts.append(f"the ring's {2 * (len(grid.rows) + len(grid.rows[0])) - 4} slots")
+    if inner:
+        parts.append(f"the core's {len(inner)} spare slots")
+    verdict.summary = f"every one of {' and '.join(parts)} holds a dummy with both plates on {body}"
     return verdict
 
 

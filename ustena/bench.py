@@ -50,16 +50,21 @@ def supplies(vdd, vcm):
 
 
 def value(output, name):
-    """The last 'name = number' that ngspice printed."""
+    """The number of 'name = number' as ngspice printed it, once or more times but always the same."""
     found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*(\S+)\s*$", output)
     if not found:
         raise BenchError(f"ngspice printed no {name}")
-    try:
-        number = float(found[-1])
-    except ValueError:
-        raise BenchError(f"ngspice printed {name} = {found[-1]}, not a number") from None
-    if not math.isfinite(number):
-        raise BenchError(f"{name} is not finite")
+    numbers = set()
+    for word in found:
+        try:
+            number = float(word)
+        except ValueError:
+            raise BenchError(f"ngspice printed {name} = {word}, not a number") from None
+        if not math.isfinite(number):
+            raise BenchError(f"{name} is not finite")
+        numbers.add(number)
+    if len(numbers) > 1:
+        raise BenchError(f"ngspice printed {name} {len(found)} times with different values: {', '.join(found)}")
     return number
 
 

@@ -59,18 +59,21 @@ def resolve_fixed(bits, fixed):
     return fixed
 
 
+def spare_slots(bits, fixed):
+    """Slots of the smallest core that the bits and the fixed part leave to inner dummies."""
+    units = 2 ** bits - 1 + fixed
+    rows, columns = core_shape(units)
+    return rows * columns - units
+
+
 def place(bits, fixed):
-    """Core rows from the bottom, one character a slot: a bit's digit or F.
+    """Core rows from the bottom, one character a slot: a bit's digit, F, or D for a spare slot.
 
     Bit 0 takes the centre slot. Every other slot is paired with its point reflection, and the
     pairs, taken from the centre outwards, go each to the group with the largest share of its
     pairs still to place, so that every group spreads evenly and its centroid is the centre."""
     units = 2 ** bits - 1 + fixed
     rows, columns = core_shape(units)
-    if rows * columns != units:
-        raise ValueError(f"{bits} bits and {fixed} fixed units fill no core of odd rows and columns "
-                         f"(the nearest is {rows} x {columns} = {rows * columns} slots), and inner dummies "
-                         "are not drawn")
     pitch_x, pitch_y = 1.0, 1.0
     centre = (rows // 2, columns // 2)
     pairs = []
@@ -88,6 +91,15 @@ def place(bits, fixed):
     left = dict(wanted)
     grid = [[None] * columns for _ in range(rows)]
     grid[centre[0]][centre[1]] = "0"
+
+    # spare pairs take the slots farthest from the centre (the corners first), so the active units stay
+    # as compact as in a full core; each spare slot's outer neighbour in its row is spare too, so a row
+    # of dummies always reaches the ring
+    spare = (rows * columns - units) // 2
+    for _, _, slot, partner in pairs[len(pairs) - spare:]:
+        for row, column in (slot, partner):
+            grid[row][column] = "D"
+    pairs = pairs[:len(pairs) - spare]
     order = list(wanted)
     for _, _, slot, partner in pairs:
         group = max(order, key=lambda name: (left[name] / wanted[name], wanted[name], name))
@@ -106,7 +118,8 @@ def with_ring(core, dummies):
 
 @dataclass(frozen=True)
 class CapArray:
-    """fixed=None fills the core; dummies is the count of dummy rings, 0 or 1."""
+    """fixed=None fills the core, and a smaller fixed part leaves spare slots to inner dummies, which need the ring;
+    dummies is the count of dummy rings, 0 or 1."""
     device: str = DEVICE
     bits: int = 5
     w: float = UNIT
@@ -127,6 +140,10 @@ class CapArray:
         if self.dummies not in (0, 1) or isinstance(self.dummies, bool):
             raise ValueError(f"dummies must be 0 or 1 rings of dummy units (got {self.dummies})")
         fixed = resolve_fixed(self.bits, self.fixed)
+        spare = spare_slots(self.bits, fixed)
+        if spare and not self.dummies:
+            raise ValueError(f"{self.bits} bits and {fixed} fixed units leave {spare} slots of the core to "
+                             "dummies, whose bottom plates reach the dummy net through the ring: ask for the ring")
         return fixed, with_ring(place(self.bits, fixed), self.dummies)
 
     @property
@@ -281,7 +298,7 @@ class Bank:
         return kit.snap(strip.cx)
 
     def join_plates(self):
-        """Bottom plates of neighbouring core units, and of neighbouring ring units, joined on met3."""
+        """Bottom plates of neighbouring active units, and of neighbouring dummies, ring or inner, joined on met3."""
         drawing = self.drawing
         rows = self.rows
         for row_index, row in enumerate(rows):
@@ -306,11 +323,8 @@ class Bank:
         return self.ring and (row in (0, len(self.rows) - 1) or column in (0, len(self.rows[0]) - 1))
 
     def same_plate(self, row, column, other_row, other_column):
-        """Two slots share a bottom plate net: both core units (com), or both ring dummies (vss)."""
-        first, second = self.rows[row][column], self.rows[other_row][other_column]
-        if self.is_ring(row, column) or self.is_ring(other_row, other_column):
-            return self.is_ring(row, column) and self.is_ring(other_row, other_column)
-        return first != "D" and second != "D"
+        """Two slots share a bottom plate net: both active units (com), or both dummies, ring or inner (vss)."""
+        return (self.rows[row][column] == "D") == (self.rows[other_row][other_column] == "D")
 
     def core_rows(self):
         return [index for index, row in enumerate(self.rows) if not self.is_ring(index, 1)]
@@ -320,7 +334,7 @@ class Bank:
         lowest = self.core_rows()[0]
         plate = self.placed(self.unit.plate, lowest, 0)
         y = kit.snap(plate.y0 - CHANNEL_TOP)
-        columns = [column for column, letter in enumerate(self.rows[lowest]) if not self.is_ring(lowest, column)]
+        columns = [column for column, letter in enumerate(self.rows[lowest]) if letter != "D"]
         for column in columns:
             x = self.strap_x(column)
             self.drawing.rect(kit.MET3, Box(x - STRAP / 2, y, x + STRAP / 2, plate.y0 + 0.1))

@@ -94,7 +94,9 @@ def parser():
     bits = default(CapArray, "bits")
     bank.add_argument("--bits", type=whole, default=bits, help=f"bits of the code (default: {bits})")
     bank.add_argument("--fixed", type=whole, default=None,
-                      help="units of the fixed part, an even number (default: those that fill the core)")
+                      help="units of the fixed part, an even number; core slots left spare hold dummy units "
+                           "tied to the ring, in point-symmetric pairs from the corners inwards "
+                           "(default: the units that fill the core)")
     bank.add_argument("--dummies", type=whole, nargs="?", const=1, default=default(CapArray, "dummies"),
                       help="rings of dummy units round the core, 0 or 1; bare --dummies means 1 (default: 1)")
     common(bank)

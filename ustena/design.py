@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cards, filter_rc, ota_model, synth
+from . import bank_rc, cards, filter_rc, ota_model, synth
 from .synth import AMPLIFIERS, CAPACITORS, RESISTORS
 
 FORMAT = 1
@@ -15,8 +15,8 @@ SECTIONS = {
     "response": {"wz_rad_s": float, "wp1_rad_s": float, "wp2_rad_s": float, "q": float,
                  "wp2_design_rad_s": float, "q_design": float, "amplifier_ugf_hz": float,
                  "amplifier_dc_gain_db": float},
-    "bank": {"device": str, "unit_w_um": float, "unit_l_um": float, "unit_f": float, "fixed_units": int,
-             "bits": int, "typical_code": int},
+    "bank": {"device": str, "unit_w_um": float, "unit_l_um": float, "unit_f": float, "wiring_f": float,
+             "wiring_source": str, "fixed_units": int, "bits": int, "typical_code": int},
     "segment": {"device": str, "w_um": float, "l_um": float, "ohm": float},
     "tuning": {"replica_segments": int, "tau_s": float, "capacitor_factor": float, "source": str},
 }
@@ -121,7 +121,7 @@ def load(path=PATH):
         if row["banks"] < 1:
             raise DesignError(f"{path}: {row['name']} has no bank")
     for section, key in (("bank", "bits"), ("bank", "fixed_units"), ("segment", "l_um"), ("segment", "ohm"),
-                         ("bank", "unit_f"), ("tuning", "replica_segments"), ("tuning", "tau_s")):
+                         ("bank", "unit_f"), ("bank", "wiring_f"), ("tuning", "replica_segments"), ("tuning", "tau_s")):
         if not sections[section][key] > 0:
             raise DesignError(f"{path}: [{section}] {key} must be positive")
     if not 0 < sections["bank"]["typical_code"] < 2 ** sections["bank"]["bits"]:
@@ -129,8 +129,17 @@ def load(path=PATH):
     return Design(**sections, resistors=resistors, capacitors=capacitors, amplifiers=amplifiers, figures=figures)
 
 
-# the bank of the plan: 14 fixed units with their parasitics, 26 units at the typical code
-BANK = {"device": cards.MIM_DEVICE, "unit_w_um": 2.0, "unit_l_um": 2.0, "fixed_units": 14, "bits": 5, "typical_code": 12}
+# 12 fixed units; the typical code keeps 26 model units, the synthesis' capacitance of the 14-unit bank
+BANK = {"device": cards.MIM_DEVICE, "unit_w_um": 2.0, "unit_l_um": 2.0, "fixed_units": 12, "bits": 5, "typical_code": 14}
+
+# the bank's sizing in its units with their wiring: the card's spread with half a step to spare at each end of
+# codes 1 to 30, and the simulated corners, which span less, further in
+STUDY_BAND = (1.5, 29.5)
+CORNER_BAND = (3.0, 28.0)
+STUDY_CELSIUS = (-40.0, 85.0)
+
+# the ac bench prints the replica's unit to 5 digits
+REPLICA_UNIT_TOLERANCE = 1e-3
 
 # one segment's mismatch is about 11 %, so the tuner's replica is a string that averages it to about 1.4 %
 REPLICA_SEGMENTS = 64
@@ -157,9 +166,10 @@ def corners(path=LIMITS):
 
 
 def needed_code(passives, l_um, tau_s, bank, segments=REPLICA_SEGMENTS, body_tc=True):
-    """The code, not rounded, at which the replica's string times the bank equals tau_s at these passives."""
+    """The code n, not rounded, at which the replica's string times (fixed + n) units, each with its wiring, equals
+    tau_s at these passives."""
     resistor = segments * cards.segment_ohm(l_um, passives, body_tc)
-    unit = cards.mim_farad(bank["unit_w_um"], bank["unit_l_um"], passives)
+    unit = cards.mim_farad(bank["unit_w_um"], bank["unit_l_um"], passives) + bank["wiring_f"]
     return tau_s / (resistor * unit) - bank["fixed_units"]
 
 
@@ -168,18 +178,66 @@ def card_codes(l_um, tau_s, bank, limits=LIMITS):
     return {name: needed_code(passives, l_um, tau_s, bank) for name, passives in corners(limits).items()}
 
 
-def generate(amplifier=synth.IDEAL, bank=BANK, limits=LIMITS, rc=filter_rc.PATH):
+def simulated_codes(l_um, tau_s, bank, limits=LIMITS):
+    """The code each locked corner needs in ngspice, which gives the resistor's body no temperature coefficient."""
+    return {name: needed_code(passives, l_um, tau_s, bank, body_tc=False) for name, passives in corners(limits).items()}
+
+
+def study_cases(limits=LIMITS):
+    """{(res, cap, celsius): the corners with those passives}: every set of passives at both ends of the range."""
+    sets = {}
+    for name, passives in corners(limits).items():
+        sets.setdefault((passives.res, passives.cap), []).append(name)
+    return {(res, cap, celsius): names for (res, cap), names in sets.items() for celsius in STUDY_CELSIUS}
+
+
+def study_name(res, cap, celsius):
+    return f"{res}_{cap}_{'cold' if celsius < cards.TNOM else 'hot'}"
+
+
+def study_codes(l_um, tau_s, bank, limits=LIMITS):
+    """The code each case of the card study needs, with the card's body coefficient, the process at tt."""
+    return {study_name(res, cap, celsius): needed_code(cards.Passives("tt", res, cap, celsius), l_um, tau_s, bank)
+            for res, cap, celsius in study_cases(limits)}
+
+
+def sizing_problems(study, simulated):
+    """Each case whose code falls outside its band; an empty or missing set of cases is a problem too."""
+    found = []
+    for what, codes, (low, high) in (("card study", study, STUDY_BAND), ("simulated corner", simulated, CORNER_BAND)):
+        if not codes:
+            found.append(f"no {what} case")
+            continue
+        found += [f"{what} {name} needs code {code:.2f}, outside {low:g} to {high:g}"
+                  for name, code in codes.items() if not low <= code <= high]
+    return found
+
+
+def check_sizing(study, simulated):
+    problems = sizing_problems(study, simulated)
+    if problems:
+        raise DesignError("the bank's sizing fails: " + "; ".join(problems))
+
+
+def generate(amplifier=synth.IDEAL, bank=BANK, limits=LIMITS, rc=filter_rc.PATH, wiring=bank_rc.PATH):
     """The design table's text, from the synthesis at the bank's typical capacitance; the design RC is the one measured
-    on the filter (rc) where that measurement was made on the same resistors, else the card's."""
+    on the filter (rc) where that measurement was made on the same resistors, else the card's. The wiring per unit
+    comes from wiring, the bank's own file."""
+    wiring_f, wiring_source = bank_rc.load(wiring)
+    bank = dict(bank, wiring_f=wiring_f)
     unit = cards.mim_farad(bank["unit_w_um"], bank["unit_l_um"])
     typical = (bank["fixed_units"] + bank["typical_code"]) * unit
     capacitors = {name: typical for name in synth.CAPACITOR_NAMES}
     wp2, q = synth.design_point(capacitors, amplifier)
     ideal = synth.node_scaled(capacitors, wp2, q, amplifier)
     chosen = synth.choose_segment(ideal)
-    tau = REPLICA_SEGMENTS * chosen.segment_ohm * typical * chosen.capacitor_factor
+    # the replica's units carry the wiring that the schematic's bank lacks
+    replica_unit = unit + wiring_f
+    units = bank["fixed_units"] + bank["typical_code"]
+    tau = REPLICA_SEGMENTS * chosen.segment_ohm * units * replica_unit * chosen.capacitor_factor
     source = ("card formulas at tt and 27 C: the replica's segments without the body coefficient, as ngspice has them, "
-              "times the typical bank, times the factor that puts the rounded filter's f3db on that of H(s)")
+              "times the typical bank's units with their wiring, times the factor that puts the rounded filter's f3db "
+              "on that of H(s)")
     # a design RC measured on the filter holds only for the resistors it was measured with
     measured = filter_rc.load(rc) if rc is not None else None
     if measured is not None and measured["segments"] == [chosen.segments[name] for name in synth.RESISTOR_NAMES]:
@@ -187,12 +245,17 @@ def generate(amplifier=synth.IDEAL, bank=BANK, limits=LIMITS, rc=filter_rc.PATH)
         source = (f"the filter's schematic at {measured['corner']}, by `{filter_rc.GENERATOR}`: code {measured['code']} "
                   f"gave f3db {measured['f3db_mhz']:.4g} MHz, so {measured['units']:.4g} units put it on that of H(s), "
                   "times the replica's R and unit there")
+        # the filter's units still hold for a replica whose unit has changed since, such as by its wiring, so tau
+        # follows the unit until the RC is measured again
+        if abs(measured["replica_unit_f"] / replica_unit - 1) > REPLICA_UNIT_TOLERANCE:
+            tau = measured["replica_r_ohm"] * replica_unit * measured["units"]
+            source += (f", rescaled from the measured unit of {measured['replica_unit_f'] * 1e15:.4g} fF to "
+                       f"{replica_unit * 1e15:.4g} fF: measure it again (make filter-rc)")
 
-    # codes 1 to 30 must hold every case, each with half a step to spare
     codes = card_codes(chosen.l_um, tau, bank, limits)
-    outside = {name: code for name, code in codes.items() if not 0.5 <= code <= 30.5}
-    if outside:
-        raise DesignError("the bank does not cover " + ", ".join(f"{name} (code {code:.2f})" for name, code in outside.items()))
+    study = study_codes(chosen.l_um, tau, bank, limits)
+    simulated = simulated_codes(chosen.l_um, tau, bank, limits)
+    check_sizing(study, simulated)
 
     made = chosen.filter
     figures = synth.figures(made.response)
@@ -208,7 +271,10 @@ def generate(amplifier=synth.IDEAL, bank=BANK, limits=LIMITS, rc=filter_rc.PATH)
              f"amplifier_ugf_hz = {0.0 if math.isinf(amplifier.ugf_hz) else amplifier.ugf_hz:.6g}",
              f"amplifier_dc_gain_db = {0.0 if math.isinf(amplifier.dc_gain) else 20 * math.log10(amplifier.dc_gain):.4g}", "",
              "[bank]", f'device = "{bank["device"]}"', f'unit_w_um = {bank["unit_w_um"]!r}', f'unit_l_um = {bank["unit_l_um"]!r}',
-             f"unit_f = {unit:.6g}", f'fixed_units = {bank["fixed_units"]}', f'bits = {bank["bits"]}',
+             f"unit_f = {unit:.6g}",
+             f"# the wiring that the extracted bank adds to every unit, from {bank_rc.PATH.name}",
+             f"wiring_f = {wiring_f:.6g}", f"wiring_source = {toml_string(wiring_source)}",
+             f'fixed_units = {bank["fixed_units"]}', f'bits = {bank["bits"]}',
              f'typical_code = {bank["typical_code"]}', "",
              "[segment]", f'device = "{cards.SEGMENT_DEVICE}"', f"w_um = {cards.SEGMENT_W!r}", f"l_um = {chosen.l_um!r}",
              f"ohm = {chosen.segment_ohm:.6g}", "",
@@ -232,9 +298,17 @@ def generate(amplifier=synth.IDEAL, bank=BANK, limits=LIMITS, rc=filter_rc.PATH)
               f"notch_rad_s = {made.notch():.6g}",
               *(f"peak_{node} = {value:.5f}" for node, value in peaks.items()),
               f"segments_a_side = {sum(chosen.segments.values())}", "",
-              "# the code each case needs, before rounding, with the card's body coefficient at its temperature",
-              "[figures.card_codes]", *(f"{name} = {code:.3f}" for name, code in codes.items()), ""]
+              "# the code each case needs, before rounding, in units with their wiring: each locked corner with the card's",
+              "# body coefficient at its temperature, then without it as ngspice has it, then the card study's passives at",
+              "# -40 C (cold) and 85 C (hot)",
+              "[figures.card_codes]", *(f"{name} = {code:.3f}" for name, code in codes.items()), "",
+              "[figures.simulated_codes]", *(f"{name} = {code:.3f}" for name, code in simulated.items()), "",
+              "[figures.study_codes]", *(f"{name} = {code:.3f}" for name, code in study.items()), ""]
     return "\n".join(lines)
+
+
+def toml_string(text):
+    return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
 
 
 def main(argv=None):
@@ -254,7 +328,7 @@ def main(argv=None):
         else:
             amplifier = ota_model.typical()
         text = generate(amplifier)
-    except (DesignError, synth.SynthesisError, ota_model.ModelError, filter_rc.RcError) as error:
+    except (DesignError, synth.SynthesisError, ota_model.ModelError, filter_rc.RcError, bank_rc.BankRcError) as error:
         raise SystemExit(f"design table: {error}")
     Path(arguments.path).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.path).write_text(text)

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import design
-from .filter_schematic import BANK_CELL, OTA_SYMBOL, SIDES, net, other
+from .filter_schematic import BANK_CELL, BANK_PORTS, OTA_SYMBOL, SIDES, dummy_units, net, other
 from .spice import cards
 
 TOP_CELL = "filter"
@@ -242,6 +242,14 @@ def capacitor_differences(top, bank_ports, table):
     stray = [item.name for item in banks if item.name not in claimed]
     if stray:
         found.append(f"banks in no capacitor of the table: {', '.join(stray)}")
+
+    # every port but a and x on the filter's net of the same name
+    for item in banks:
+        wrong = [f"{port} on {name}" for port, name in zip(bank_ports, item.nets)
+                 if port not in ("a", "x") and name != port]
+        if wrong:
+            found.append(f"{item.name} has {', '.join(wrong)}, but each bank port other than a and x belongs on the "
+                         f"net of its own name")
     return found
 
 
@@ -256,8 +264,12 @@ def bank_differences(bank, table):
     # the top plate (c0) comes first
     places = {("x", "a"): ("fixed unit", spec["fixed_units"])}
     places.update({(f"t{bit}", "a"): (f"bit {bit} unit", 2 ** bit) for bit in range(spec["bits"])})
+    places[("vss", "vss")] = ("dummy unit", dummy_units(spec))
     tally = Counter(item.nets[:2] for item in units)
     found = []
+    if bank.ports != BANK_PORTS:
+        found.append(f"bank: the .subckt's ports are {' '.join(bank.ports)}, "
+                     f"the schematic's are {' '.join(BANK_PORTS)}")
     for (top, bottom), (what, wanted) in places.items():
         if tally[(top, bottom)] != wanted:
             found.append(f"bank: {counted(tally[(top, bottom)], what)} between {top} and {bottom}, the table has {wanted}")

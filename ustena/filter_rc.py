@@ -7,6 +7,7 @@ aims at the replica's R x unit x those units.
 """
 
 import math
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -20,6 +21,7 @@ CONFIG = "signoff/filter.toml"
 CORNER = "tt"
 GENERATOR = "python -m ustena.filter_rc"
 FIGURES = ("code", "f3db_mhz", "replica_r_kohm", "replica_unit_ff")
+ROW = re.compile(r"row [\w.]+, (met|missed) on ")
 KEYS = {"format", "corner", "code", "f3db_mhz", "replica_r_ohm", "replica_unit_f", "units", "tau_s", "segments"}
 
 
@@ -27,10 +29,18 @@ class RcError(ValueError):
     pass
 
 
+def judged(output):
+    """Every row that signoff printed was met or missed, none left without a value."""
+    rows = [line for line in output.splitlines() if line.startswith("row ")]
+    return bool(rows) and all(ROW.match(line) for line in rows)
+
+
 def simulate():
     command = ["signoff", "sim", CONFIG, "ac", "--corner", CORNER, "--schematic", "--samples", "0"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
+    # a row missed at tt, such as f3db_error after the replica changed, is what a new design RC puts right,
+    # so the figures are taken when every row was judged
+    if result.returncode != 0 and not judged(result.stdout):
         raise RcError(f"signoff sim failed: {(result.stdout + result.stderr)[-500:]}")
     try:
         return parse(result.stdout, CORNER, "ac", FIGURES)
@@ -55,7 +65,7 @@ def generate(figures, fixed_units, segments):
     return "\n".join([
         f"# The design RC of the tuning search, written by `{GENERATOR}` from `signoff sim {CONFIG} ac --corner {CORNER} "
         "--schematic`; edit neither.",
-        "# units: the bank's units that put the filter's f3db on that of H(s); tau_s: the replica's R x unit x units.",
+        "# units: the bank's units that put the filter's f3db on that of H(s); tau_s: the replica's R x unit (with its wiring) x units.",
         "format = 1",
         f'corner = "{CORNER}"',
         f"code = {round(figures['code'])}",

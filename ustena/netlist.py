@@ -52,7 +52,7 @@ def mirror_netlist(record):
 
 
 def caparray_netlist(record):
-    """Every slot of the grid, ring included; a MiM's top plate is its first terminal."""
+    """Every slot of the grid, ring and inner dummies included; a MiM's top plate is its first terminal."""
     nets = record["nets"]
     ports = [nets[key] for key in ("com", "fix") if key in nets]
     ports += [nets[f"b{bit}"] for bit in range(record["bits"])] + [nets["body"]]

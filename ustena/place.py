@@ -51,14 +51,15 @@ class Port:
 class Lead:
     """One port's way to the channel, in block microns once the cell is placed: met2 from start at y.
 
-    A met1 port takes a via1 at via_x first. A detour runs on met2 from far at port_y out to out,
-    then on met3 down to y, the lane under the cell, where the met2 to the channel starts."""
+    A met1 port takes a via1 at via_x first, a met3 bus a via2 at start. A detour runs on met2 from far at port_y
+    out to out, then on met3 down to y, the lane under the cell, where the met2 to the channel starts."""
     net: str
     y: float
     start: float
     via_x: float = None
     far: float = None
     port_y: float = None
+    bus: bool = False
 
     @property
     def detour(self):
@@ -67,7 +68,7 @@ class Lead:
     def moved(self, dx, dy):
         shift = (lambda value: None if value is None else kit.snap(value + dx))
         return Lead(self.net, kit.snap(self.y + dy), kit.snap(self.start + dx), shift(self.via_x), shift(self.far),
-                    None if self.port_y is None else kit.snap(self.port_y + dy))
+                    None if self.port_y is None else kit.snap(self.port_y + dy), self.bus)
 
 
 @dataclass
@@ -138,11 +139,13 @@ def flat_boxes(layout, cell, spec):
 
 class Block:
     """Rows of (left cell, right cell) with the channel between; nets lists the channel's columns in order,
-    None leaving a column's place empty."""
+    None leaving a column's place empty. With stacked, each column stacks its own cells, and a right cell is
+    raised until its leads meet none of the left column's, so that a tall cell stands beside several rows."""
 
-    def __init__(self, name, rows, nets, twins=()):
+    def __init__(self, name, rows, nets, twins=(), stacked=False):
         self.name = name
         self.rows = rows
+        self.stacked = stacked
         self.nets = list(nets)
         self.twins = list(twins)
         self.spans = {}
@@ -189,6 +192,9 @@ class Block:
         placed.index = cell.cell_index()
 
     def place_rows(self):
+        if self.stacked:
+            self.place_columns()
+            return
         y = 0.0
         for row in self.rows:
             left, right = (list(row) + [None, None])[:2]
@@ -208,6 +214,26 @@ class Block:
                     raise PlaceError(f"no height for {right.name} keeps its leads off {left.name}'s")
                 top = max(top, right.y + right.bbox.y1)
             y = top + ROW_GAP
+
+    def place_columns(self):
+        lefts = [row[0] for row in self.rows if row and row[0] is not None]
+        rights = [row[1] for row in self.rows if len(row) > 1 and row[1] is not None]
+        y = 0.0
+        for left in lefts:
+            left.x = kit.snap(self.channel_x0 - CELL_GAP - left.bbox.x1)
+            left.y = kit.snap(y - left.bbox.y0 + DETOUR_LANE + LEAD_PITCH)
+            y = left.y + left.bbox.y1 + ROW_GAP
+        y = 0.0
+        for right in rights:
+            right.x = kit.snap(self.channel_x1 + CELL_GAP - right.bbox.x0)
+            base = kit.snap(y - right.bbox.y0 + DETOUR_LANE + LEAD_PITCH)
+            for step in range(RAISE_LIMIT):
+                right.y = kit.snap(base + step * RAISE_STEP)
+                if not any(self.meet(left, right) for left in lefts):
+                    break
+            else:
+                raise PlaceError(f"no height for {right.name} keeps its leads off the left column's")
+            y = right.y + right.bbox.y1 + ROW_GAP
 
     def leads(self, placed, side):
         """Leads of a placed cell on the given side of the channel, in block microns."""
@@ -247,10 +273,10 @@ class Block:
 
     def lead(self, placed, port, toward, shapes, taken, detour=True):
         box, bbox = port.box, placed.bbox
-        if port.layer == kit.MET3:
-            raise PlaceError(f"{placed.name}: the port {port.net} is on met3, which the leads do not take")
-        met1 = port.layer == kit.MET1
         edge = bbox.x1 if toward > 0 else bbox.x0
+        if port.layer == kit.MET3:
+            return self.bus_lead(placed, port, edge, shapes, taken)
+        met1 = port.layer == kit.MET1
         near = self.met1_end(box, toward) if met1 else (box.x1 if toward > 0 else box.x0)
         for y in self.heights(box, met1):
             if self.free(shapes, box, y, near, edge, met1, taken):
@@ -264,6 +290,20 @@ class Block:
                 out = far_edge - toward * DETOUR_OUT
                 return Lead(port.net, y, out, via_x=far if met1 else None, far=far, port_y=kit.snap(y))
         raise PlaceError(f"{placed.name}: the port {port.net} is blocked on both sides")
+
+    def bus_lead(self, placed, port, edge, shapes, taken):
+        """A met3 port (a bank's vertical buses) left through a via2 anywhere along it."""
+        box = port.box
+        # a short link between two plates is left from its middle
+        reach = max(box.height / 2 - kit.MET3_WIDTH / 2, 0.0) if box.height > box.width else 0.0
+        steps = int(reach / 0.05)
+        shifts = [0.0] + [sign * step * 0.05 for step in range(1, steps + 1) for sign in (1, -1)]
+        x = kit.snap(box.cx)
+        for shift in shifts:
+            y = box.cy + shift
+            if self.free(shapes, box, y, x, edge, False, taken):
+                return Lead(port.net, kit.snap(y), x, bus=True)
+        raise PlaceError(f"{placed.name}: the bus {port.net} has no free height to leave from")
 
     def heights(self, box, met1):
         """Where a lead may leave the port: a track's own line, or a met1 port's via1 moved up or down a little."""
@@ -319,6 +359,8 @@ class Block:
                     column = self.column_x(lead.net)
                     if lead.via_x is not None:
                         drawing.via1(lead.via_x, lead.port_y if lead.detour else lead.y)
+                    if lead.bus:
+                        drawing.via2(lead.start, lead.y)
                     if lead.detour:
                         self.draw_detour(lead)
                     route.horizontal(f"lead{count}.{lead.net}", lead.net, lead.y,

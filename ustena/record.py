@@ -194,7 +194,9 @@ def check_switch(record):
     missing = [key for key in SWITCH_NETS if not isinstance(nets.get(key), str)]
     if missing:
         raise RecordError(f"switch record lacks the nets {', '.join(missing)}")
-    if len({nets[key] for key in SWITCH_NETS}) != len(SWITCH_NETS):
+    # a tie switch's source may sit on its own body; the terminals, the gate and the well may not meet
+    terminals = [nets[key] for key in ("d", "g", "s")]
+    if len(set(terminals)) != 3 or nets["well"] in (*terminals, nets["body"]) or nets["g"] == nets["body"]:
         raise RecordError(f"switch record gives two of its nets one name: {nets}")
     if record["ring"] != ISOLATED:
         raise RecordError(f"a switch sits in a pwell_iso ring, not {record['ring']!r}")

@@ -7,7 +7,7 @@ import tempfile
 from pathlib import Path
 
 from . import cards, kit
-from .design import PATH, corners, load, needed_code
+from .design import PATH, corners, load, needed_code, study_cases
 from .spice import SimulationError, batch
 
 PROGRAM = "python -m ustena.tune"
@@ -48,9 +48,16 @@ def header(passives, seed=None):
 
 
 def replica(design):
-    """A string of segments and one bank, every segment and unit its own instance so that each draws its own mismatch."""
+    """A string of segments and one bank, every segment and unit its own instance so that each draws its own mismatch.
+
+    Every unit has the bank's wiring per unit beside it, which the extracted bank shows and the MiM model lacks.
+    """
     segment, bank = design.segment, design.bank
-    unit = f"{bank['device']} w={bank['unit_w_um']:g} l={bank['unit_l_um']:g}"
+    model = f"{bank['device']} w={bank['unit_w_um']:g} l={bank['unit_l_um']:g}"
+
+    def unit(name, top, bottom):
+        return [f"X{name} {top} {bottom} {model}", f"C{name}_wiring {top} {bottom} {bank['wiring_f']:g}"]
+
     count = design.tuning["replica_segments"]
     joints = ["tune_force", *(f"tune_joint{number}" for number in range(1, count)), "0"]
     lines = ["* tuning replica: the string",
@@ -62,12 +69,12 @@ def replica(design):
              "Vtune_drive tune_drive 0 dc 0 ac 1",
              "Vtune_sense tune_sense 0 dc 0"]
     for number in range(1, bank["fixed_units"]):
-        lines.append(f"Xtune_fixed{number} tune_sense tune_drive {unit}")
-    lines += [f"Xtune_half1 tune_sense tune_half {unit}",
-              f"Xtune_half2 tune_half tune_drive {unit}",
+        lines += unit(f"tune_fixed{number}", "tune_sense", "tune_drive")
+    lines += [*unit("tune_half1", "tune_sense", "tune_half"), *unit("tune_half2", "tune_half", "tune_drive"),
               f"Rtune_half tune_half 0 {OFF:g}"]
     for bit in range(bank["bits"]):
-        lines += [f"Xtune_bit{bit}_{number} tune_bit{bit} tune_drive {unit}" for number in range(1, 2 ** bit + 1)]
+        for number in range(1, 2 ** bit + 1):
+            lines += unit(f"tune_bit{bit}_{number}", f"tune_bit{bit}", "tune_drive")
         lines += [f"Rtune_on{bit} tune_bit{bit} tune_sense {OFF:g}", f"Rtune_off{bit} tune_bit{bit} 0 {ON:g}"]
     return lines
 
@@ -128,24 +135,21 @@ def run(text, folder):
     return int(found[0])
 
 
-STUDY_CELSIUS = (-40.0, 85.0)
 STUDY = Path(__file__).resolve().parent.parent / "doc" / "tuning_study.rst"
+README = Path(__file__).resolve().parent.parent / "README.md"
+CODE_TABLE = re.compile(r"(?m)^\| Corner \|.*\n\|[-|]+\n\| code \|.*\n\| code with `--card-tc` \|.*\n")
 
 
 def study(design, folder):
     """[(passives, their corners, celsius, code, the card's code)] for each set of passives at both ends of the range."""
-    sets = {}
-    for name, passives in corners().items():
-        sets.setdefault((passives.res, passives.cap), []).append(name)
     found = []
-    for (res, cap), names in sets.items():
-        for celsius in STUDY_CELSIUS:
-            case = cards.Passives("tt", res, cap, celsius)
-            scale = cards.body_tc_factor(design.segment["l_um"], case)
-            code = run(deck(design, header(case), scale), Path(folder) / f"{res}_{cap}_{celsius:+.0f}")
-            predicted = needed_code(case, design.segment["l_um"], design.tuning["tau_s"], design.bank,
-                                    design.tuning["replica_segments"])
-            found.append((f"{res} R, {cap} C", ", ".join(names), celsius, code, predicted))
+    for (res, cap, celsius), names in study_cases().items():
+        case = cards.Passives("tt", res, cap, celsius)
+        scale = cards.body_tc_factor(design.segment["l_um"], case)
+        code = run(deck(design, header(case), scale), Path(folder) / f"{res}_{cap}_{celsius:+.0f}")
+        predicted = needed_code(case, design.segment["l_um"], design.tuning["tau_s"], design.bank,
+                                design.tuning["replica_segments"])
+        found.append((f"{res} R, {cap} C", ", ".join(names), celsius, code, predicted))
     return found
 
 
@@ -160,6 +164,8 @@ def study_report(cases):
              "runs the tuning search on the replica with the kit's models, and multiplies the simulated resistance by what "
              "the card's body coefficient would add there.",
              "The transistors' process moves no resistor or capacitor, so each set of passives is run once.",
+             "Every unit of the replica carries the wiring that the extracted bank adds to it, which no MiM corner moves, "
+             "so the bank at code n is (fixed + n) times the unit at the corner plus that wiring.",
              "The last column is the code that the card's formulas ask for, before rounding.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Passives", "     - Corners", "     - Temperature",
              "     - Code", "     - Card"]
@@ -174,6 +180,32 @@ def study_report(cases):
     return "\n".join(lines) + "\n", not outside
 
 
+def corner_codes(design, folder):
+    """{corner: (code, code with the card's body coefficient at its temperature)} at every locked corner."""
+    found = {}
+    for name, passives in corners().items():
+        scale = cards.body_tc_factor(design.segment["l_um"], passives)
+        found[name] = (run(deck(design, header(passives)), Path(folder) / name),
+                       run(deck(design, header(passives), scale), Path(folder) / f"{name}_card_tc"))
+    return found
+
+
+def code_table(codes):
+    """The README's table of the corners' codes, without and with --card-tc."""
+    names = list(codes)
+    return "\n".join([f"| Corner | {' | '.join(names)} |", "|---" * (len(names) + 1) + "|",
+                      f"| code | {' | '.join(str(codes[name][0]) for name in names)} |",
+                      f"| code with `--card-tc` | {' | '.join(str(codes[name][1]) for name in names)} |"]) + "\n"
+
+
+def with_code_table(text, table):
+    """text with its one code table replaced; TuneError if it holds none or more than one."""
+    found = len(CODE_TABLE.findall(text))
+    if found != 1:
+        raise TuneError(f"the README holds {found} code tables, not one")
+    return CODE_TABLE.sub(lambda _: table, text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=PROGRAM, description="Run the tuning search on a replica of the filter's segments and one bank.")
     parser.add_argument("--design", default=str(PATH), help="the design table (default: %(default)s)")
@@ -185,6 +217,9 @@ def main(argv=None):
                         help="scale R by what the card's body coefficient adds at the corner's temperature (with --corner)")
     models.add_argument("--study", nargs="?", const=str(STUDY),
                         help="run the temperature study and write its report (default: %(const)s); exit 1 if a case is out of range")
+    models.add_argument("--readme", nargs="?", const=str(README),
+                        help="run the search at every corner, with and without --card-tc, and rewrite the code table "
+                             "of the README (default: %(const)s)")
     parser.add_argument("--folder", help="where to run ngspice (default: a fresh temporary folder)")
     arguments = parser.parse_args(argv)
 
@@ -197,6 +232,14 @@ def main(argv=None):
             Path(arguments.study).write_text(text)
             print(arguments.study)
             return 0 if covered else 1
+        if arguments.readme:
+            readme = Path(arguments.readme)
+            text = readme.read_text()
+            with tempfile.TemporaryDirectory(prefix="tune_") as folder:
+                table = code_table(corner_codes(design, arguments.folder or folder))
+            readme.write_text(with_code_table(text, table))
+            print(readme)
+            return 0
         if arguments.header:
             if arguments.seed is not None or arguments.card_tc:
                 raise TuneError("--seed and --card-tc need --corner, not --header")

@@ -1,0 +1,203 @@
+"""The capacitor bank's benches: `dnl` (the capacitance from a to x at every code) and `phase` (the tuned code, then
+each bit's w R C at the pole pair's frequency).
+
+The decks are built here and run by benches/bank.py under signoff, on the C-only cell (bank) or its R+C twin (bank_rc).
+"""
+
+import math
+import re
+
+from . import design, tune
+from .bench import BenchError, value
+from .measure import dnl as linearity_of
+from .spice import batch, cards
+
+FREQUENCY = 1e6
+CODE = re.compile(r"(?m)^code = (.*)$")
+
+
+# ports
+
+def ports(text, cell):
+    """The port names of a subcircuit, in order, from its .subckt card and any + lines after it."""
+    for line in cards(text):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise BenchError(f"the netlist holds no subcircuit {cell}")
+
+
+def checked(names, bits):
+    """The ports as they are, once each of a, x, vcm, b0 .., bn0 .., vdd and vss in any order, or a BenchError."""
+    expected = ["a", "x", "vcm", *(f"b{bit}" for bit in range(bits)), *(f"bn{bit}" for bit in range(bits)),
+                "vdd", "vss"]
+    if sorted(names) != sorted(expected):
+        raise BenchError(f"the bank's ports must be {' '.join(expected)}, not {' '.join(names) or 'none'}")
+    return names
+
+
+# the circuit
+
+def gate_levels(vdd, code, bits):
+    """{gate: volts} for a code as the tuner drives it: b<k> at vdd and bn<k> at 0 for a bit that is on."""
+    levels = {}
+    for bit in range(bits):
+        on = code >> bit & 1
+        levels[f"b{bit}"], levels[f"bn{bit}"] = (vdd, 0.0) if on else (0.0, vdd)
+    return levels
+
+
+def alters(vdd, code, bits):
+    return [f"alter v{gate} dc = {level:g}" for gate, level in gate_levels(vdd, code, bits).items()]
+
+
+def circuit(title, header, netlist, names, cell, vdd, vcm, bits):
+    """The bank at code 0, driven at a with x on the sense source; a, x and vcm sit at vcm in DC."""
+    return [title,
+            f'.include "{header}"',
+            f'.include "{netlist}"',
+            "",
+            "* supplies",
+            f"Vdd vdd 0 {vdd:g}",
+            "Vss vss 0 0",
+            f"Vcm vcm 0 {vcm:g}",
+            "",
+            "* drive and sense: x stays at AC ground, so i(vsense) is the current through the bank alone",
+            "Vdrive a vcm dc 0 ac 1",
+            "Vsense x vcm dc 0",
+            "",
+            "* gates at code 0",
+            *(f"V{gate} {gate} 0 dc {level:g}" for gate, level in gate_levels(vdd, 0, bits).items()),
+            "",
+            f"Xdut {' '.join(names)} {cell}"]
+
+
+# dnl: the capacitance at every code
+
+def dnl_deck(header, netlist, names, cell, vdd, vcm, bits):
+    """One session that sets every code in turn and prints 'c_codeK = FARADS'."""
+    lines = circuit(f"* {cell} dnl bench: capacitance from a to x at each of {2 ** bits} codes",
+                    header, netlist, names, cell, vdd, vcm, bits)
+    lines += ["", ".control", "set num_threads=1", "set numdgt=12"]
+    for code in range(2 ** bits):
+        lines += [f"* code {code}", *alters(vdd, code, bits),
+                  f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                  f"let c_code{code} = imag(i(vsense)) / (2 * pi * {FREQUENCY:g})",
+                  f"print c_code{code}",
+                  "destroy all"]
+    lines += [".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def dnl_figures(output, bits):
+    capacitances = [value(output, f"c_code{code}") for code in range(2 ** bits)]
+    try:
+        linearity = linearity_of(capacitances)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    return {"dnl_lsb": linearity.worst, "c_code0_ff": capacitances[0] * 1e15, "lsb_ff": linearity.lsb * 1e15}
+
+
+def dnl(folder, header, netlist, vdd, vcm, cell):
+    bits = design.load().bank["bits"]
+    names = checked(ports(netlist.read_text(), cell), bits)
+    return dnl_figures(batch(dnl_deck(header, netlist, names, cell, vdd, vcm, bits), folder, "dnl.sp"), bits)
+
+
+# phase: the tuned code, then each bit's branch at the pole pair's frequency
+
+def states(bits):
+    """(name, code) of every state the phase bench measures: code 0, then each bit alone."""
+    return [("code0", 0), *((f"bit{bit}", 1 << bit) for bit in range(bits))]
+
+
+def phase_deck(header, netlist, names, cell, vdd, vcm, table):
+    """The tuning search on the replica, as the filter's ac bench runs it, then the current into x at each state.
+
+    Bit k's branch is the current into x with bit k alone on minus that at code 0, both taken at the ports, so it
+    has passed through every series part between a and x: the plate wiring, the units, the switch and the lead to x.
+    In an R+C extraction t<k> comes apart into t<k> and t<k>__* pieces joined by resistors, and a probe on t<k> sees
+    one piece only. We probe no inner net, so the whole path's resistance counts however the nets are split. What
+    both states share (the fixed units, the other bits' paths) cancels, apart from a second-order term through wiring
+    that the fixed units share with the bit.
+
+    Note that the capacitance from t<k> to AC ground (the switch's channel and junctions) takes current past the
+    switch, so the figure is w R (C + Ct), not w R C. The kit's transistors split their channel charge 40/60
+    (xpart = 0), and at Vds = 0 the sign of round-off picks which end takes 60 %, so Ct can differ by a third between
+    two switches of one design.
+    """
+    bits = table.bank["bits"]
+    hertz = table.response["wp2_rad_s"] / (2 * math.pi)
+    lines = circuit(f"* {cell} phase bench: the tuning search on the replica, then each bit's branch at {hertz:.6g} Hz",
+                    header, netlist, names, cell, vdd, vcm, bits)
+    # the search closes its control block last
+    search = tune.search(table)
+    lines += ["", *tune.replica(table), "", *search[:-1], "", "set numdgt=12"]
+    for name, code in states(bits):
+        lines += [f"* {name}", *alters(vdd, code, bits),
+                  f"ac lin 1 {hertz:.9g} {hertz:.9g}",
+                  f"let y_{name}_re = real(i(vsense))",
+                  f"let y_{name}_im = imag(i(vsense))",
+                  f"print y_{name}_re y_{name}_im"]
+    lines += [".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_code(output, bits):
+    found = CODE.findall(output)
+    if len(found) != 1:
+        raise BenchError(f"ngspice printed {len(found)} code lines, not one")
+    if not re.fullmatch(r"\d+", found[0].strip()):
+        raise BenchError(f"ngspice printed a garbled code: {found[0].strip()!r}")
+    code = int(found[0])
+    if code >= 2 ** bits:
+        raise BenchError(f"code {code} is beyond the {bits}-bit bank")
+    return code
+
+
+def admittance(output, name):
+    return complex(value(output, f"y_{name}_re"), value(output, f"y_{name}_im"))
+
+
+def phase_error(branch, bit):
+    """w R C of a branch R + 1/(j w C), as Re(Z) / -Im(Z) with Z = 1/Y (not its atan, which is within 1e-5 relative
+    below 5 mrad)."""
+    if branch == 0:
+        raise BenchError(f"bit {bit} adds no current at x")
+    impedance = 1 / branch
+    if not -impedance.imag > 0:
+        raise BenchError(f"bit {bit}'s branch is not capacitive: Y = {branch.real:.4g} + j {branch.imag:.4g} S")
+    return impedance.real / -impedance.imag
+
+
+def bank_phase(errors, code):
+    """The sum of {bit: w R C} over the bits that are on at code."""
+    return sum(error for bit, error in errors.items() if code >> bit & 1)
+
+
+def bank_angle(base, branches, code):
+    """The whole bank's phase lag at code, Re(Y) / Im(Y), with Y built from code 0 and the branches of the bits that
+    are on; the off bits' own currents are in code 0's admittance, so a lead from them shows as a negative figure."""
+    total = base + sum(branch for bit, branch in branches.items() if code >> bit & 1)
+    if not total.imag > 0:
+        raise BenchError(f"the bank at code {code} is not capacitive: Y = {total.real:.4g} + j {total.imag:.4g} S")
+    return total.real / total.imag
+
+
+def phase_figures(output, bits):
+    code = read_code(output, bits)
+    base = admittance(output, "code0")
+    branches = {bit: admittance(output, f"bit{bit}") - base for bit in range(bits)}
+    errors = {bit: phase_error(branch, bit) for bit, branch in branches.items()}
+    figures = {"code": float(code)}
+    figures.update({f"bit{bit}_phase_mrad": error * 1e3 for bit, error in errors.items()})
+    figures["bank_phase_mrad"] = bank_phase(errors, code) * 1e3
+    figures["bank_angle_mrad"] = bank_angle(base, branches, code) * 1e3
+    return figures
+
+
+def phase(folder, header, netlist, vdd, vcm, cell):
+    table = design.load()
+    bits = table.bank["bits"]
+    names = checked(ports(netlist.read_text(), cell), bits)
+    return phase_figures(batch(phase_deck(header, netlist, names, cell, vdd, vcm, table), folder, "phase.sp"), bits)

@@ -36,7 +36,7 @@ A test runs every line of this list as written: the drawing lines and the audit 
 | `ustena dev` | one device, with the generator's own tap ring | d, g, s, b |
 | `ustena pair` | units A and B in the pattern ABBA, ABAB (any even count, AB for two units) or ABBA/BAAB (two rows), dummies at each row end on the ring's net, one psub or nwell ring | da, db, ga, gb, s, and vss (psub) or vdd (nwell) |
 | `ustena mirror` | a diode-connected reference R and up to eight outputs B, C, E, F, G, H, I and J of whole units in one row, grouped or (with `--centroid`) point-symmetric about the row's centre (from Python, `Mirror(..., rows=2)` splits a grouped row in two), dummies at each row end, one ring | ref (common gate and reference drain), db, dc, ..., s, and vss or vdd |
-| `ustena caparray` | a binary-weighted bank of equal cap_mim_m3_1 units: bit k of 2^k units, a fixed part, bit 0 on the core's centre and every other unit paired with its point reflection, a ring of dummy units round the core | com (every unit's bottom plate), fix, b0, b1, ..., vss (the dummies) |
+| `ustena caparray` | a binary-weighted bank of equal cap_mim_m3_1 units: bit k of 2^k units, a fixed part, bit 0 on the core's centre and every other unit paired with its point reflection, a ring of dummy units round the core, and dummy units in any core slots the bits and the fixed part leave spare | com (every unit's bottom plate), fix, b0, b1, ..., vss (the dummies) |
 | `ustena resarray` | equal res_xhigh_po or res_high_po segments (0.35 µm wide) side by side in one row, joined end to end on met1 as a serpentine from a to b, or with `--parallel` each from a to b, dummies at each end with both ends on vss, one psub ring | a, b, t1 to t(N−1) with `--taps` (every joint of a series string), vss |
 | `ustena switch` | one NMOS (nfet_01v8 or nfet_01v8_lvt, L ≥ 0.35 µm) in an isolated p-well, that is a pwell_iso ring, with d, g and s led out past the ring on met2 (s to the left, d to the right, g upwards) | d, g, s, vcm (the p-well, `--body`), vdd (the n-well ring, `--well`) |
 | `ustena ring` | a guard ring alone around a box, of kind psub, nwell or pwell_iso | its net, or for pwell_iso the body and well nets |
@@ -53,7 +53,7 @@ The options of `dev`, `pair` and `mirror` have defaults that suit a matched unit
 | `--ring` | the device's own well: psub for NMOS, nwell for PMOS |
 | `--w`, `--l`, `--nf` (switch) | 2, 0.35, 2 |
 | `--body`, `--well` (switch) | vcm, vdd |
-| `--bits`, `--fixed` (caparray) | 5, and the fixed units that fill the smallest core of odd rows and columns |
+| `--bits`, `--fixed` (caparray) | 5, and the fixed units that fill the smallest core of odd rows and columns; fewer leave spare slots to dummy units, in point-symmetric pairs from the core's corners inwards |
 | `--segments`, `--l` of `resarray` | 4, 2 µm of body; `--parallel` and `--taps` are off |
 
 Every ring is a closed loop of tap 0.41 µm wide, with licon, li, mcon and met1 along its centre line, labelled with its net on the bottom side's met1. The kind sets what lies around it:
@@ -98,7 +98,7 @@ LVS cannot see a pair drawn AABB when ABBA was asked for, because both connect t
 | pattern | the units read from the GDS, row by row from the bottom, equal the record's pattern slot for slot (a pair's units told apart by gate net, a mirror's by drain net), every unit has the record's device, finger count, W and L, and where a common centroid is asked for (ABBA, ABBA/BAAB, or a mirror with `--centroid`) the centroids of the branches' gates lie within 5 nm of each other |
 | pattern of a string | the segments read left to right, told apart by the nets at their two ends, equal the record's slots (DRRRRD for four with one dummy), every segment is a 0.35 µm res_xhigh_po of the record's L, and each goes on from where the one before it ends, a to t1 and so on to b (inner joints unlabelled without `--taps`), or in parallel runs from a to b |
 
-A capacitor bank has no tap ring. Its units are told apart by the net of their top plate, and a dummy is a unit with both plates on vss. Its dummy audit needs such a dummy in every slot of the ring round the core, corners included. Its pattern audit compares the grid read from the GDS with the record's string, which names every slot (D a dummy, F the fixed part, a digit a bit's unit), and holds that string to the bank's own rules: bit k has 2^k units, the core has odd rows and columns with bit 0 on its centre slot, and every other slot matches its point reflection. The capm centroid of each bit and of the fixed part must then lie within 5 nm of the bank's centre.
+A capacitor bank has no tap ring. Its units are told apart by the net of their top plate, and a dummy is a unit with both plates on vss. Its dummy audit needs such a dummy in every slot of the ring round the core, corners included, and in every core slot that the record's string marks D. Its pattern audit compares the grid read from the GDS with the record's string, which names every slot (D a dummy, F the fixed part, a digit a bit's unit), and holds that string to the bank's own rules: bit k has 2^k units, the core has odd rows and columns with bit 0 on its centre slot, and every other slot matches its point reflection. The capm centroid of each bit and of the fixed part must then lie within 5 nm of the bank's centre.
 
 A lone device keeps the generator's own ring, which the audit does not judge, and a ring alone has no units, so those audits print N/A, as does the ring audit of a bank. A switch has no dummies, so its dummy audit prints N/A, and its pattern audit is that of a lone device: one unit with its gate on g, its source and drain on d and s, and the record's device, fingers, W and L. Note that LVS cannot see a missing deep n-well. The p-tap ring then ties the substrate itself to vcm, which a cell alone cannot tell from an isolated p-well, so only the ring audit finds it. `ustena check` prints a line for each audit and `AUDIT PASS` or `AUDIT FAIL`, then runs `signoff run CONFIG --only drc,lvs -v` and prints its output as it comes. It exits with 1 when the audit fails, else with signoff's own exit code, and with 2 when it cannot run (no record, an unreadable GDS, no configuration that lists the cell).
 
@@ -113,14 +113,14 @@ The filter is synthesised before it is drawn. Three generators write committed f
 .venv/bin/python -m ustena.tune --corner ss_cold
 ```
 
-`make design` runs the first three. `ustena.synth` computes H(s) and its figures, builds the cascade of a lossy integrator, a two-integrator loop and a summing stage, scales every amplifier's output to the same peak swing, predistorts ωp2 and Q for a single-pole amplifier, and rounds every resistor to whole res_xhigh_po_0p35 segments of one length (see *Filter synthesis*). The design table holds the topology, each resistor's segment count, the bank (14 fixed units and a 5-bit code of 2 µm cap_mim_m3_1 units, typical code 12), the segment and the time constant that the tuner aims at. The filter's schematic, layout and benches read it through `ustena.design.load`, which refuses a missing or garbled table with a message.
+`make design` runs the first three. `ustena.synth` computes H(s) and its figures, builds the cascade of a lossy integrator, a two-integrator loop and a summing stage, scales every amplifier's output to the same peak swing, predistorts ωp2 and Q for a single-pole amplifier, and rounds every resistor to whole res_xhigh_po_0p35 segments of one length (see *Filter synthesis*). The design table holds the topology, each resistor's segment count, the bank (12 fixed units and a 5-bit code of 2 µm cap_mim_m3_1 units, typical code 14, and the wiring that the extracted bank adds to every unit, read from `blocks/bank_rc.toml`), the segment and the time constant that the tuner aims at. The bank is sized in units with their wiring, C(n) = (12 + n)(Cu at the corner + wiring), and `ustena.design` refuses a bank whose card study needs a code outside 1.5 to 29.5 or whose simulated corners need one outside 3 to 28. The filter's schematic, layout and benches read it through `ustena.design.load`, which refuses a missing or garbled table with a message.
 
-`ustena.tune` stands in for the chip's SAR tuner. At a corner of `signoff/filter.limits.toml` (`--corner`, with `--seed N` for a mismatch sample) or with a model header from elsewhere (`--header`), it simulates a replica of 64 of the filter's segments in series and one bank in one ngspice run, does one comparison per bit from the top, and prints `code = N`. The replica's fixed part is half a unit short, so the search lands on the nearest code and not the floor. `--card-tc` multiplies the simulated resistance by what the card's body temperature coefficient adds at the corner's temperature, because ngspice gives the body none. The table holds the codes that `python -m ustena.tune --corner NAME` prints with and without `--card-tc`, and `tests/test_tune.py` holds the table to fresh runs.
+`ustena.tune` stands in for the chip's SAR tuner. At a corner of `signoff/filter.limits.toml` (`--corner`, with `--seed N` for a mismatch sample) or with a model header from elsewhere (`--header`), it simulates a replica of 64 of the filter's segments in series and one bank, each unit with the wiring capacitance beside it, in one ngspice run, does one comparison per bit from the top, and prints `code = N`. The replica's fixed part is half a unit short, so the search lands on the nearest code and not the floor. `--card-tc` multiplies the simulated resistance by what the card's body temperature coefficient adds at the corner's temperature, because ngspice gives the body none. The table holds the codes that `python -m ustena.tune --corner NAME` prints with and without `--card-tc`, `python -m ustena.tune --readme` rewrites it, and `tests/test_tune.py` holds the table to fresh runs.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_low_rc |
 |---|---|---|---|---|---|---|
-| code | 11 | 4 | 4 | 22 | 23 | 22 |
-| code with `--card-tc` | 11 | 1 | 7 | 18 | 28 | 18 |
+| code | 13 | 6 | 6 | 24 | 24 | 24 |
+| code with `--card-tc` | 13 | 4 | 9 | 19 | 29 | 19 |
 
 ## The OTA
 
@@ -133,7 +133,7 @@ make ota-model       # blocks/ota_model.toml, the single-pole model for synthesi
 make ota-sizing      # doc/ota_sizing.rst, every device's operating point and the headroom at ss, 1.62 V, -40 °C
 ```
 
-The layout is drawn from the primitives: `blocks/ota.py` places each pair, mirror, resistor string and MiM unit with its own ring in two columns about one wiring channel, and writes the block's record, which lists every placed primitive's record and position (see *The OTA*, section Layout). `ustena check build/ota` audits each placed cell where the record puts it and then runs DRC and LVS through signoff. `signoff/ota.toml` holds the layout to the xschem netlist, extracted with C only. Its two benches are commands in `benches/ota.py`: `op` prints the supply current, the output common-mode error, the least saturation margin (a row of the project's own, at least 50 mV) and the input noise, and `loop` probes the differential loop and both CMFB loops in the first-order section's lossy integrator and prints the loaded unity-gain frequency at codes 4, 12 and 23. `ustena.loopgain` turns a Tian probe's two AC runs into loop gain, crossover and phase margin. `python -m ustena.design` predistorts the filter for the model's tt entry, so `make ota-model` is followed by `make design` when the OTA changes.
+The layout is drawn from the primitives: `blocks/ota.py` places each pair, mirror, resistor string and MiM unit with its own ring in two columns about one wiring channel, and writes the block's record, which lists every placed primitive's record and position (see *The OTA*, section Layout). `ustena check build/ota` audits each placed cell where the record puts it and then runs DRC and LVS through signoff. `signoff/ota.toml` holds the layout to the xschem netlist, extracted with C only. Its two benches are commands in `benches/ota.py`: `op` prints the supply current, the output common-mode error, the least saturation margin (a row of the project's own, at least 50 mV) and the input noise, and `loop` probes the differential loop and both CMFB loops in the first-order section's lossy integrator and prints the loaded unity-gain frequency at codes 6, 14 and 24, the lowest, typical and highest codes of the table above. `ustena.loopgain` turns a Tian probe's two AC runs into loop gain, crossover and phase margin. `python -m ustena.design` predistorts the filter for the model's tt entry, so `make ota-model` is followed by `make design` when the OTA changes.
 
 ## The filter
 
@@ -143,9 +143,14 @@ The filter is drawn at transistor level from the OTA's symbol, the design table'
 make filter-schematic   # xschem/filter.sch, bank.sch and their symbols (python -m ustena.filter_schematic)
 make filter             # build/filter/filter.spice by xschem in batch, then held to the design table
 make filter-rc          # blocks/filter_rc.toml, the tuning's design RC from the schematic at tt; then make design
+make bank               # build/bank/bank.spice from xschem/bank.sch, build/bank/bank.gds and its record (blocks/bank.py), and the R+C twin bank_rc
+make bank-rc            # blocks/bank_rc.toml, the wiring per unit of the bank cell's C-only extraction at tt
+make bank-sizing        # after blocks/bank_rc.toml changes: design, schematics, filter-rc, design, the code table, the fault patch
 ```
 
-`make filter` ends with `python -m ustena.filter_netlist`, which compares every resistor's segment count and ends, every bank's unit counts and every amplifier's nets in the netlist with the design table, and fails on any difference. `signoff/filter.toml` judges the schematic until the layout exists. Its two benches are commands in `benches/filter.py`: `op` prints the supply current and the output common-mode error with the inputs at vcm, and `ac` runs the tuning search on the replica, applies the code to b0 to b4 and sweeps from 100 kHz to 100 MHz in the same ngspice session. `ustena.response` turns the sweep into the droop, the attenuation at 27 and 32 MHz, the -3 dB frequency and the largest error against H(s), and the bench prints each bit's phase error. The loop and sndr benches, the layout, the area, the mismatch rows and the model row are not built yet and stand in `signoff/pending`.
+`make filter` ends with `python -m ustena.filter_netlist`, which compares every resistor's segment count and ends, every bank's unit counts and every amplifier's nets in the netlist with the design table, and fails on any difference. `signoff/filter.toml` judges the schematic until the layout exists. Its two benches are commands in `benches/filter.py`: `op` prints the supply current and the output common-mode error with the inputs at vcm, and `ac` runs the tuning search on the replica, applies the code to b0 to b4 and sweeps from 100 kHz to 100 MHz in the same ngspice session. `ustena.response` turns the sweep into the droop, the attenuation at 27 and 32 MHz, the -3 dB frequency and the largest error against H(s), and the bench prints each bit's phase error. The loop and sndr benches, the filter's layout and area and the model row are not built yet and stand in `signoff/pending`.
+
+The bank is a cell of its own, laid out and signed off beside the filter in `signoff/filter.toml` (see *The bank cell*, `doc/bank.rst`). `blocks/bank.py` places the CapArray right of one wiring channel and the ten switches in a column left of it, over one deep n-well. `ustena check build/bank` audits the CapArray and every switch where the record puts them, then runs DRC and LVS. Its benches in `benches/bank.py` read the C-only extraction: `dnl` gives the capacitance from a to x at every code with the switches driven (row bank_dnl, ±0.5 LSB, the locked caparray_dnl limit), and `phase` tunes the replica at the corner and gives each bit's phase error at ωp2 and their sum over the bits that are on, which the row bank_phase (at most 10 mrad) reads from the R+C twin `bank_rc`.
 
 ## Tools
 
