@@ -337,15 +337,20 @@ def test_missing_wiring_file(tmp_path):
         bank_rc.load(tmp_path / "none.toml")
 
 
+# The committed file's wiring line, whatever value make bank-rc last measured.
+WIRING_LINE = next(line for line in bank_rc.PATH.read_text().splitlines()
+                   if line.startswith("wiring_f = "))
+
+
 @pytest.mark.parametrize("old, new, message", [
     ("format = 1", "format = [", "is not TOML"),
     ("format = 1", "format = 2", "format 2 is not 1"),
     ("format = 1", "format = true", "format True is not 1"),
     ("format = 1", "format = 1\nunit_f = 1e-15", "must hold exactly"),
     ("wiring_f = ", "# wiring_f = ", "must hold exactly"),
-    ("wiring_f = 1.035e-15", "wiring_f = nan", "must be a number of farads"),
-    ("wiring_f = 1.035e-15", "wiring_f = 1.035", "must be above 0 and below"),
-    ("wiring_f = 1.035e-15", 'wiring_f = "1.035e-15"', "must be a number of farads"),
+    (WIRING_LINE, "wiring_f = nan", "must be a number of farads"),
+    (WIRING_LINE, "wiring_f = 1.035", "must be above 0 and below"),
+    (WIRING_LINE, 'wiring_f = "1.035e-15"', "must be a number of farads"),
     ('source = "', 'source = "" # ', "source must be one line"),
 ])
 def test_garbled_wiring_file(tmp_path, old, new, message):
