@@ -118,7 +118,7 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - With Cfix = 17 Cu and 29 Cu typical, ss cold (RC 1.661) needs 29/1.661 = 17.5 Cu, which is code 0, and ff hot (RC 0.605) needs 29/0.605 = 47.9 Cu, which is code 31. Codes 1 to 30 span only 47/18 = 2.61:1 against the card's 2.75:1. The simulated corners (0.691 to 1.398) stay inside the range because ngspice gives res_xhigh_po no temperature coefficient, so no row shows the fault.
      - serious
      - Codes 1 to 30 must cover the card's spread with half a step to spare at each end. That needs 1.661 (Cfix + 0.5) ≤ 0.605 (Cfix + 30.5), so Cfix can be at most 16.7 Cu. The bank uses Cfix = 14 Cu with its parasitics counted and 26 Cu typical (code 12). The card then asks for codes 1.7 to 29.0 and the simulated corners for codes 4.6 to 23.6. The temperature study fails when any of its cases needs a code outside 1 to 30.
-     - ``python -m ustena.design`` refuses a bank for which any locked corner, with the card's body coefficient, needs a code outside 0.5 to 30.5. With the card's own terms and the design RC from the card's formulas the corners needed codes 1.84 (ss_cold) to 28.71 (ff_hot), and ``tests/test_design.py::test_fixed_part_bound`` and ``test_typical_code_bounds`` pass 16 fixed units and typical codes 10 and 12, and refuse 17 fixed units and typical codes 9 and 13. With the design RC fixed from the filter's schematic at tt (*The filter*, section Design RC) the corners need codes 1.38 (ss_cold) to 27.76 (ff_hot) with the card's terms, and the temperature study (finding 6) lands on codes 1 to 28. The tuning_code row is met on the schematic at every corner (codes 4 to 23).
+     - ``python -m ustena.design`` refuses a bank for which any locked corner, with the card's body coefficient, needs a code outside 0.5 to 30.5. With the card's own terms and the design RC from the card's formulas the corners needed codes 1.84 (ss_cold) to 28.71 (ff_hot), and ``tests/test_design.py::test_fixed_part_bound`` and ``test_typical_code_bounds`` pass 16 fixed units and typical codes 10 and 12, and refuse 17 fixed units and typical codes 9 and 13. With the design RC fixed from the filter's schematic at tt (*The filter*, section Design RC) the corners need codes 1.38 (ss_cold) to 27.76 (ff_hot) with the card's terms, and the temperature study (finding 6) lands on codes 1 to 28. The tuning_code row is met on the schematic at every corner (codes 4 to 23). Since finding 27 the bank is sized with its extracted wiring, and ``python -m ustena.design`` refuses a card case outside codes 1.5 to 29.5 and a simulated corner outside 3 to 28 (*Filter synthesis*, section Bank range): 12 fixed units, typical code 14, card cases 3.65 to 28.84, and the tuning_code row met on the schematic at codes 6 to 24.
    * - 16
      - The summing output stage can ring near 200 MHz while every row passes.
      - The stage has resistive feedback only. About 17 kΩ at its virtual ground against 100 fF of OTA input and wiring capacitance is a pole near 1/(2π × 17 kΩ × 100 fF) = 94 MHz inside the loop, and a 1 GHz OTA then crosses unity loop gain near 200 MHz with about 25° of phase margin. The loop bench probes only the first-order section, the ac bench stops at 100 MHz and SNDR counts only 0.5 to 50 MHz, so no bench would see the ringing.
@@ -388,3 +388,37 @@ The plan it read asked for MiM leads on met3 and said nothing of where the leads
      - minor
      - Resistor strings draw the kit's 0.35 µm bodies only, for both res_high_po and res_xhigh_po.
      - ``kit.RESISTORS``. LVS at commit 343c1c1.
+
+Fourth review
+-------------
+
+Before the filter's layout, one fresh reader worked the layout step of the plan through its parts: the extracted bank against the tuning replica, the summing stage's loop with the design table's resistors, and CI's time with extraction (*Design review*, section Fourth review).
+
+.. list-table:: Table 7. Fourth review
+   :header-rows: 1
+   :widths: 3 14 26 6 25 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The tuning replica does not see the bank's wiring, and 14 fixed units leave the card's spread without a code.
+     - The extracted bank reads about 1 fF a unit over the model, and the replica is built from model units. Trimmed at tt, the card's slow cold case needs code -0.2.
+     - serious
+     - The replica's units carry the bank cell's extracted wiring, and the bank is sized in extracted units with about 12 fixed units and inner dummies in the spare core slots.
+     - The bank cell's change. ``make bank-rc`` measured 0.99 fF a unit (10.235 fF extracted against 9.245 fF on the schematic at tt) into ``blocks/bank_rc.toml``, the design table holds 12 fixed units and typical code 14, the card cases need codes 3.65 to 28.84 and the simulated corners 6.38 to 23.75, and CapArray draws the two spare core slots as inner dummies, which the audit checks (*The bank cell*).
+   * - 28
+     - The summing stage misses stage_margin by the plan's own model.
+     - x4 sees 22.9 kΩ with β = 0.403, and with 100 fF there a single-pole 909 MHz amplifier crosses at 152 MHz with 24.5° of margin, below the locked 30°.
+     - serious
+     - One MiM unit across each rf, OTA4 placed where its strings meet, and a budget for the wiring on x4.
+     - Not built yet: the loop bench and the lead capacitor, pending row ``filter:spec:stage_margin``.
+   * - 29
+     - The R+C twin and the fault's re-extraction do not fit CI's time as planned.
+     - The drawn filter has 462 MiM units, the faulted copy 616, and a whole R+C twin would run every bench at every corner.
+     - serious
+     - The filter's twin runs the op bench only, the bit phase errors with path resistance come from the bank cell's own twin, and a hand figure covers the x wire.
+     - In part: the bank cell has its R+C twin ``bank_rc`` with the bank_phase bench alone (*The bank cell*). The filter's twin, the x wire's hand figure and the stage times' budget wait for the filter's layout.

@@ -244,7 +244,9 @@ These moved from the samples before the bank's dummy units were drawn in, althou
 At ss_cold_low_rc (finding 7) the search lands on code 24, bits 3 and 4.
 Each bit's phase error at ωp2 is 1.95 mrad (bit 3) and 1.95 mrad (bit 4), 3.90 mrad for the bank against the budget of 10 mrad, the droop is -2.023 dB and f3db 17.638 MHz (+1.39 %).
 The largest bank phase error is at ss_hot, 6.03 mrad for bits 1 and 2 (3.02 and 3.01 mrad), where the high MiM corner puts more capacitance behind the same switches.
-These figures leave out the wiring's resistance, which the filter's R+C twin adds once the layout exists (finding 22).
+These figures come from the schematic, which has no wiring.
+The drawn bank cell reads far more at the slow corners (-45.08 mrad at ss_cold and 16.49 mrad at ss_cold_low_rc on its R+C twin), because its off bits' plates, held only by their ties, couple to ``x`` and to each other (*The bank cell*, section Phase error).
+Note that the probe here divides two node voltages, so it reads ω Ron C of the switch and misses the current that the switch's own capacitance carries past it, which the bank cell's bench includes.
 
 Fault
 -----

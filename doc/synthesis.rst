@@ -99,7 +99,7 @@ Node scaling leaves the summing stage's level free.
 We set its feedback resistor to 0.6 of the first-order resistor, close to the reference's 54 kΩ against 92 kΩ.
 A lower level would load the three stages before it harder, and a higher one would lower the pole that its virtual ground forms with the amplifier's input capacitance (review finding 16).
 
-All three banks are 14 fixed units plus the 5-bit code, of 2 µm × 2 µm cap_mim_m3_1 units of 9.245 fF at tt, so the typical code 12 gives 240.4 fF.
+All three banks are 12 fixed units plus the 5-bit code, of 2 µm × 2 µm cap_mim_m3_1 units of 9.245 fF at tt, so the typical code 14 gives 240.4 fF of model units, and 266.2 fF with the 0.99 fF of wiring that the drawn bank adds to each unit (*The bank cell*).
 The resistors follow from that capacitance, about two thirds of the reference's values in the loop.
 
 Whole segments
@@ -216,11 +216,12 @@ Bank range
 ----------
 
 The tuner chooses the code at which its replica's resistance times the bank equals the design's time constant.
-Codes 1 to 30 must cover the passives' spread, each end with half a step to spare.
+Codes 1 to 30 must cover the passives' spread, and the bank is sized with a margin: the card's cases must need codes from 1.5 to 29.5 and the simulated corners codes from 3 to 28.
 ``ustena.design`` works out the code that each locked corner of the filter needs with the card's own terms: sheet resistance and head factor by corner, the body's and heads' temperature coefficients, and the MiM unit's dw and area capacitance.
-It fails when any corner needs a code outside 0.5 to 30.5.
+Each unit counts with its wiring, C(n) = (12 + n)(Cu at the corner + wiring), and ``ustena.design`` fails when any case needs a code outside its band.
 The card also widens the resistor by twice sw_polycd, which the transistor corners move by 5.5 nm, but it adds that figure in metres to a width in microns, so the process moves no resistor in ngspice, and the study follows the card as written.
 The widest cases are then ss_cold and ff_hot themselves.
+The table gives the codes needed with the card's body coefficient, as ``[figures.card_codes]`` of the design table holds them.
 
 .. list-table::
    :header-rows: 1
@@ -228,19 +229,19 @@ The widest cases are then ss_cold and ff_hot themselves.
    * - Corner
      - Code needed
    * - tt
-     - 11.82
+     - 13.33
    * - ss_cold
-     - 1.67
+     - 3.65
    * - ss_hot
-     - 7.51
+     - 9.47
    * - ff_cold
-     - 18.17
+     - 18.87
    * - ff_hot
-     - 28.55
+     - 28.84
    * - ss_cold_low_rc
-     - 18.17
+     - 18.87
 
-With 14 fixed units, the typical code may lie from 10 to 12, and with the typical code at 12 the fixed part may hold up to 16 units, parasitics included.
+With the same 26 units at the typical code, 12 fixed units pass, and 10 and 16 fixed units fail.
 ``tests/test_design.py`` holds each of these bounds and the case just past it.
 
 Tuning stand-in

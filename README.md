@@ -150,7 +150,7 @@ make bank-sizing        # after blocks/bank_rc.toml changes: design, schematics,
 
 `make filter` ends with `python -m ustena.filter_netlist`, which compares every resistor's segment count and ends, every bank's unit counts and every amplifier's nets in the netlist with the design table, and fails on any difference. `signoff/filter.toml` judges the schematic until the layout exists. Its two benches are commands in `benches/filter.py`: `op` prints the supply current and the output common-mode error with the inputs at vcm, and `ac` runs the tuning search on the replica, applies the code to b0 to b4 and sweeps from 100 kHz to 100 MHz in the same ngspice session. `ustena.response` turns the sweep into the droop, the attenuation at 27 and 32 MHz, the -3 dB frequency and the largest error against H(s), and the bench prints each bit's phase error. The loop and sndr benches, the filter's layout and area and the model row are not built yet and stand in `signoff/pending`.
 
-The bank is a cell of its own, laid out and signed off beside the filter in `signoff/filter.toml` (see *The bank cell*, `doc/bank.rst`). `blocks/bank.py` places the CapArray right of one wiring channel and the ten switches in a column left of it, over one deep n-well. `ustena check build/bank` audits the CapArray and every switch where the record puts them, then runs DRC and LVS. Its benches in `benches/bank.py` read the C-only extraction: `dnl` gives the capacitance from a to x at every code with the switches driven (row bank_dnl, ±0.5 LSB, the locked caparray_dnl limit), and `phase` tunes the replica at the corner and gives each bit's phase error at ωp2 and their sum over the bits that are on, which the row bank_phase (at most 10 mrad) reads from the R+C twin `bank_rc`.
+The bank is a cell of its own, laid out and signed off beside the filter in `signoff/filter.toml` (see *The bank cell*, `doc/bank.rst`). `blocks/bank.py` places the CapArray right of one wiring channel and the ten switches in a column left of it, over one deep n-well. `ustena check build/bank` audits the CapArray and every switch where the record puts them, then runs DRC and LVS. Its benches in `benches/bank.py` read the C-only extraction: `dnl` gives the capacitance from a to x at every code with the switches driven (row bank_dnl, ±0.5 LSB, the locked caparray_dnl limit), and `phase` tunes the replica at the corner and gives each bit's phase error at ωp2 and their sum over the bits that are on, which the row bank_phase (within ±10 mrad) reads from the R+C twin `bank_rc`. The row is missed at the slow corners and stands in `signoff/pending` (*The bank cell*, section Phase error).
 
 ## Tools
 
