@@ -164,6 +164,14 @@ def test_bank_error_sums_only_the_bits_that_are_on(errors, code, total):
     assert figures["bank_phase_mrad"] == pytest.approx(total, rel=1e-9)
 
 
+# bits 3 and 4 on (code 24) summing just past and just inside the row's 10 mrad, on either side
+@pytest.mark.parametrize("bit3, bit4", [(4e-3, 6.01e-3), (4e-3, 5.99e-3), (-4e-3, -6.01e-3), (-4e-3, -5.99e-3)])
+def test_bank_error_near_the_limit_reads_as_given(bit3, bit4):
+    errors = {**RISING, 3: bit3, 4: bit4}
+    figures = bank_bench.phase_figures(phase_printout(24, errors), BITS)
+    assert figures["bank_phase_mrad"] == pytest.approx((bit3 + bit4) * 1e3, rel=1e-9)
+
+
 def test_bank_angle_by_hand_at_code_5():
     # code 0 a bare 12-unit capacitor, then bits 0 and 2 on: Y = jwC0 + sum of the bits' R + 1/(jwC)
     base = 1j * OMEGA * 12 * UNIT
