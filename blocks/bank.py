@@ -22,12 +22,11 @@ from ustena.switch import Switch  # noqa: E402
 NAME = "bank"
 BITS = 5
 
-# the channel from left to right: the switches' own nets, then those the switches share with the array,
-# then the array's own; the top plates t0 to t4 lie in the order of the array's buses. vcm runs between x and
-# the top plates because an off bit's plate sits on vcm only through its weak tie switch, and any coupling from
-# it into x then carries a current that leads the bank's own.
-CHANNEL = ["vdd", "bn4", "bn3", "bn2", "bn1", "bn0", "b4", "b3", "b2", "b1", "b0", "x", "vcm", "t4", "t3", "t2",
-           "t1", "t0", "a", "vss"]
+# the channel from left to right: the tie switches' gates, then x, and vcm between x and the top plates. An off
+# bit's plate sits on vcm only through its tie switch, so any coupling from it into x or into another bit's plate
+# becomes a lossy path; each top plate's column therefore stands between two gate columns, which hold still.
+CHANNEL = ["vdd", "bn4", "bn3", "bn2", "bn1", "bn0", "x", "vcm", "t4", "b4", "t3", "b3", "t2", "b2", "t1", "b1", "t0",
+           "b0", "a", "vss"]
 
 
 def tables():
@@ -37,31 +36,34 @@ def tables():
 
 
 def series(devices, bit):
-    """Bit k's series switch: 2^k times the unit width, in fingers of finger_w."""
+    """Bit k's series switch: 2^k times the unit width, in fingers of finger_w. Its drain is on x, so that x, which
+    every bit shares, leaves on the side facing the channel and the plate comes round under the cell."""
     table = devices["switch"]
     fingers = round(table["unit_w"] * 2 ** bit / table["finger_w"])
     return Placed(f"ms{bit}", Switch(table["model"], table["finger_w"], table["l"], fingers),
-                  {"d": f"t{bit}", "g": f"b{bit}", "s": "x", "vcm": "vcm", "vdd": "vdd"})
+                  {"d": "x", "g": f"b{bit}", "s": f"t{bit}", "vcm": "vcm", "vdd": "vdd"})
 
 
 def tie(devices, bit):
+    """Bit k's tie switch, in its own count of fingers of finger_w."""
     table = devices["tie"]
-    return Placed(f"mt{bit}", Switch(table["model"], table["w"] / table["nf"], table["l"], table["nf"]),
+    return Placed(f"mt{bit}", Switch(table["model"], table["finger_w"], table["l"], table["fingers"][bit]),
                   {"d": f"t{bit}", "g": f"bn{bit}", "s": "vcm", "vcm": "vcm", "vdd": "vdd"})
 
 
 def array(bank):
     request = CapArray(bank["device"].removeprefix("sky130_fd_pr__"), BITS, bank["unit_w_um"], bank["unit_l_um"],
                        bank["fixed_units"], 1)
-    nets = {"com": "a", "fix": "x", "vss": "vss", **{f"b{bit}": f"t{bit}" for bit in range(BITS)}}
+    nets = {"com": "a", "fix": "x", "vss": "vss", "sh": "vcm", **{f"b{bit}": f"t{bit}" for bit in range(BITS)}}
     return Placed("array", request, nets)
 
 
 def cells():
-    """The left column from the bottom, the array as the right column's only cell."""
+    """The left column from the bottom, the array as the right column's only cell. The smallest bits' switches
+    stand lowest, beside the array's buses, because a plate's column and lead load a small bit the most."""
     devices, bank = tables()
     switches = []
-    for bit in reversed(range(BITS)):
+    for bit in range(BITS):
         switches += [series(devices, bit), tie(devices, bit)]
     return [(switches[0], array(bank))] + [(switch, None) for switch in switches[1:]]
 
@@ -92,7 +94,7 @@ class Bank(Block):
 
 
 def block():
-    return Bank(NAME, cells(), CHANNEL, stacked=True)
+    return Bank(NAME, cells(), CHANNEL, stacked=True, centred=("a", "x"))
 
 
 def twin(gds, name):

@@ -51,7 +51,8 @@ def cells():
                      {"ref": "a1d", "db": "cmc1", "s": "vss", "vss": "vss"})
     amp1 = placed("amp1", pmos_pair(4, 0.5, 2, 4, "ABBA", "fa", "a1d", "fr", "cmc1", "t4", device="pfet_01v8"))
     followers = placed("followers", nmos_pair(5, 0.5, 1, 4, "o1p", "f1p", "o1m", "f1m", "vdd"))
-    replica = Placed("replica", Device("nfet_01v8_lvt", 5, 0.5, 2), {"d": "vdd", "g": "vcm", "s": "fr", "b": "vss"})
+    replica = Placed("replica", Device("nfet_01v8_lvt", 5, 0.5, 2, ring="psub"),
+                     {"d": "vdd", "g": "vcm", "s": "fr", "b": "vss"})
     average = Placed("average", ResArray("res_high_po", 2, 3.4, "series", True, 1),
                      {"a": "f1p", "t1": "fa", "b": "f1m", "vss": "vss"})
     first = placed("input", nmos_pair(2, 0.3, 2, 4, "inp", "o1m", "inm", "o1p", "t1"))

@@ -139,7 +139,7 @@ The finger width of every unit is the schematic's W/nf, so after signoff merges 
      - Device, nfet_01v8_lvt
      - m7
      - 5 µm, 0.5 µm, 2
-     - lone, with the generator's ring
+     - lone, in its own psub ring
      - d vdd, g vcm, s fr, b vss
    * - ``amp1``
      - Pair, pfet_01v8
@@ -203,6 +203,7 @@ The finger width of every unit is the schematic's W/nf, so after signoff merges 
      - top cmc1, cmc2, c2s, c2s; bottom cz1, cz2, outp, outm
 
 Every pair and mirror has one dummy at each row end.
+The replica ``m7`` stands alone because no primitive holds a third gate group beside a pair, and it is drawn with ``ring="psub"``, a ring of the library's own on vss that the ring audit judges, where the generator's ring would print N/A.
 Two kinds of cell were added to the library for the block: a Mirror may hold up to eight outputs and 48 units, drawn grouped in two rows, and a lone MiM unit (``ustena.mim``) leads both plates out on met2 to one side.
 ABAB now takes any even unit count (AB for two units), and a pair whose two gates share a net, as the load pairs do, is told apart by drain in the audit.
 res_high_po joins res_xhigh_po as a resistor string's device, for the averaging and zero resistors.
@@ -444,4 +445,6 @@ How the figures are checked
 
 The layout's own checks are signoff's DRC, LVS against the xschem netlist and the benches above on the extraction.
 ``tests/test_ota_block.py`` builds the block twice and compares the two GDS files shape by shape and label by label, runs the audit on every placed cell, moves the input pair by one unit pitch in a copy of the record in both directions (which must fail the placement check), and checks the record's renamed nets and the top cell's port labels.
+``tests/test_ota_replica.py`` draws the OTA from a copy of the source, once as it is and once with ``tests/cases/replica_ring_open.patch``, which leaves 1 µm out of the top side of the replica's ring.
+``ustena check --audit-only`` must pass the first, and must fail the second on ``replica.ring`` alone with the message that the ring is open.
 ``tests/test_block_audit.py`` holds the placement check on small layouts (a move of one database unit, a mirrored, rotated, doubled, missing or unlisted instance, each in both orders where it compares) and the block and MiM records' refusals.

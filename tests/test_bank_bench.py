@@ -133,15 +133,32 @@ def test_bank_that_does_not_grow_fails():
 
 # phase readers
 
-def phase_printout(code, errors, base=complex(-1e-10, 1.3e-5)):
-    """The lines that the phase bench prints: the code, then the current at code 0 and with each bit alone, where bit
-    k's branch is R + 1/(j w C) of 2**k units with w R C = errors[k]."""
-    lines = [f"code = {code}", f"y_code0_re = {base.real:.12e}", f"y_code0_im = {base.imag:.12e}"]
-    for bit in range(BITS):
-        farad = 2 ** bit * UNIT
-        branch = 1 / (errors[bit] / (OMEGA * farad) + 1 / (1j * OMEGA * farad))
-        total = base + branch
-        lines += [f"y_bit{bit}_re = {total.real:.12e}", f"y_bit{bit}_im = {total.imag:.12e}"]
+X_LOAD = 60e-15
+PLATE_LOAD = 1e-15
+TOY_X = 30e-15
+
+
+def phase_printout(code, errors, base=complex(-1e-10, 1.3e-5), minus=None):
+    """The lines that the phase bench prints: the code, then for each sign of vcm against x the current at that code,
+    at code 0 and with each bit alone, where bit k's branch is R + 1/(j w C) of 2**k units with w R C = errors[k]
+    (minus[k] at the minus sign, errors[k] if minus is None); and with the plus sign the current out of x with x
+    driven, which adds X_LOAD at code 0 and PLATE_LOAD a unit of every bit that is on."""
+    lines = [f"code = {code}"]
+    for sign, sign_errors in (("plus", errors), ("minus", minus or errors)):
+        branches = {}
+        for bit in range(BITS):
+            farad = 2 ** bit * UNIT
+            branches[bit] = 1 / (sign_errors[bit] / (OMEGA * farad) + 1 / (1j * OMEGA * farad))
+        tuned = base + sum(branch for bit, branch in branches.items() if code >> bit & 1)
+        lines += [f"y_tuned_{sign}_re = {tuned.real:.12e}", f"y_tuned_{sign}_im = {tuned.imag:.12e}",
+                  f"y_code0_{sign}_re = {base.real:.12e}", f"y_code0_{sign}_im = {base.imag:.12e}"]
+        if sign == "plus":
+            plates = sum(2 ** bit * PLATE_LOAD for bit in range(BITS) if code >> bit & 1)
+            lines += [f"yx_tuned_plus_im = {tuned.imag + OMEGA * (X_LOAD + plates):.12e}",
+                      f"yx_code0_plus_im = {base.imag + OMEGA * X_LOAD:.12e}"]
+        for bit in range(BITS):
+            total = base + branches[bit]
+            lines += [f"y_bit{bit}_{sign}_re = {total.real:.12e}", f"y_bit{bit}_{sign}_im = {total.imag:.12e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -150,16 +167,18 @@ FALLING = {bit: RISING[BITS - 1 - bit] for bit in range(BITS)}
 
 
 def test_each_bits_error_is_its_own_w_r_c():
-    figures = bank_bench.phase_figures(phase_printout(22, RISING), BITS)
+    figures = bank_bench.phase_figures(phase_printout(22, RISING), BITS, OMEGA)
     for bit, error in RISING.items():
         assert figures[f"bit{bit}_phase_mrad"] == pytest.approx(error * 1e3, rel=1e-9)
-    assert set(figures) == {"code", "bank_phase_mrad", "bank_angle_mrad", *(f"bit{bit}_phase_mrad" for bit in range(BITS))}
+    assert set(figures) == {"code", "bank_phase_mrad", "bank_angle_mrad", "cbank_ff", "cx_ff", "cplates_ff",
+                            "bank_phase_plus_mrad", "bank_phase_minus_mrad", "bank_angle_plus_mrad",
+                            "bank_angle_minus_mrad", *(f"bit{bit}_phase_mrad" for bit in range(BITS))}
 
 
 @pytest.mark.parametrize("errors, code, total", [(RISING, 5, 5.0), (RISING, 10, 10.0),
                                                  (FALLING, 5, 20.0), (FALLING, 10, 10.0)])
 def test_bank_error_sums_only_the_bits_that_are_on(errors, code, total):
-    figures = bank_bench.phase_figures(phase_printout(code, errors), BITS)
+    figures = bank_bench.phase_figures(phase_printout(code, errors), BITS, OMEGA)
     assert figures["code"] == code
     assert figures["bank_phase_mrad"] == pytest.approx(total, rel=1e-9)
 
@@ -168,14 +187,14 @@ def test_bank_error_sums_only_the_bits_that_are_on(errors, code, total):
 @pytest.mark.parametrize("bit3, bit4", [(4e-3, 6.01e-3), (4e-3, 5.99e-3), (-4e-3, -6.01e-3), (-4e-3, -5.99e-3)])
 def test_bank_error_near_the_limit_reads_as_given(bit3, bit4):
     errors = {**RISING, 3: bit3, 4: bit4}
-    figures = bank_bench.phase_figures(phase_printout(24, errors), BITS)
+    figures = bank_bench.phase_figures(phase_printout(24, errors), BITS, OMEGA)
     assert figures["bank_phase_mrad"] == pytest.approx((bit3 + bit4) * 1e3, rel=1e-9)
 
 
 def test_bank_angle_by_hand_at_code_5():
     # code 0 a bare 12-unit capacitor, then bits 0 and 2 on: Y = jwC0 + sum of the bits' R + 1/(jwC)
     base = 1j * OMEGA * 12 * UNIT
-    figures = bank_bench.phase_figures(phase_printout(5, RISING, base), BITS)
+    figures = bank_bench.phase_figures(phase_printout(5, RISING, base), BITS, OMEGA)
     branches = [1 / (RISING[bit] / (OMEGA * 2 ** bit * UNIT) + 1 / (1j * OMEGA * 2 ** bit * UNIT)) for bit in (0, 2)]
     total = base + sum(branches)
     assert figures["bank_angle_mrad"] == pytest.approx(total.real / total.imag * 1e3, rel=1e-9)
@@ -185,14 +204,14 @@ def test_bank_angle_by_hand_at_code_5():
 
 def test_bank_angle_reads_a_lead_at_code_0_as_negative():
     base = complex(-2e-7, 1.5e-5)
-    figures = bank_bench.phase_figures(phase_printout(0, RISING, base), BITS)
+    figures = bank_bench.phase_figures(phase_printout(0, RISING, base), BITS, OMEGA)
     assert figures["bank_angle_mrad"] == pytest.approx(-2e-7 / 1.5e-5 * 1e3, rel=1e-9)
 
 
 # the larger error on the heavier bit weighs more: bits 0 and 2 (1 and 4 units), bits 1 and 3 (2 and 8 units)
 @pytest.mark.parametrize("code, larger", [(5, "falling"), (10, "rising")])
 def test_bank_angle_of_unequal_bits_in_both_orders(code, larger):
-    angles = {name: bank_bench.phase_figures(phase_printout(code, errors), BITS)["bank_angle_mrad"]
+    angles = {name: bank_bench.phase_figures(phase_printout(code, errors), BITS, OMEGA)["bank_angle_mrad"]
               for name, errors in (("rising", RISING), ("falling", FALLING))}
     smaller = "rising" if larger == "falling" else "falling"
     assert angles[larger] > angles[smaller] > 0
@@ -204,18 +223,19 @@ def test_bank_phase_of_two_codes_of_unequal_bits(errors, code, total):
     assert bank_bench.bank_phase(errors, code) == pytest.approx(total, rel=1e-12)
 
 
-@pytest.mark.parametrize("name", ["y_code0_re", "y_code0_im", "y_bit3_re", "y_bit0_im"])
+@pytest.mark.parametrize("name", ["y_code0_plus_re", "y_code0_minus_im", "y_bit3_plus_re", "y_bit0_minus_im",
+                                  "y_tuned_plus_re", "y_tuned_minus_im", "yx_tuned_plus_im", "yx_code0_plus_im"])
 def test_phase_printout_missing_a_value_fails(name):
     output = phase_printout(22, RISING).replace(f"{name} = ", f"{name}_lost = ")
     with pytest.raises(BenchError, match=f"printed no {name}"):
-        bank_bench.phase_figures(output, BITS)
+        bank_bench.phase_figures(output, BITS, OMEGA)
 
 
 @pytest.mark.parametrize("garbled, message", [("1.3e-05x", "not a number"), ("inf", "not finite")])
 def test_phase_printout_with_a_garbled_value_fails(garbled, message):
-    output = re.sub(r"(?m)^y_bit2_im = \S+$", f"y_bit2_im = {garbled}", phase_printout(22, RISING))
+    output = re.sub(r"(?m)^y_bit2_plus_im = \S+$", f"y_bit2_plus_im = {garbled}", phase_printout(22, RISING))
     with pytest.raises(BenchError, match=message):
-        bank_bench.phase_figures(output, BITS)
+        bank_bench.phase_figures(output, BITS, OMEGA)
 
 
 @pytest.mark.parametrize("change", [
@@ -227,22 +247,61 @@ def test_phase_printout_with_a_garbled_value_fails(garbled, message):
 ])
 def test_other_than_one_code_in_the_bank_fails(change):
     with pytest.raises(BenchError, match="code"):
-        bank_bench.phase_figures(change(phase_printout(22, RISING)), BITS)
+        bank_bench.phase_figures(change(phase_printout(22, RISING)), BITS, OMEGA)
 
 
 def test_a_bit_that_adds_no_current_fails():
     output = phase_printout(22, RISING)
-    base = {name: value(output, f"y_code0_{name}") for name in ("re", "im")}
+    base = {name: value(output, f"y_code0_minus_{name}") for name in ("re", "im")}
     for name, number in base.items():
-        output = re.sub(rf"(?m)^y_bit1_{name} = \S+$", f"y_bit1_{name} = {number:.12e}", output)
+        output = re.sub(rf"(?m)^y_bit1_minus_{name} = \S+$", f"y_bit1_minus_{name} = {number:.12e}", output)
     with pytest.raises(BenchError, match="bit 1 adds no current"):
-        bank_bench.phase_figures(output, BITS)
+        bank_bench.phase_figures(output, BITS, OMEGA)
+
+
+@pytest.mark.parametrize("code", [5, 24])
+def test_x_and_the_plates_on_read_as_given(code):
+    figures = bank_bench.phase_figures(phase_printout(code, RISING), BITS, OMEGA)
+    on_units = sum(2 ** bit for bit in range(BITS) if code >> bit & 1)
+    assert figures["cx_ff"] == pytest.approx(X_LOAD * 1e15, rel=1e-9)
+    assert figures["cplates_ff"] == pytest.approx(on_units * PLATE_LOAD * 1e15, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["code0_plus", "tuned_plus"])
+def test_x_with_nothing_beside_the_bank_fails(name):
+    output = phase_printout(24, RISING)
+    bank = value(output, f"y_{name}_im")
+    output = re.sub(rf"(?m)^yx_{name}_im = \S+$", f"yx_{name}_im = {bank:.12e}", output)
+    with pytest.raises(BenchError, match=f"x holds no capacitance beside the bank's at {name}"):
+        bank_bench.phase_figures(output, BITS, OMEGA)
+
+
+# the worse of the two signs of vcm against x, given in both orders
+
+HALVED = {bit: error / 2 for bit, error in RISING.items()}
+NEGATED = {bit: -error for bit, error in RISING.items()}
+
+
+@pytest.mark.parametrize("plus, minus", [(RISING, HALVED), (HALVED, RISING)])
+def test_the_worse_sign_is_judged_in_either_order(plus, minus):
+    figures = bank_bench.phase_figures(phase_printout(24, plus, minus=minus), BITS, OMEGA)
+    assert figures["bank_phase_mrad"] == pytest.approx(24.0, rel=1e-9)
+    assert figures["bank_phase_plus_mrad"] == pytest.approx(sum(plus[bit] for bit in (3, 4)) * 1e3, rel=1e-9)
+    assert figures["bank_phase_minus_mrad"] == pytest.approx(sum(minus[bit] for bit in (3, 4)) * 1e3, rel=1e-9)
+    assert figures["bit4_phase_mrad"] == pytest.approx(16.0, rel=1e-9)
+    assert figures["bank_angle_mrad"] == max(figures["bank_angle_plus_mrad"], figures["bank_angle_minus_mrad"])
+
+
+def test_the_worse_sign_is_the_one_farther_from_zero_when_negative():
+    figures = bank_bench.phase_figures(phase_printout(24, HALVED, minus=NEGATED), BITS, OMEGA)
+    assert figures["bank_phase_mrad"] == pytest.approx(-24.0, rel=1e-9)
+    assert figures["bank_angle_mrad"] == figures["bank_angle_minus_mrad"] < 0
 
 
 def test_a_branch_that_is_not_capacitive_fails():
-    output = re.sub(r"(?m)^y_bit4_im = \S+$", "y_bit4_im = 1.0e-06", phase_printout(22, RISING))
+    output = re.sub(r"(?m)^y_bit4_plus_im = \S+$", "y_bit4_plus_im = 1.0e-06", phase_printout(22, RISING))
     with pytest.raises(BenchError, match="bit 4's branch is not capacitive"):
-        bank_bench.phase_figures(output, BITS)
+        bank_bench.phase_figures(output, BITS, OMEGA)
 
 
 # benches/bank.py
@@ -288,20 +347,27 @@ def test_bench_without_the_netlist_fails(monkeypatch, signoff):
 
 # toy banks of ideal parts, in the R+C extraction's form
 
-def toy(cell="bank_rc", ron=800.0, wiring=(50.0, 20.0), large_bit=None):
-    """A bank of 10 fF units whose switches are ideal (1 ohm or 1 Tohm) behind a resistor, ron / 2**k in all.
+def toy(cell="bank_rc", ron=800.0, wiring=(50.0, 20.0), large_bit=None, parallel=None, plate=0.0):
+    """A bank of 10 fF units whose switches are ideal (1 ohm or 1 Tohm) behind a resistor, ron / 2**k in all, with
+    TOY_X on x to vss.
 
     With wiring (top, lead) ohms, each bit's top plate and its lead to x are split into pieces t<k>__1 and x__<k>
-    joined by resistors, as in an R+C extraction. large_bit makes one unit of that bit 10 % larger.
+    joined by resistors, as in an R+C extraction. large_bit makes one unit of that bit 10 % larger, parallel puts a
+    resistor of that many ohms (either sign) from a to x, and plate farads a unit hang from each switch's plate side.
     """
     lines = [f".subckt {cell} {PORTS}",
-             *(f"CF{number} x a {UNIT:g}" for number in range(14))]
+             *(f"CF{number} x a {UNIT:g}" for number in range(14)),
+             f"Cxload x vss {TOY_X:g}"]
+    if parallel is not None:
+        lines.append(f"Rparallel a x {parallel:g}")
     for bit in range(BITS):
         top, lead = (f"t{bit}__1", f"x__{bit}") if wiring else (f"t{bit}", "x")
         lines += [f"C{bit}_{number} {top} a {UNIT * (1.1 if bit == large_bit and number == 0 else 1):g}"
                   for number in range(2 ** bit)]
         if wiring:
             lines += [f"Rtop{bit} {top} t{bit} {wiring[0] / 2 ** bit:g}", f"Rlead{bit} {lead} x {wiring[1]:g}"]
+        if plate:
+            lines.append(f"Cplate{bit} t{bit} vss {plate * 2 ** bit:g}")
         lines += [f"Rswitch{bit} t{bit} s{bit} {ron / 2 ** bit - 1:g}",
                   f"Bseries{bit} s{bit} {lead} i = v(s{bit}, {lead}) * (v(b{bit}) > 0.5 ? 1 : 1e-12)",
                   f"Btie{bit} t{bit} vcm i = v(t{bit}, vcm) * (v(bn{bit}) > 0.5 ? 1 : 1e-12)"]
@@ -345,6 +411,46 @@ def test_toy_phase_without_the_wiring_is_the_switch_alone(schematic, table, tmp_
     ohms, farads = toy_branch(3, wiring=None)
     assert ohms == 100
     assert figures["bit3_phase_mrad"] == pytest.approx(table.response["wp2_rad_s"] * ohms * farads * 1e3, rel=1e-6)
+
+
+def toy_bank(code, omega, parallel=None):
+    """The toy bank's admittance from a to x at code, by hand: the fixed units, each bit on as R + 1/(j w C), and the
+    parallel resistor."""
+    total = 1j * omega * 14 * UNIT + (1 / parallel if parallel else 0)
+    for bit in range(BITS):
+        if code >> bit & 1:
+            ohms, farads = toy_branch(bit)
+            total += 1 / (ohms + 1 / (1j * omega * farads))
+    return total
+
+
+@pytest.mark.parametrize("parallel", [None, 2e6, -2e6])
+def test_toy_bank_angle_is_its_series_and_parallel_parts(schematic, table, tmp_path, parallel):
+    _, header = schematic
+    netlist = tmp_path / "toy.spice"
+    netlist.write_text(toy(parallel=parallel))
+    figures = bank_bench.phase(tmp_path, header, netlist, 1.8, 0.9, "bank_rc")
+    omega = table.response["wp2_rad_s"]
+    code = int(figures["code"])
+    assert 6 <= code <= 24
+    total = toy_bank(code, omega, parallel)
+    assert figures["bank_angle_mrad"] == pytest.approx(total.real / total.imag * 1e3, rel=1e-6)
+    assert figures["cbank_ff"] == pytest.approx(total.imag / omega * 1e15, rel=1e-6)
+    # 2 Mohm is 1 / (w x 2 Mohm x C) = 19 mrad at this bank, leading when negative
+    if parallel:
+        series = toy_bank(code, omega)
+        assert (figures["bank_angle_mrad"] - series.real / series.imag * 1e3) * parallel > 0
+
+
+def test_toy_x_and_plates_are_their_capacitors(schematic, table, tmp_path):
+    _, header = schematic
+    netlist = tmp_path / "toy.spice"
+    netlist.write_text(toy(plate=2e-15))
+    figures = bank_bench.phase(tmp_path, header, netlist, 1.8, 0.9, "bank_rc")
+    code = int(figures["code"])
+    on_units = sum(2 ** bit for bit in range(BITS) if code >> bit & 1)
+    assert figures["cx_ff"] == pytest.approx(TOY_X * 1e15, rel=1e-3)
+    assert figures["cplates_ff"] == pytest.approx(on_units * 2.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("bit, worst", [(0, 0.9 * 31 / 31.1 - 1), (4, 1.1 * 31 / 31.1 - 1)])

@@ -35,7 +35,7 @@ def test_each_series_switch_is_its_bits_share_of_the_width(bit):
     assert switch.w * switch.nf == pytest.approx(devices["switch"]["unit_w"] * 2 ** bit, abs=0)
     assert switch.w == devices["switch"]["finger_w"]
     tie = bank.tie(devices, bit).request
-    assert tie.w * tie.nf == pytest.approx(devices["tie"]["w"], abs=0)
+    assert (tie.w, tie.nf) == (devices["tie"]["finger_w"], devices["tie"]["fingers"][bit])
 
 
 def test_every_placed_cell_passes_its_audit(built):

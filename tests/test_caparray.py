@@ -120,9 +120,10 @@ def test_largest_sizes_pass():
 def test_record_and_netlist(tmp_path):
     request = CapArray(bits=3)
     record = check(dict(request.record("bank3"), format=1))
-    assert record["nets"] == {"com": "com", "body": "vss", "fix": "fix", "b0": "b0", "b1": "b1", "b2": "b2"}
+    assert record["nets"] == {"com": "com", "body": "vss", "shield": "sh", "fix": "fix", "b0": "b0", "b1": "b1",
+                              "b2": "b2"}
     lines = netlist(record).splitlines()
-    assert lines[1] == ".subckt bank3 com fix b0 b1 b2 vss"
+    assert lines[1] == ".subckt bank3 com fix b0 b1 b2 vss sh"
     devices = [line for line in lines if line.startswith("X")]
     assert len(devices) == 25
     assert sum(line.startswith("XD") for line in devices) == 16
@@ -135,7 +136,7 @@ def test_inner_dummies_are_dummies_in_the_netlist():
     record = check(dict(CapArray(bits=5, fixed=12).record("bank5"), format=1))
     assert record["fixed"] == 12 and "inner" not in record
     lines = netlist(record).splitlines()
-    assert lines[1] == ".subckt bank5 com fix b0 b1 b2 b3 b4 vss"
+    assert lines[1] == ".subckt bank5 com fix b0 b1 b2 b3 b4 vss sh"
     dummies = [line for line in lines if line.startswith("XD")]
     assert len(dummies) == 32 + 2
     assert all(line.split()[1:3] == ["vss", "vss"] for line in dummies)
@@ -144,11 +145,12 @@ def test_inner_dummies_are_dummies_in_the_netlist():
 
 def test_bank_without_fixed_part_has_no_fix_port():
     record = check(dict(CapArray(bits=4).record("bank4"), format=1))
-    assert netlist(record).splitlines()[1] == ".subckt bank4 com b0 b1 b2 b3 vss"
+    assert netlist(record).splitlines()[1] == ".subckt bank4 com b0 b1 b2 b3 vss sh"
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda record: record["nets"].pop("b1"), "lacks the nets b1"),
+    (lambda record: record["nets"].pop("shield"), "lacks the nets shield"),
     (lambda record: record.update(pattern="DDD/D0D/DD"), "rows of one length"),
     (lambda record: record.update(pattern="DDDDD/D1X2D/DF0FD/D212D/DDDDD"), "holding only"),
     (lambda record: record.update(device="nokit"), "unknown device"),
@@ -237,3 +239,95 @@ def test_command_line_help_says_where_spare_slots_go():
                            text=True, timeout=60)
     assert shown.returncode == 0
     assert "core slots left spare hold dummy units" in " ".join(shown.stdout.split())
+
+
+# shields between the plate tracks and buses
+
+def tracks_by_net(gds, cell):
+    """(net, box) of every long met4 track and met3 bus of the bank, nets read through met3, via3 and met4 from the
+    top cell's met3 labels; a via3 on capm joins met4 to the top plate, not to the bottom plate's met3."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_layer(layout.layer(*spec), name)
+              for name, spec in (("met3", kit.MET3), ("via3", kit.VIA3), ("met4", kit.MET4))}
+    labels = l2n.make_text_layer(layout.layer(*kit.LABEL[kit.MET3]), "labels")
+    landed = layers["via3"] - l2n.make_layer(layout.layer(*kit.CAPM), "capm")
+    l2n.register(landed, "landed")
+    for name in layers:
+        l2n.connect(layers[name])
+    l2n.connect(layers["met3"], landed)
+    l2n.connect(landed, layers["met4"])
+    l2n.connect(layers["via3"], layers["met4"])
+    l2n.connect(layers["met3"], labels)
+    l2n.extract_netlist()
+
+    def named(layer, box):
+        net = l2n.probe_net(layers[layer], box.center())
+        return net.name if net is not None and net.name else "(none)"
+
+    tracks, buses = [], []
+    for layer, wanted in (("met4", tracks), ("met3", buses)):
+        for item in top.begin_shapes_rec(layout.layer(*dict(met3=kit.MET3, met4=kit.MET4)[layer])).each():
+            box = item.shape().dbbox().transformed(item.dtrans())
+            # a bus of one track is 1 um long
+            long_side, short_side = (box.width(), box.height()) if layer == "met4" else (box.height(), box.width())
+            if long_side >= (4.0 if layer == "met4" else 0.9) and short_side <= 0.45:
+                wanted.append((named(layer, box), box))
+    return tracks, buses
+
+
+def neighbours(shapes, across, along, gap):
+    """Pairs of shapes whose centres lie within gap of each other across their length and which overlap along it."""
+    pairs = []
+    for index, (net, box) in enumerate(shapes):
+        for other_net, other in shapes[index + 1:]:
+            overlap = min(along(box)[1], along(other)[1]) - max(along(box)[0], along(other)[0])
+            if abs(across(box) - across(other)) <= gap and overlap > 0.5:
+                pairs.append((net, other_net))
+    return pairs
+
+
+def unshielded(pairs):
+    return [pair for pair in pairs if "sh" not in pair and pair[0] != pair[1]]
+
+
+@pytest.fixture(scope="module")
+def bank14(tmp_path_factory):
+    out = tmp_path_factory.mktemp("bank14")
+    return build.cell(CapArray(bits=5, fixed=14), "bank14", out) / "bank14.gds"
+
+
+def test_every_two_neighbouring_plate_tracks_have_a_shield_between(bank14):
+    tracks, _ = tracks_by_net(bank14, "bank14")
+    pairs = neighbours(tracks, lambda box: box.center().y, lambda box: (box.left, box.right), 0.75)
+    # each shield track of a channel lies between two plate tracks
+    channel_shields = [box for net, box in tracks if net == "sh" and box.right > 0]
+    assert len(channel_shields) >= 5
+    assert len(pairs) == 2 * len(channel_shields)
+    assert not unshielded(pairs)
+
+
+def test_every_two_neighbouring_buses_have_a_shield_between(bank14):
+    _, buses = tracks_by_net(bank14, "bank14")
+    # left of the array, where the plates' vertical straps are not
+    buses = [(net, box) for net, box in buses if box.right < 0]
+    pairs = neighbours(buses, lambda box: box.center().x, lambda box: (box.bottom, box.top), 0.85)
+    # com, fix and five bits, and a shield between every two
+    assert len(buses) == 13 and len(pairs) == 12
+    assert not unshielded(pairs)
+
+
+def test_every_shield_track_and_bus_is_the_labelled_shield(bank14):
+    tracks, buses = tracks_by_net(bank14, "bank14")
+    shields = {net for net, _ in tracks + buses} - {"com", "fix", "b0", "b1", "b2", "b3", "b4", "vss"}
+    assert shields == {"sh"}
+
+
+def test_a_shield_track_moved_onto_a_plate_net_is_seen(bank14):
+    """The check itself, on a drawing whose two neighbouring tracks are both plate nets."""
+    tracks = [("b1", db.DBox(0, 10.0, 30, 10.3)), ("b3", db.DBox(0, 10.7, 30, 11.0)),
+              ("sh", db.DBox(0, 11.4, 30, 11.7))]
+    pairs = neighbours(tracks, lambda box: box.center().y, lambda box: (box.left, box.right), 0.75)
+    assert unshielded(pairs) == [("b1", "b3")]

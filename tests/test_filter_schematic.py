@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ustena import filter_schematic, schematic
+from ustena import design, filter_schematic, schematic
 from ustena.filter_schematic import FilterSchematicError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -102,15 +102,27 @@ def test_unit_width_of_three_decimal_fingers_passes(tmp_path):
     ("switch", "unit_w", "-4.0"),
     ("switch", "finger_w", "0"),
     ("switch", "finger_w", "-2.0"),
-    ("tie", "w", "0.0"),
-    ("tie", "w", "-2.0"),
-    ("tie", "nf", "0"),
-    ("tie", "nf", "2.0"),
+    ("tie", "finger_w", "0.0"),
+    ("tie", "finger_w", "-2.0"),
     ("switch", "unit_w", "true"),
     ("switch", "unit_w", '"4.0"'),
 ])
 def test_size_that_is_not_a_positive_number_is_refused(tmp_path, section, key, value):
     assert f"[{section}] {key} must be a positive" in refused(saved(tmp_path, edited(section, key, value)))
+
+
+@pytest.mark.parametrize("value", ["[0, 2, 3, 4, 6]", "[2, 2, 3, 4, -1]", "[2.0, 2, 3, 4, 6]", "[]", "2",
+                                   '["2", 2, 3, 4, 6]', "[true, 2, 3, 4, 6]"])
+def test_tie_fingers_that_are_not_positive_whole_numbers_are_refused(tmp_path, value):
+    message = refused(saved(tmp_path, edited("tie", "fingers", value)))
+    assert "[tie] fingers must be a list of positive whole numbers" in message
+
+
+@pytest.mark.parametrize("value", ["[2, 2, 3, 4]", "[2, 2, 3, 4, 6, 8]"])
+def test_a_tie_for_other_than_every_bit_is_refused_when_drawn(tmp_path, value):
+    loaded = filter_schematic.load(saved(tmp_path, edited("tie", "fingers", value)))
+    with pytest.raises(filter_schematic.FilterSchematicError, match="ties for a bank of 5 bits"):
+        filter_schematic.bank_drawing(loaded, design.load())
 
 
 @pytest.mark.parametrize("section", ["switch", "tie"])
@@ -217,8 +229,9 @@ def test_series_switch_joins_the_plates_to_x_on_its_bit(bank, bit):
 def test_tie_switch_holds_the_plates_at_vcm_on_the_inverted_bit(bank, table, bit):
     attributes, joined = pins_of(bank, f"MT{bit}")
     assert joined == {"d": f"t{bit}", "g": f"bn{bit}", "s": "vcm", "b": "vcm"}
+    fingers = table.tie["fingers"][bit]
     assert (float(attributes["W"]), float(attributes["L"]), int(attributes["nf"])) == (
-        table.tie["w"], table.tie["l"], table.tie["nf"])
+        table.tie["finger_w"] * fingers, table.tie["l"], fingers)
 
 
 @pytest.mark.parametrize("bit", range(5))

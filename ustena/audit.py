@@ -294,6 +294,17 @@ def isolated_ring(extraction, body, well):
     return verdict
 
 
+def device_ring(extraction, record, body):
+    """A lone device drawn in a ring of its own kind is judged like a pair's; one with the generator's is not."""
+    if "ring" not in record:
+        return Verdict("ring", summary="a lone device keeps the generator's own ring, which is not audited",
+                       judged=False)
+    kind = record["ring"]
+    if kind not in ("psub", "nwell"):
+        raise AuditError(f"a lone device's ring is psub or nwell, not {kind!r}")
+    return ring(extraction, body)
+
+
 def ring_verdict(extraction, kind, body, well=None):
     """The ring audit that the record's ring kind asks for."""
     if kind == ISOLATED:
@@ -561,9 +572,9 @@ def audit_record(layout, cell, record):
                 Verdict("dummy", summary="a switch has no dummies", judged=False),
                 pattern(extraction, reading, dict(record, pattern="A", centroid=False))]
     if primitive == "dev":
-        reading = classify(extraction, record, record.get("nets", {}).get("b", "b"))
-        return [Verdict("ring", summary="a lone device keeps the generator's own ring, which is not audited",
-                        judged=False),
+        body = record.get("nets", {}).get("b", "b")
+        reading = classify(extraction, record, body)
+        return [device_ring(extraction, record, body),
                 Verdict("dummy", summary="a lone device has no dummies", judged=False),
                 pattern(extraction, reading, dict(record, pattern="A", centroid=False))]
 

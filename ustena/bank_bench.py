@@ -14,6 +14,11 @@ from .spice import batch, cards
 
 FREQUENCY = 1e6
 CODE = re.compile(r"(?m)^code = (.*)$")
+# The cell's vcm is held this far from x, either way, in the phase bench. An on switch otherwise sits at Vds = 0,
+# where the sign of round-off decides which end takes 60 % of the channel charge (the kit's xpart = 0), and that
+# sign followed the order of the netlist's cards and moved a bit by about 1.3 mrad at ss_cold_low_rc.
+OFFSET = 1e-4
+SIGNS = {"plus": OFFSET, "minus": -OFFSET}
 
 
 # ports
@@ -52,7 +57,8 @@ def alters(vdd, code, bits):
 
 
 def circuit(title, header, netlist, names, cell, vdd, vcm, bits):
-    """The bank at code 0, driven at a with x on the sense source; a, x and vcm sit at vcm in DC."""
+    """The bank at code 0, driven at a with x on the sense source; a, x and the cell's vcm sit at vcm in DC, the
+    last through Vcell, which the phase bench moves a little."""
     return [title,
             f'.include "{header}"',
             f'.include "{netlist}"',
@@ -65,11 +71,12 @@ def circuit(title, header, netlist, names, cell, vdd, vcm, bits):
             "* drive and sense: x stays at AC ground, so i(vsense) is the current through the bank alone",
             "Vdrive a vcm dc 0 ac 1",
             "Vsense x vcm dc 0",
+            "Vcell vcm_cell vcm dc 0",
             "",
             "* gates at code 0",
             *(f"V{gate} {gate} 0 dc {level:g}" for gate, level in gate_levels(vdd, 0, bits).items()),
             "",
-            f"Xdut {' '.join(names)} {cell}"]
+            f"Xdut {' '.join('vcm_cell' if name == 'vcm' else name for name in names)} {cell}"]
 
 
 # dnl: the capacitance at every code
@@ -112,7 +119,8 @@ def states(bits):
 
 
 def phase_deck(header, netlist, names, cell, vdd, vcm, table):
-    """The tuning search on the replica, as the filter's ac bench runs it, then the current into x at each state.
+    """The tuning search on the replica, as the filter's ac bench runs it, which also sets the bank's gates to the code
+    it keeps; then the bank at that code, and the current into x at each state.
 
     Bit k's branch is the current into x with bit k alone on minus that at code 0, both taken at the ports, so it
     has passed through every series part between a and x: the plate wiring, the units, the switch and the lead to x.
@@ -120,6 +128,13 @@ def phase_deck(header, netlist, names, cell, vdd, vcm, table):
     one piece only. We probe no inner net, so the whole path's resistance counts however the nets are split. What
     both states share (the fixed units, the other bits' paths) cancels, apart from a second-order term through wiring
     that the fixed units share with the bit.
+
+    At the tuned code and at code 0, x is also driven with a at AC ground: the current then holds the bank's own
+    capacitance and everything else on x (the switches' x side, the wiring, and at the code the plates of the bits
+    that are on), which lowers the integrator's feedback factor.
+
+    Every state is measured twice, with the cell's vcm OFFSET above and below x (SIGNS), so that each on switch has
+    a Vds of known sign; the figures take the worse of the two.
 
     Note that the capacitance from t<k> to AC ground (the switch's channel and junctions) takes current past the
     switch, so the figure is w R (C + Ct), not w R C. The kit's transistors split their channel charge 40/60
@@ -130,17 +145,38 @@ def phase_deck(header, netlist, names, cell, vdd, vcm, table):
     hertz = table.response["wp2_rad_s"] / (2 * math.pi)
     lines = circuit(f"* {cell} phase bench: the tuning search on the replica, then each bit's branch at {hertz:.6g} Hz",
                     header, netlist, names, cell, vdd, vcm, bits)
-    # the search closes its control block last
-    search = tune.search(table)
+
+    def kept(bit):
+        return [f"alter vb{bit} dc = {vdd:g}", f"alter vbn{bit} dc = 0"]
+
+    # the search closes its control block last, and leaves the gates at the code it keeps
+    search = tune.search(table, accepted=kept)
     lines += ["", *tune.replica(table), "", *search[:-1], "", "set numdgt=12"]
-    for name, code in states(bits):
-        lines += [f"* {name}", *alters(vdd, code, bits),
-                  f"ac lin 1 {hertz:.9g} {hertz:.9g}",
-                  f"let y_{name}_re = real(i(vsense))",
-                  f"let y_{name}_im = imag(i(vsense))",
-                  f"print y_{name}_re y_{name}_im"]
+    for sign, offset in SIGNS.items():
+        lines += [f"* the tuned code, vcm {offset:+g} V from x", f"alter vcell dc = {offset:g}",
+                  *sensed(f"tuned_{sign}", hertz, x_driven=sign == "plus")]
+    for sign, offset in SIGNS.items():
+        lines.append(f"alter vcell dc = {offset:g}")
+        for name, code in states(bits):
+            lines += [f"* {name}, vcm {offset:+g} V from x", *alters(vdd, code, bits),
+                      *sensed(f"{name}_{sign}", hertz, x_driven=sign == "plus" and name == "code0")]
     lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
+
+
+def sensed(name, hertz, x_driven=False):
+    """The current into x with a driven, and with x_driven also the current out of x's source with a at AC ground."""
+    lines = [f"ac lin 1 {hertz:.9g} {hertz:.9g}",
+             f"let y_{name}_re = real(i(vsense))",
+             f"let y_{name}_im = imag(i(vsense))",
+             f"print y_{name}_re y_{name}_im"]
+    if x_driven:
+        lines += ["alter @vdrive[acmag] = 0", "alter @vsense[acmag] = 1",
+                  f"ac lin 1 {hertz:.9g} {hertz:.9g}",
+                  f"let yx_{name}_im = imag(-i(vsense))",
+                  f"print yx_{name}_im",
+                  "alter @vdrive[acmag] = 1", "alter @vsense[acmag] = 0"]
+    return lines
 
 
 def read_code(output, bits):
@@ -175,24 +211,56 @@ def bank_phase(errors, code):
     return sum(error for bit, error in errors.items() if code >> bit & 1)
 
 
-def bank_angle(base, branches, code):
-    """The whole bank's phase lag at code, Re(Y) / Im(Y), with Y built from code 0 and the branches of the bits that
-    are on; the off bits' own currents are in code 0's admittance, so a lead from them shows as a negative figure."""
-    total = base + sum(branch for bit, branch in branches.items() if code >> bit & 1)
+def bank_angle(total, code):
+    """The whole bank's phase lag at code, Re(Y) / Im(Y); a lead shows as a negative figure."""
     if not total.imag > 0:
         raise BenchError(f"the bank at code {code} is not capacitive: Y = {total.real:.4g} + j {total.imag:.4g} S")
     return total.real / total.imag
 
 
-def phase_figures(output, bits):
-    code = read_code(output, bits)
-    base = admittance(output, "code0")
-    branches = {bit: admittance(output, f"bit{bit}") - base for bit in range(bits)}
+def x_loads(output, omega):
+    """(farads on x but the bank's own with every bit off, what the plates of the bits on at the code add to it)."""
+    extra = {}
+    for name in ("code0_plus", "tuned_plus"):
+        total, bank = value(output, f"yx_{name}_im"), admittance(output, name)
+        extra[name] = (total - bank.imag) / omega
+        if not extra[name] > 0:
+            raise BenchError(f"x holds no capacitance beside the bank's at {name}: {extra[name] * 1e15:.4g} fF")
+    return extra["code0_plus"], extra["tuned_plus"] - extra["code0_plus"]
+
+
+def one_sign(output, bits, code, sign):
+    """(each bit's error, their sum over the bits on, the whole bank's angle, the bank's admittance) at one sign."""
+    base = admittance(output, f"code0_{sign}")
+    tuned = admittance(output, f"tuned_{sign}")
+    branches = {bit: admittance(output, f"bit{bit}_{sign}") - base for bit in range(bits)}
     errors = {bit: phase_error(branch, bit) for bit, branch in branches.items()}
+    return errors, bank_phase(errors, code), bank_angle(tuned, code), tuned
+
+
+def worse(first, second):
+    """The one of two figures farther from zero, the first on a tie."""
+    return second if abs(second) > abs(first) else first
+
+
+def phase_figures(output, bits, omega):
+    code = read_code(output, bits)
+    passes = {sign: one_sign(output, bits, code, sign) for sign in SIGNS}
+    sums = {sign: found[1] for sign, found in passes.items()}
+    angles = {sign: found[2] for sign, found in passes.items()}
+    # the bits' figures come from the sign whose sum is worse
+    errors = passes["minus" if abs(sums["minus"]) > abs(sums["plus"]) else "plus"][0]
     figures = {"code": float(code)}
     figures.update({f"bit{bit}_phase_mrad": error * 1e3 for bit, error in errors.items()})
-    figures["bank_phase_mrad"] = bank_phase(errors, code) * 1e3
-    figures["bank_angle_mrad"] = bank_angle(base, branches, code) * 1e3
+    figures["bank_phase_mrad"] = worse(sums["plus"], sums["minus"]) * 1e3
+    figures["bank_angle_mrad"] = worse(angles["plus"], angles["minus"]) * 1e3
+    for sign in SIGNS:
+        figures[f"bank_phase_{sign}_mrad"] = sums[sign] * 1e3
+        figures[f"bank_angle_{sign}_mrad"] = angles[sign] * 1e3
+    x_farads, plates_farads = x_loads(output, omega)
+    figures["cbank_ff"] = passes["plus"][3].imag / omega * 1e15
+    figures["cx_ff"] = x_farads * 1e15
+    figures["cplates_ff"] = plates_farads * 1e15
     return figures
 
 
@@ -200,4 +268,5 @@ def phase(folder, header, netlist, vdd, vcm, cell):
     table = design.load()
     bits = table.bank["bits"]
     names = checked(ports(netlist.read_text(), cell), bits)
-    return phase_figures(batch(phase_deck(header, netlist, names, cell, vdd, vcm, table), folder, "phase.sp"), bits)
+    output = batch(phase_deck(header, netlist, names, cell, vdd, vcm, table), folder, "phase.sp")
+    return phase_figures(output, bits, table.response["wp2_rad_s"])

@@ -15,6 +15,7 @@ MAX_BITS = 6
 COMMON = "com"
 FIXED = "fix"
 DUMMY_NET = "vss"
+SHIELD = "sh"
 
 # Magic's own spacing between MiM units, kept in x; the rows are further apart for their channels
 COLUMN_GAP = 1.2
@@ -22,6 +23,15 @@ TRACK_PITCH = 0.7
 STRAP = 0.4
 BUS_PITCH = 0.8
 BUS_LENGTH = 1.0
+# the shield buses reach past every other bus, and a met4 strap there joins them
+SHIELD_REACH = 1.4
+SHIELD_STRAP = 0.6
+# every unit shares the common plate's and the fixed part's wiring, so their buses and the common track are wide,
+# their vias doubled, and each bus is labelled at SHARED_LEADS heights for as many leads out of the cell
+WIDE = 1.0
+SHARED_LEADS = 3
+LEAD_SPACING = 1.0
+VIA3_PITCH = kit.VIA3_SIZE + 0.2
 # met3 of another net keeps 1.2 um from a bottom plate (capm.2b) and 1.34 um from capm (capm.11)
 PLATE_CLEARANCE = 1.2
 LANDING = kit.VIA3_SIZE + 2 * 0.09
@@ -153,7 +163,7 @@ class CapArray:
         return f"caparray_mim_{size}_b{self.bits}_f{fixed}_d{self.dummies}"
 
     def nets(self, fixed):
-        nets = {"com": COMMON, "body": DUMMY_NET}
+        nets = {"com": COMMON, "body": DUMMY_NET, "shield": SHIELD}
         if fixed:
             nets["fix"] = FIXED
         for bit in range(self.bits):
@@ -227,23 +237,32 @@ class Bank:
         self.ring = rows[0].startswith("D") and set(rows[0]) == {"D"}
         plate = self.unit.plate
 
-        # one channel above every row, tall enough for the busiest row's tracks
-        busiest = max(len(self.row_nets(row)) for row in rows)
+        # one channel above every row, tall enough for the busiest row's tracks and shields
+        busiest = max(len(self.row_tracks(row)) for row in rows)
         channel = FIRST_TRACK_RISE + max(busiest - 1, 0) * TRACK_PITCH + CHANNEL_TOP
         self.pitch_x = plate.width + COLUMN_GAP
         self.pitch_y = plate.height + channel
         self.bottom_channel = 0.0 if self.ring else channel
 
         self.tracks = {}
+        self.shields = []
         for row_index, row in enumerate(rows):
             for column, letter in enumerate(row):
                 self.slot(row_index, column, letter)
+        self.shield_tracks()
         self.join_plates()
         self.common_track()
         self.buses()
 
     def row_nets(self, row):
         return [self.letter_net(letter) for letter in dict.fromkeys(row) if letter != "D"]
+
+    def row_tracks(self, row):
+        """The row's plate nets from the bottom of its channel, a shield between every two of them."""
+        tracks = []
+        for net in self.row_nets(row):
+            tracks += [self.nets["shield"], net] if tracks else [net]
+        return tracks
 
     def letter_net(self, letter):
         return self.nets["fix"] if letter == "F" else self.nets[bit_net(int(letter))]
@@ -277,8 +296,7 @@ class Bank:
 
         # top plate up a met4 stub, over to met3, up to its net's track in the channel above
         net = self.letter_net(letter)
-        nets = self.row_nets(self.rows[row])
-        track = self.track_y(row, nets.index(net))
+        track = self.track_y(row, self.row_tracks(self.rows[row]).index(net))
         stub_x = kit.snap(pad.cx)
         landing = kit.snap(plate.y1 + LANDING_RISE)
         half = kit.MET4_WIDTH / 2 + 0.015
@@ -292,6 +310,15 @@ class Bank:
 
     def via3(self, x, y):
         via3(self.drawing, x, y)
+
+    def shield_tracks(self):
+        """(y, right end) of every shield track, each as long as the longest plate track of its row."""
+        shield = self.nets["shield"]
+        for row_index, row in enumerate(self.rows):
+            ends = [x1 for (track_row, _), (_, x1) in self.tracks.items() if track_row == row_index]
+            for index, net in enumerate(self.row_tracks(row)):
+                if net == shield:
+                    self.shields.append((self.track_y(row_index, index), max(ends)))
 
     def strap_x(self, column):
         strip = self.placed(self.unit.strip, 0, column)
@@ -330,39 +357,98 @@ class Bank:
         return [index for index, row in enumerate(self.rows) if not self.is_ring(index, 1)]
 
     def common_track(self):
-        """The common plate leaves on a met4 track under the lowest core row, reached by a strap a column."""
+        """The common plate leaves on a wide met4 track under the lowest core row, reached by a strap a column."""
         lowest = self.core_rows()[0]
         plate = self.placed(self.unit.plate, lowest, 0)
         y = kit.snap(plate.y0 - CHANNEL_TOP)
         columns = [column for column, letter in enumerate(self.rows[lowest]) if letter != "D"]
         for column in columns:
             x = self.strap_x(column)
-            self.drawing.rect(kit.MET3, Box(x - STRAP / 2, y, x + STRAP / 2, plate.y0 + 0.1))
-            self.via3(x, y)
+            self.drawing.rect(kit.MET3, Box(x - STRAP / 2, y - VIA3_PITCH / 2, x + STRAP / 2, plate.y0 + 0.1))
+            self.vias3(x, y, 1, 2)
         self.common = (y, self.strap_x(columns[0]), self.strap_x(columns[-1]))
 
+    def vias3(self, x, y, across, along):
+        """A block of via3 cuts, across in x and along in y, with its met3 landing and met4 pad."""
+        size = kit.VIA3_SIZE
+        for column in range(across):
+            for row in range(along):
+                cut_x = x + (column - (across - 1) / 2) * VIA3_PITCH
+                cut_y = y + (row - (along - 1) / 2) * VIA3_PITCH
+                self.drawing.rect(kit.VIA3, Box.around(kit.snap(cut_x), kit.snap(cut_y), size, size))
+        width, height = (across - 1) * VIA3_PITCH + size, (along - 1) * VIA3_PITCH + size
+        self.drawing.rect(kit.MET3, Box.around(x, y, width + 2 * 0.09, height + 2 * 0.09))
+        self.drawing.rect(kit.MET4, Box.around(x, y, width + 2 * kit.MET4_OVER_VIA3, height + 2 * kit.MET4_OVER_VIA3))
+
     def buses(self):
-        """A met3 bus a net left of the array, each of its tracks run out to it; labels on the buses."""
+        """A met3 bus a net left of the array, a shield bus between every two, each track run out to its bus;
+        labels on the buses, the shield's on the one nearest the array."""
         drawing = self.drawing
-        left = self.placed(self.unit.plate, 0, 0).x0 - BUS_CLEARANCE
-        order = [self.nets["com"]] + [net for key, net in self.nets.items() if key not in ("com", "body")]
-        runs = {net: [] for net in order}
+        shield = self.nets["shield"]
+        shared = {self.nets["com"], self.nets.get("fix")}
+        nets = [self.nets["com"]] + [net for key, net in self.nets.items() if key not in ("com", "body", "shield")]
+        order = [nets[0]]
+        for net in nets[1:]:
+            order += [shield, net]
+        runs = {net: [] for net in nets}
         for (row, net), (x0, x1) in self.tracks.items():
-            runs[net].append((self.track_y(row, self.row_nets(self.rows[row]).index(net)), x1))
+            runs[net].append((self.track_y(row, self.row_tracks(self.rows[row]).index(net)), x1))
         y, _, x1 = self.common
         runs[self.nets["com"]].append((y, x1))
 
-        half = kit.MET4_WIDTH / 2
-        for index, net in enumerate(order):
-            x = kit.snap(left - index * BUS_PITCH)
+        # bus centres from the array outwards, the shared ones wide
+        widths = [WIDE if net in shared else STRAP for net in order]
+        edge = self.placed(self.unit.plate, 0, 0).x0 - PLATE_CLEARANCE - 0.1
+        xs = []
+        for width in widths:
+            xs.append(kit.snap(edge - width / 2))
+            edge = xs[-1] - width / 2 - (BUS_PITCH - STRAP)
+
+        spans = []
+        for x, net, width in zip(xs, order, widths):
+            if net == shield:
+                continue
             ys = [y for y, _ in runs[net]]
             if not ys:
                 raise RuntimeError(f"net {net} has no unit in the bank")
             for y, x_end in runs[net]:
-                drawing.rect(kit.MET4, Box(x - 0.2, y - half, x_end + 0.2, y + half))
-                self.via3(x, y)
+                half = (WIDE if net == self.nets["com"] else kit.MET4_WIDTH) / 2
+                drawing.rect(kit.MET4, Box(x - width / 2, y - half, x_end + 0.2, y + half))
+                if net in shared:
+                    self.vias3(x, y, 2, 2 if net == self.nets["com"] else 1)
+                else:
+                    self.via3(x, y)
             low, high = min(ys) - 0.2, max(ys) + 0.2
-            if high - low < BUS_LENGTH:
-                low, high = (low + high - BUS_LENGTH) / 2, (low + high + BUS_LENGTH) / 2
+            least = SHARED_LEADS * LEAD_SPACING if net in shared else BUS_LENGTH
+            if high - low < least:
+                low, high = (low + high - least) / 2, (low + high + least) / 2
+            spans.append((low, high))
+            if net in shared:
+                # a pin at each of SHARED_LEADS heights, spread over the bus
+                drawing.rect(kit.MET3, Box(x - width / 2, low, x + width / 2, high))
+                step = (high - low) / SHARED_LEADS
+                for index in range(SHARED_LEADS):
+                    middle = kit.snap(low + (index + 0.5) * step)
+                    drawing.label(kit.MET3, net, Box(x - width / 2, middle - 0.3, x + width / 2, middle + 0.3))
+            else:
+                drawing.label(kit.MET3, net, Box(x - width / 2, low, x + width / 2, high))
+
+        # shield buses past every other bus, joined by a strap at each end and by the shield tracks
+        half = kit.MET4_WIDTH / 2
+        shield_xs = [x for x, net in zip(xs, order) if net == shield]
+        low = min(low for low, _ in spans) - SHIELD_REACH
+        high = max(high for _, high in spans) + SHIELD_REACH
+        for index, x in enumerate(shield_xs):
             bus = Box(x - STRAP / 2, low, x + STRAP / 2, high)
-            drawing.label(kit.MET3, net, bus)
+            if index == 0:
+                drawing.label(kit.MET3, shield, bus)
+            else:
+                drawing.rect(kit.MET3, bus)
+        for y in (low + SHIELD_STRAP, high - SHIELD_STRAP):
+            drawing.rect(kit.MET4, Box(shield_xs[-1] - 0.2, y - half, shield_xs[0] + 0.2, y + half))
+            for x in shield_xs:
+                self.via3(x, y)
+        for y, x_end in self.shields:
+            drawing.rect(kit.MET4, Box(shield_xs[-1] - 0.2, y - half, x_end + 0.2, y + half))
+            for x in shield_xs:
+                self.via3(x, y)

@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit, magic
+from .guardring import check_kind, draw_ring, well_kind
 from .layout import Box, Drawing
 
 # A matched unit: L well above the least to cut Vt mismatch, and two fingers
@@ -13,17 +14,26 @@ from .layout import Box, Drawing
 UNIT_W = 2.0
 UNIT_L = 0.5
 UNIT_NF = 2
+# a lone device's own ring keeps the pair's clearance round the wired device
+RING_CLEARANCE = 0.45
 
 
 @dataclass(frozen=True)
 class Device:
+    """ring=None keeps the generator's own tap ring, which the audit does not judge; the device's well kind
+    (psub or nwell) draws a Ustena ring round it instead, which the ring audit reads."""
     device: str = "nfet_01v8"
     w: float = UNIT_W
     l: float = UNIT_L
     nf: int = UNIT_NF
+    ring: str | None = None
 
     def check(self):
         kind = kit.mos(self.device)
+        if self.ring is not None:
+            check_kind(self.ring)
+            if self.ring != well_kind(self.device):
+                raise ValueError(f"{self.device} takes the ring kind {well_kind(self.device)}, not {self.ring}")
         if not kit.positive_finite(self.w, self.l):
             raise ValueError(f"W and L must be positive and finite (got W={self.w}, L={self.l})")
         if not (isinstance(self.nf, int) and self.nf > 0):
@@ -50,25 +60,33 @@ class Device:
 
     @property
     def name(self):
-        return f"dev_{self.device}_w{self.w:g}_l{self.l:g}_nf{self.nf}".replace(".", "p")
+        name = f"dev_{self.device}_w{self.w:g}_l{self.l:g}_nf{self.nf}".replace(".", "p")
+        return name if self.ring is None else f"{name}_{self.ring}"
 
     def record(self, cell):
-        return {"primitive": "dev", "cell": cell, "device": self.device,
-                "w": self.w, "l": self.l, "nf": self.nf}
+        record = {"primitive": "dev", "cell": cell, "device": self.device,
+                  "w": self.w, "l": self.l, "nf": self.nf}
+        if self.ring is not None:
+            record["ring"] = self.ring
+        return record
 
     def draw(self, cell, scratch):
-        """Alone, with the generator's own tap ring; ports d g s b labelled on metal."""
+        """Alone in its own ring, the generator's or one of its kind; ports d g s b labelled on metal."""
         self.check()
-        gds = draw_devices([self], Path(scratch) / "magic", guard=True)[self]
+        generator_ring = self.ring is None
+        gds = draw_devices([self], Path(scratch) / "magic", guard=generator_ring)[self]
         drawing = Drawing(cell)
         mos = MosCell(drawing, gds)
-        if mos.ring is None or not mos.ring_metal:
+        if generator_ring and (mos.ring is None or not mos.ring_metal):
             raise RuntimeError(f"{cell}: the generator drew no tap ring with metal")
         pins = wire(drawing, mos, 0.0, 0.0)
+        body = pins.body
+        if not generator_ring:
+            body = draw_ring(drawing, self.ring, pins.outline.grown(RING_CLEARANCE), "b").side("bottom")
         drawing.label(kit.MET1, "g", pins.gate)
         drawing.label(kit.MET2, "s", pins.source)
         drawing.label(kit.MET2, "d", pins.drain)
-        drawing.label(kit.MET1, "b", pins.body)
+        drawing.label(kit.MET1, "b", body)
         return drawing
 
 

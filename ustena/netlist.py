@@ -56,6 +56,8 @@ def caparray_netlist(record):
     nets = record["nets"]
     ports = [nets[key] for key in ("com", "fix") if key in nets]
     ports += [nets[f"b{bit}"] for bit in range(record["bits"])] + [nets["body"]]
+    # the shield is a port with no device on it, as its tracks are in the layout
+    ports += [nets["shield"]] if "shield" in nets else []
     lines = [f".subckt {record['cell']} {' '.join(ports)}"]
     model = "sky130_fd_pr__" + record["device"]
     count = {}

@@ -140,10 +140,14 @@ def flat_boxes(layout, cell, spec):
 class Block:
     """Rows of (left cell, right cell) with the channel between; nets lists the channel's columns in order,
     None leaving a column's place empty. With stacked, each column stacks its own cells, and a right cell is
-    raised until its leads meet none of the left column's, so that a tall cell stands beside several rows."""
+    raised until its leads meet none of the left column's, so that a tall cell stands beside several rows.
 
-    def __init__(self, name, rows, nets, twins=(), stacked=False):
+    The nets in centred are labelled on their column alone, whose label sits at its middle: an extraction with
+    resistance takes one of a net's labels as its port, and a lead's label would put the port at a cell's edge."""
+
+    def __init__(self, name, rows, nets, twins=(), stacked=False, centred=()):
         self.name = name
+        self.centred = set(centred)
         self.rows = rows
         self.stacked = stacked
         self.nets = list(nets)
@@ -152,6 +156,8 @@ class Block:
         named = [net for net in self.nets if net is not None]
         if len(set(named)) != len(named):
             raise PlaceError("a net is named twice in the channel")
+        if self.centred - set(named):
+            raise PlaceError(f"the centred nets {', '.join(sorted(self.centred - set(named)))} have no column")
         self.drawing = Drawing(name)
         self.layout = self.drawing.layout
         self.channel_x0 = 0.0
@@ -364,7 +370,8 @@ class Block:
                     if lead.detour:
                         self.draw_detour(lead)
                     route.horizontal(f"lead{count}.{lead.net}", lead.net, lead.y,
-                                     min(lead.start, column), max(lead.start, column))
+                                     min(lead.start, column), max(lead.start, column),
+                                     labelled=lead.net not in self.centred)
                     count += 1
                     low, high = spans.get(lead.net, (lead.y, lead.y))
                     spans[lead.net] = (min(low, lead.y), max(high, lead.y))

@@ -207,8 +207,8 @@ def check_switch(record):
 
 
 def bank_keys(bits, fixed):
-    """Keys of a bank's nets: the common plate, the dummies' net, the fixed part's plate and each bit's."""
-    return ["com", "body"] + (["fix"] if fixed else []) + [f"b{bit}" for bit in range(bits)]
+    """Keys of a bank's nets: the common plate, the dummies' net, the shield, the fixed part's plate and each bit's."""
+    return ["com", "body", "shield"] + (["fix"] if fixed else []) + [f"b{bit}" for bit in range(bits)]
 
 
 def check_caparray(record):

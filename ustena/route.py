@@ -14,6 +14,7 @@ class Track:
     position: float
     start: float
     stop: float
+    labelled: bool = True
 
     @property
     def horizontal(self):
@@ -51,8 +52,8 @@ class Route:
         self.tracks[track.name] = track
         return track
 
-    def horizontal(self, name, net, y, x0, x1):
-        return self.add(Track(name, net, kit.MET2, kit.snap(y), x0, x1))
+    def horizontal(self, name, net, y, x0, x1, labelled=True):
+        return self.add(Track(name, net, kit.MET2, kit.snap(y), x0, x1, labelled))
 
     def vertical(self, name, net, x, y0, y1):
         return self.add(Track(name, net, kit.MET3, kit.snap(x), y0, y1))
@@ -110,7 +111,10 @@ class Route:
                 self.drawing.via2(column.position, row.position)
 
     def finish(self):
-        """Join, then draw every track with its net's label."""
+        """Join, then draw every track, each with its net's label unless it is asked to go without."""
         self.join()
         for track in self.tracks.values():
-            self.drawing.label(track.layer, track.net, track.box())
+            if track.labelled:
+                self.drawing.label(track.layer, track.net, track.box())
+            else:
+                self.drawing.rect(track.layer, track.box())

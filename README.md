@@ -100,7 +100,7 @@ LVS cannot see a pair drawn AABB when ABBA was asked for, because both connect t
 
 A capacitor bank has no tap ring. Its units are told apart by the net of their top plate, and a dummy is a unit with both plates on vss. Its dummy audit needs such a dummy in every slot of the ring round the core, corners included, and in every core slot that the record's string marks D. Its pattern audit compares the grid read from the GDS with the record's string, which names every slot (D a dummy, F the fixed part, a digit a bit's unit), and holds that string to the bank's own rules: bit k has 2^k units, the core has odd rows and columns with bit 0 on its centre slot, and every other slot matches its point reflection. The capm centroid of each bit and of the fixed part must then lie within 5 nm of the bank's centre.
 
-A lone device keeps the generator's own ring, which the audit does not judge, and a ring alone has no units, so those audits print N/A, as does the ring audit of a bank. A switch has no dummies, so its dummy audit prints N/A, and its pattern audit is that of a lone device: one unit with its gate on g, its source and drain on d and s, and the record's device, fingers, W and L. Note that LVS cannot see a missing deep n-well. The p-tap ring then ties the substrate itself to vcm, which a cell alone cannot tell from an isolated p-well, so only the ring audit finds it. `ustena check` prints a line for each audit and `AUDIT PASS` or `AUDIT FAIL`, then runs `signoff run CONFIG --only drc,lvs -v` and prints its output as it comes. It exits with 1 when the audit fails, else with signoff's own exit code, and with 2 when it cannot run (no record, an unreadable GDS, no configuration that lists the cell).
+A lone device keeps the generator's own ring, which the audit does not judge, unless it is drawn with a ring of its well kind (`Device(..., ring="psub")`, as the OTA's replica is), which the ring audit judges as it does a pair's. The audits that have nothing to judge, of the generator's ring and of a ring alone's units, print N/A, as does the ring audit of a bank. A switch has no dummies, so its dummy audit prints N/A, and its pattern audit is that of a lone device: one unit with its gate on g, its source and drain on d and s, and the record's device, fingers, W and L. Note that LVS cannot see a missing deep n-well. The p-tap ring then ties the substrate itself to vcm, which a cell alone cannot tell from an isolated p-well, so only the ring audit finds it. `ustena check` prints a line for each audit and `AUDIT PASS` or `AUDIT FAIL`, then runs `signoff run CONFIG --only drc,lvs -v` and prints its output as it comes. It exits with 1 when the audit fails, else with signoff's own exit code, and with 2 when it cannot run (no record, an unreadable GDS, no configuration that lists the cell).
 
 ## Filter synthesis and tuning
 
