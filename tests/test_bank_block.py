@@ -11,6 +11,7 @@ import pytest
 from ustena import kit
 from ustena.audit import audit
 from ustena.filter_schematic import BANK_PORTS
+from ustena.place import PlaceError
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "blocks"))
 import bank  # noqa: E402
@@ -101,3 +102,39 @@ def test_the_twin_is_the_same_layout_under_its_own_name(built):
         mine = db.Region(top.begin_shapes_rec(index))
         theirs = db.Region(twin.begin_shapes_rec(other))
         assert (mine ^ theirs).is_empty(), f"{info} differs"
+
+
+# ports at the middle of their columns
+
+def labels_of(layout, top, net):
+    """(layer, x, y) of every text of net in the top cell, on met1 to met3."""
+    found = []
+    for spec in (kit.MET1, kit.MET2, kit.MET3):
+        for shape in top.shapes(layout.find_layer(*kit.LABEL[spec])).each():
+            if shape.is_text() and shape.text.string == net:
+                found.append((spec, shape.text.trans.disp.x * layout.dbu, shape.text.trans.disp.y * layout.dbu))
+    return found
+
+
+@pytest.mark.parametrize("net", ["a", "x"])
+def test_a_and_x_are_labelled_once_at_the_middle_of_their_column(built, net):
+    layout, top = top_of(built / "bank.gds", "bank")
+    found = labels_of(layout, top, net)
+    assert len(found) == 1 and found[0][0] == kit.MET3
+    _, x, y = found[0]
+    column = [box for box in (item.shape().dbbox() for item in top.begin_shapes_rec(layout.find_layer(*kit.MET3))
+                              .each() if item.cell_index() == top.cell_index())
+              if box.contains(db.DPoint(x, y)) and box.height() > box.width()]
+    tallest = max(column, key=lambda box: box.height())
+    assert tallest.height() > 2.0
+    assert y == pytest.approx(tallest.center().y, abs=0.005)
+
+
+def test_other_nets_keep_a_label_on_every_lead(built):
+    layout, top = top_of(built / "bank.gds", "bank")
+    assert len([found for found in labels_of(layout, top, "t4") if found[0] == kit.MET2]) >= 3
+
+
+def test_a_centred_net_without_a_column_is_refused():
+    with pytest.raises(PlaceError, match="the centred nets q have no column"):
+        bank.Bank("bank", bank.cells(), bank.CHANNEL, stacked=True, centred=("a", "q"))

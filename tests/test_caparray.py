@@ -271,20 +271,22 @@ def tracks_by_net(gds, cell):
     for layer, wanted in (("met4", tracks), ("met3", buses)):
         for item in top.begin_shapes_rec(layout.layer(*dict(met3=kit.MET3, met4=kit.MET4)[layer])).each():
             box = item.shape().dbbox().transformed(item.dtrans())
-            # a bus of one track is 1 um long
+            # a bus of one track is 1 um long, and the shared ones are 1 um wide
             long_side, short_side = (box.width(), box.height()) if layer == "met4" else (box.height(), box.width())
-            if long_side >= (4.0 if layer == "met4" else 0.9) and short_side <= 0.45:
+            if long_side >= (4.0 if layer == "met4" else 0.95) and short_side <= (0.45 if layer == "met4" else 1.05) \
+                    and long_side > short_side:
                 wanted.append((named(layer, box), box))
     return tracks, buses
 
 
 def neighbours(shapes, across, along, gap):
-    """Pairs of shapes whose centres lie within gap of each other across their length and which overlap along it."""
+    """Pairs of shapes whose edges lie within gap of each other across their length and which overlap along it."""
     pairs = []
     for index, (net, box) in enumerate(shapes):
         for other_net, other in shapes[index + 1:]:
             overlap = min(along(box)[1], along(other)[1]) - max(along(box)[0], along(other)[0])
-            if abs(across(box) - across(other)) <= gap and overlap > 0.5:
+            apart = max(across(box)[0], across(other)[0]) - min(across(box)[1], across(other)[1])
+            if 0 < apart <= gap and overlap > 0.5:
                 pairs.append((net, other_net))
     return pairs
 
@@ -301,7 +303,7 @@ def bank14(tmp_path_factory):
 
 def test_every_two_neighbouring_plate_tracks_have_a_shield_between(bank14):
     tracks, _ = tracks_by_net(bank14, "bank14")
-    pairs = neighbours(tracks, lambda box: box.center().y, lambda box: (box.left, box.right), 0.75)
+    pairs = neighbours(tracks, lambda box: (box.bottom, box.top), lambda box: (box.left, box.right), 0.45)
     # each shield track of a channel lies between two plate tracks
     channel_shields = [box for net, box in tracks if net == "sh" and box.right > 0]
     assert len(channel_shields) >= 5
@@ -313,7 +315,7 @@ def test_every_two_neighbouring_buses_have_a_shield_between(bank14):
     _, buses = tracks_by_net(bank14, "bank14")
     # left of the array, where the plates' vertical straps are not
     buses = [(net, box) for net, box in buses if box.right < 0]
-    pairs = neighbours(buses, lambda box: box.center().x, lambda box: (box.bottom, box.top), 0.85)
+    pairs = neighbours(buses, lambda box: (box.left, box.right), lambda box: (box.bottom, box.top), 0.45)
     # com, fix and five bits, and a shield between every two
     assert len(buses) == 13 and len(pairs) == 12
     assert not unshielded(pairs)
@@ -329,5 +331,5 @@ def test_a_shield_track_moved_onto_a_plate_net_is_seen(bank14):
     """The check itself, on a drawing whose two neighbouring tracks are both plate nets."""
     tracks = [("b1", db.DBox(0, 10.0, 30, 10.3)), ("b3", db.DBox(0, 10.7, 30, 11.0)),
               ("sh", db.DBox(0, 11.4, 30, 11.7))]
-    pairs = neighbours(tracks, lambda box: box.center().y, lambda box: (box.left, box.right), 0.75)
+    pairs = neighbours(tracks, lambda box: (box.bottom, box.top), lambda box: (box.left, box.right), 0.45)
     assert unshielded(pairs) == [("b1", "b3")]
