@@ -7,7 +7,7 @@ OUT ?= build
 PRIMITIVES = dev_s dev_m dev_l pair4_n pair8_n pair8_p pair16_n mirror11_n mirror122_p mirror144_n \
 	caparray3 caparray4 caparray5 res4 res8 res12 switch_iso ring_s ring_m ring_l
 
-.PHONY: venv primitives design ota-schematic ota ota-model ota-sizing filter-schematic filter filter-rc bank bank-rc bank-sizing first-order-fault pictures test signoff clean \
+.PHONY: venv primitives design ota-schematic ota ota-model ota-sizing filter-schematic filter filter-rc bank bank-rc bank-sizing bank-switches bank-wiring bank-crossing first-order-fault pictures test signoff clean \
 	$(PRIMITIVES)
 
 venv: $(VENV)/bin/ustena
@@ -134,6 +134,29 @@ bank-sizing: | $(VENV)/bin/ustena
 	$(MAKE) design
 	$(PYTHON) -m ustena.tune --readme
 	$(MAKE) first-order-fault
+
+# the switch sizing study (doc/bank_sizing.rst) and the bank's shared paths and plate couplings, from the bank cell's
+# extractions of the last `signoff run signoff/filter.toml`
+EXTRACTED = $(OUT)/signoff/filter/netlists
+bank-switches: | $(VENV)/bin/ustena
+	$(PYTHON) benches/bank_sizing.py $(EXTRACTED)/bank.spice > $(OUT)/bank_sizing.rst
+	mv $(OUT)/bank_sizing.rst doc/bank_sizing.rst
+bank-wiring: | $(VENV)/bin/ustena
+	$(PYTHON) -m ustena.bank_wiring $(EXTRACTED)/bank_rc.spice --couplings $(EXTRACTED)/bank.spice
+
+# the phase bench once at ss, 85 C and low passives, the crossing that no locked corner holds, on the same extractions:
+# the header is that run's ss_hot header with the resistors and MiM low
+CROSSING = $(OUT)/bank_crossing
+bank-crossing: | $(VENV)/bin/ustena
+	mkdir -p $(CROSSING)/bank $(CROSSING)/bank_rc
+	sed -e '1s/.*/* ss_hot with low passives/' -e 's/parameters_res_high/parameters_res_low/' \
+		-e 's/parameters_cap_high/parameters_cap_low/' -e 's/res_high__cap_high/res_low__cap_low/' \
+		$(OUT)/signoff/filter/spec/bank_phase_rc/ss_hot/header.spice > $(CROSSING)/header.spice
+	test $$(grep -c 'res_low\|cap_low' $(CROSSING)/header.spice) -eq 4
+	for cell in bank bank_rc; do \
+		SIGNOFF_DIR=$(CROSSING)/$$cell SIGNOFF_HEADER=$(CROSSING)/header.spice SIGNOFF_NETLIST=$(EXTRACTED)/$$cell.spice \
+		SIGNOFF_VDD=1.62 SIGNOFF_VCM=0.9 $(PYTHON) benches/bank.py phase $$cell || exit 1; \
+	done
 
 # tests/faults/first_order_cap_doubled.patch from the committed design table and schematic: c1 in two banks on each side
 FAULT = $(OUT)/first_order_cap_doubled

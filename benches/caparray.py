@@ -32,7 +32,7 @@ def bits_of(names):
     plates = sorted(int(name[1:]) for name in names if re.fullmatch(r"b\d+", name))
     if not plates or plates != list(range(len(plates))):
         raise BenchError(f"the bit plates must be b0 .. bN, not {', '.join(names)}")
-    expected = {"com", "fix", "vss", *(f"b{bit}" for bit in plates)}
+    expected = {"com", "fix", "vss", "sh", *(f"b{bit}" for bit in plates)}
     if set(names) != expected or len(names) != len(expected):
         raise BenchError(f"the ports must be {', '.join(sorted(expected))}, not {', '.join(names)}")
     return len(plates)
@@ -49,6 +49,7 @@ def deck(header, netlist, names, cell=CELL):
              "Vdrive com 0 dc 0 ac 1",
              "Vsense sense 0 dc 0",
              "Vdummies vss 0 dc 0",
+             "Vshield sh 0 dc 0",
              f"Xdut {' '.join(names)} {cell}",
              f"Rfix fix sense {ON:g}",
              "",

@@ -89,7 +89,7 @@ The listing (``capacitances.txt``, a line ``code K c FARADS`` for each code) and
    * - ``c0_ff``, ``c31_ff``
      - the capacitance at codes 0 and 31, in fF
 
-The bench exits with an error and prints no figure when ngspice reports an error, when the subcircuit's ports are not ``com``, ``fix``, ``b0`` to ``b4`` and ``vss``, when a code is missing, repeated or not a positive number, and when C(31) is not above C(0).
+The bench exits with an error and prints no figure when ngspice reports an error, when the subcircuit's ports are not ``com``, ``fix``, ``b0`` to ``b4``, ``vss`` and ``sh``, when a code is missing, repeated or not a positive number, and when C(31) is not above C(0).
 
 Hand check
 ----------

@@ -20,7 +20,7 @@ FREQUENCY = 1e6
 
 def bank(unit, fixed=14, bits=5, dummies=32, large=None):
     """caparray5's subcircuit, one unit a line; large = (plate, factor) for one unit of that plate."""
-    lines = [".subckt caparray5 com fix b0 b1 b2 b3 b4 vss"]
+    lines = [".subckt caparray5 com fix b0 b1 b2 b3 b4 vss sh"]
     plates = ["fix"] * fixed + [f"b{bit}" for bit in range(bits) for _ in range(2 ** bit)] + ["vss"] * dummies
     enlarged = False
     for number, plate in enumerate(plates, 1):
@@ -175,7 +175,8 @@ def test_kit_bank_by_superposition(kit_bank, tmp_path):
         f'.include "{netlist}"',
         "Vdrive com 0 dc 0 ac 1",
         "Vdummies vss 0 dc 0",
-        "Xdut com " + " ".join(plates) + " vss caparray5",
+        "Vshield sh 0 dc 0",
+        "Xdut com " + " ".join(plates) + " vss sh caparray5",
         *(f"Vsense_{plate} {plate} 0 dc 0" for plate in plates),
         ".control",
         "set num_threads=1",
@@ -220,10 +221,11 @@ def test_netlist_without_the_cell_fails(tmp_path):
     assert figures is None and "holds no subcircuit caparray5" in result.stderr
 
 
-@pytest.mark.parametrize("card", [".subckt caparray5 com fix b0 b1 b2 b3 b4", ".subckt caparray5 com fix b0 b1 b3 b4 vss",
-                                  ".subckt caparray5 com fix b0 b1 b2 b3 b4 vss vsub"])
+@pytest.mark.parametrize("card", [".subckt caparray5 com fix b0 b1 b2 b3 b4 sh", ".subckt caparray5 com fix b0 b1 b3 b4 vss sh",
+                                  ".subckt caparray5 com fix b0 b1 b2 b3 b4 vss sh vsub",
+                                  ".subckt caparray5 com fix b0 b1 b2 b3 b4 vss"])
 def test_wrong_ports_fail(tmp_path, card):
-    figures, result = run_bench(tmp_path, bank(ideal).replace(".subckt caparray5 com fix b0 b1 b2 b3 b4 vss", card))
+    figures, result = run_bench(tmp_path, bank(ideal).replace(".subckt caparray5 com fix b0 b1 b2 b3 b4 vss sh", card))
     assert figures is None and "caparray bench:" in result.stderr
 
 
