@@ -52,6 +52,10 @@ The units stand 1.2 µm apart in x, which is Magic's own spacing, and each row h
 Neighbouring core units have their bottom plates joined on met3, across the gaps between columns and through the channels, and the lowest core row reaches a met4 track for ``com`` in the channel below it.
 A core unit's top plate rises on a met4 stub, drops to met3 clear of the plate and climbs to its net's met4 track in the channel.
 Every net's tracks run left to a met3 bus of its own, which carries the port's label.
+A shield track runs between every two plate tracks of a channel, and a shield bus stands between every two buses, all on the net ``sh``.
+In the filter's bank ``sh`` is vcm, so no plate track has another bit's plate or ``x`` beside it (*The bank cell*, section Phase error); in the primitive ``sh`` is a port with no device on it.
+The shield buses reach past the others at both ends, where a met4 strap joins them, and every shield track lands on every shield bus.
+Every unit shares the ``com`` and ``fix`` wiring, so those two buses are 1 µm wide, the ``com`` track is 1 µm wide with doubled via3s at its straps and its bus, and each of the two buses carries its label at three heights, so that a block leads it out three times.
 Met3 of another net is kept 1.2 µm from every bottom plate (capm.2b) and so 1.4 µm from capm (capm.11).
 A dummy ties its top plate to its bottom plate on met4, and the ring's bottom plates are joined on met3 and labelled ``vss``.
 No unit has a tap, because the MiM capacitor sits over field oxide and the latch-up rule concerns diffusion only.
@@ -66,6 +70,7 @@ DNL bench
 For each corner it writes one ngspice deck into the run folder that includes the corner's models and the cell's netlist, drives ``com`` with 1 V AC at 1 MHz and steps through the codes in one session with ``alter``.
 The fixed plate goes to a 0 V sense source through 1 mΩ.
 Each bit plate goes to the sense source through one resistor and to ground through another, 1 mΩ on the side that the code selects and 1 TΩ on the other.
+The shield ``sh`` sits at 0 V, as it sits on vcm in the filter's bank.
 The capacitance at each code is C = Im(I)/(2πf), with I the current into the sense source's positive terminal, which is positive for a real capacitor.
 
 Only capacitance from ``com`` to the plates that are on is counted.
@@ -147,7 +152,7 @@ All were taken at tt with the kit's combined library, as the tests load it.
 Extracted bank
 --------------
 
-``signoff run signoff/primitives.toml --only spec -v`` at commit 0ce52c4 ran the bench on ``caparray5`` as Magic extracted it (wiring capacitance only, the configuration's default).
+``signoff run signoff/primitives.toml`` at commit b63f6bb ran the bench on ``caparray5`` as Magic extracted it (wiring capacitance only, the configuration's default), with the shields drawn.
 
 .. list-table:: caparray_dnl on the extracted ``caparray5``
    :header-rows: 1
@@ -159,27 +164,28 @@ Extracted bank
      - c0_ff
      - c31_ff
    * - tt
-     - −0.141
+     - −0.168
      - 16
-     - 10.280
-     - 143.0
-     - 461.7
+     - 10.295
+     - 143.2
+     - 462.4
    * - ss_cold, ss_hot
-     - −0.118
+     - −0.140
      - 16
-     - 12.274
-     - 171.0
-     - 551.4
+     - 12.289
+     - 171.2
+     - 552.1
    * - ff_cold, ff_hot
-     - −0.169
+     - −0.201
      - 16
-     - 8.552
-     - 118.8
-     - 383.9
+     - 8.567
+     - 119.0
+     - 384.6
 
 The row holds at every corner, with the worst step at the carry into bit 4.
-The wiring adds about 1.0 fF to each unit at tt (10.28 fF against the model's 9.245 fF), which scales every step alike and leaves the DNL alone.
+The wiring adds about 1.05 fF to each unit at tt (10.295 fF against the model's 9.245 fF), which scales every step alike and leaves the DNL alone.
 What does move the DNL is the part that each bit carries once, whatever its weight: its tracks, stubs and bus.
-At tt bit 0 reads 10.55 fF, against 10.23 fF for each of bit 4's sixteen units, and bits 0 to 3 together carry 1.4 fF more than their share, so the step into code 16 is 8.83 fF instead of 10.28 fF.
+Bits 0 to 3 together carry about 1.7 fF more than their share at tt, so the step into code 16 is 8.57 fF instead of 10.30 fF.
+Before the shields the excess was 1.4 fF (commit 0ce52c4), because every shield adds to the capacitance of the plate tracks beside it, and the small bits have as many tracks a row as the large ones.
 That fixed excess is the same at every corner, so the DNL is worst where the unit is smallest (ff).
 The temperature has no effect, because the kit's MiM model has no temperature term.

@@ -59,7 +59,7 @@ Step numbers are those of *Ustena architecture*, section Build order.
      - With the body at vss, Ron × W is about 150 kΩ·µm, 100 times the ff hot value. An MSB switch sized at ff hot gives 0.3 rad of phase error. At ss with low passives (code 27 to 28), Q drops to about 1.6 and f3db to 10 to 11.5 MHz.
      - serious
      - Switches sit in an isolated p-well tied to vcm (Ron 10 times lower), with L ≥ 0.35 µm, and are sized at ss, -40 °C and 1.62 V for a bank phase error below 0.01 rad. A new locked corner ss_cold_low_rc and a new row holding f3db within ±5 % at every corner are added.
-     - The switch cell ``switch_iso`` (nfet_01v8_lvt, W 2 µm, L 0.35 µm, two fingers, in a pwell_iso ring with the p-well on vcm) passes DRC and LVS in ``signoff run signoff/primitives.toml``, and ``Switch`` refuses L below 0.35 µm. The ring audit checks the deep n-well, and the fault ``deep_nwell_removed`` shows that it finds a missing one, which LVS of the cell alone does not. The filter's bank switches are 2^k × 4 µm wide for bit k at L 0.35 µm with the body on vcm. The ac bench at ss_cold_low_rc lands on code 22 and prints 1.96, 1.96 and 1.95 mrad for bits 1, 2 and 4, 5.87 mrad for the bank against the budget of 10 mrad, a droop of -2.023 dB and f3db +1.41 % (*The filter*, from ``signoff run signoff/filter.toml`` on the schematic). ``tests/test_filter_sim.py`` holds a bit's printed phase error within 15 % of ω Ron C with Ron from the switch's own conductance.
+     - The switch cell ``switch_iso`` (nfet_01v8_lvt, W 2 µm, L 0.35 µm, two fingers, in a pwell_iso ring with the p-well on vcm) passes DRC and LVS in ``signoff run signoff/primitives.toml``, and ``Switch`` refuses L below 0.35 µm. The ring audit checks the deep n-well, and the fault ``deep_nwell_removed`` shows that it finds a missing one, which LVS of the cell alone does not. The filter's bank switches are 2^k × 2 µm wide for bit k at L 0.35 µm with the body on vcm, the width of the switch sizing study (*The bank cell*). On the schematic the ac bench at ss_cold_low_rc lands on code 24 and prints 3.91 and 3.90 mrad for bits 3 and 4, 7.81 mrad for the bank, a droop of -2.039 dB and f3db +0.88 % (*The filter*, ``signoff run signoff/filter.toml`` at commit 5a431b8); the extracted bank's figures are in *The bank cell*. ``tests/test_filter_sim.py`` holds a bit's printed phase error within 15 % of ω Ron C with Ron from the switch's own conductance.
    * - 8
      - The supply budget leaves nothing for the next release.
      - Four OTAs at 600 µA plus bias take 2.44 mA of the 2.5 mA, and the load-assist transconductor needs about 150 µA.
@@ -351,7 +351,7 @@ The plan it read asked for MiM leads on met3 and said nothing of where the leads
      - A clean build would fail the ring verdict on ``c1``, ``c2``, ``cd2p`` and ``cd2m``.
      - serious
      - A MiM's ring and dummy verdicts are not judged and its one capm is checked against the record's size. The reader also proposed drawing ``m7`` in the followers' cell as a third gate group (ABCCBA), so that the replica matches the followers.
-     - ``audit_mim`` in ``ustena/audit_block.py`` and ``tests/test_block_audit.py``. ``m7`` stays a lone device with the generator's ring, which is not audited: open, because no primitive holds three gate groups.
+     - ``audit_mim`` in ``ustena/audit_block.py`` and ``tests/test_block_audit.py``. ``m7`` (``replica``) is a lone Device drawn inside a psub ring of Ustena's own, which the ring audit reads; ``tests/test_ota_replica.py`` plants an open ring there and ``ustena check --audit-only build/ota`` fails on it. It is not in the followers' cell, because no primitive holds three gate groups.
    * - L5
      - A placement check by cell name and position within 1 nm misses swaps, mirrors, arrays and extra instances.
      - Swapping ``cd2p`` and ``cd2m`` or mirroring ``bias_n`` would pass.
@@ -422,3 +422,115 @@ Before the filter's layout, one fresh reader worked the layout step of the plan 
      - serious
      - The filter's twin runs the op bench only, the bit phase errors with path resistance come from the bank cell's own twin, and a hand figure covers the x wire.
      - In part: the bank cell has its R+C twin ``bank_rc`` with the bank_phase bench alone (*The bank cell*). The filter's twin, the x wire's hand figure and the stage times' budget wait for the filter's layout.
+
+Fifth review
+------------
+
+The first bank cell's extraction gave the plan new sizing rules for the bank, which one fresh reader checked with ngspice on the kit's models (*Design review*, section Fifth review).
+Findings 30, 31, 32 and 34 belong to the bank's re-drawing and finding 33 to the filter from its extracted cells.
+
+.. list-table:: Table 8. Fifth review
+   :header-rows: 1
+   :widths: 3 14 26 6 25 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The per-bit series-switch rule has a floor that width cannot pass.
+     - ω Ron (C_bit + C_t) with C_t about 1.3 fF/µm a side reads 1.21 mrad for one unit at 800 µm, at ss_cold.
+     - serious
+     - The per-bit rule is dropped, and the width is chosen at the least total excess phase (finding 31).
+     - ``benches/bank_sizing.py`` (*Bank switch sizing*) reads the floor from the kit device: 2.10 mrad at ss with 2 µm fingers, because the on switch holds 1.9 fF/µm a side, not 1.3. ``tests/test_bank_sizing.py`` holds Ron·W and the floor to a second simulation of the device.
+   * - 31
+     - Widening the switches lowers the integrator's feedback factor, and no bank row sees it.
+     - At 56 µm a unit β falls to 0.073 at code 24 and the biquad's poles cross into the right half-plane.
+     - serious
+     - The width at the least bank angle plus ωp2/(β ωt), with β from the extraction, at the lowest and highest codes; β carried into the OTA model and the predistortion.
+     - The study chooses 2 µm a unit, its worst total 79.5 mrad against 116.5 at 8 µm. The phase bench prints ``cbank_ff``, ``cx_ff`` and ``cplates_ff``, and the drawn bank reads β 0.42 at ss_cold_low_rc and code 24 (*The bank cell*, commit 5a431b8). β in the OTA model and the predistortion is not built yet: the filter from its extracted cells.
+   * - 32
+     - Ties scaled by 2^k are set by bit 0 and oversize bit 4.
+     - Bit 4 would get 70 to 115 µm where 18 to 29 µm suffices, 33 to 54 fF more on its plate.
+     - medium
+     - Each tie sized on its own extracted coupling, ω C R under 1 mrad.
+     - The study's tie table: 3, 4, 4, 7 and 8 fingers of 2 µm, each from 0.81 to 0.98 mrad, on couplings of 4.7 to 13.2 fF. ``tests/test_bank_sizing.py`` takes a tie just inside and just past 1 mrad.
+   * - 33
+     - The extracted-cells step reads only magnitudes.
+     - A bank that pushes 1/Q_eff below zero gives the same magnitude response as its stable mirror.
+     - serious
+     - A pole check or a decaying small-step transient on the substituted netlists, at the lowest and highest codes and every corner.
+     - Not built yet: the filter from its extracted cells.
+   * - 34
+     - The switches are sized at the wrong slow corner.
+     - Ron·W at ss is 6.8 % higher at 85 °C than at −40 °C for wide fingers, and ss at 85 °C with low passives tunes near code 24.
+     - low
+     - Sizing at the worse of ss_cold and ss_hot, and one run of the phase bench at ss, 85 °C, low passives.
+     - The study takes the worse of the two. With its 2 µm fingers ss_cold is the worse (10.78 against 10.69 kΩ·µm). ``make bank-crossing`` at commit 5a431b8 reads code 24, bank_phase 24.52 mrad and bank_angle 8.14 mrad on the twin, the same as ss_cold_low_rc within 0.1 mrad (*The bank cell*, section Phase error).
+
+Review of the bank's re-drawing plan
+------------------------------------
+
+Before the bank was re-drawn, one fresh reader was given the locked filter specification, the plan's section on impedance level and capacitor banks, and the plan of the re-drawing (shields on vcm, ties on their coupling, the width study, shared wiring under 10 Ω, the bank_angle row), and nothing of the code.
+It reported the eight findings below, checked with ngspice on the kit's models and with an ideal-element model of the bank; the failing cases are the reader's figures.
+
+.. list-table:: Table 9. Review of the bank's re-drawing plan
+   :header-rows: 1
+   :widths: 3 14 26 6 25 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The study's total adds the bank angle and the amplifier's excess phase as if both moved Q the same way.
+     - A series resistance leads the integrator and the amplifier lags it; with Q = 3.2 a +5 mrad angle gives Q 3.10 and −5 mrad 3.30, so the first drawn bank's −23 mrad scores 23 mrad better in the sum but raises Q by about 15 %.
+     - serious
+     - Choose by the signed net lag, the amplifier's term less the angle, and by its spread from tt over all corners and codes.
+     - In part: the study prints the net lag beside the total, and both are least at 2 µm a unit (69.1 and 79.5 mrad), and it prints the total's change from code 6 to code 24 (−15.9 mrad at ss_cold, −20.7 at ss_hot). The choice over all corners and every code is not built: it needs the OTA's loaded unity-gain frequency at each code.
+   * - B2
+     - bank_phase cannot be met at the width the study chooses, and at codes with many bits on not at any width.
+     - Every bit reads about ω Ron·W (Cu/W_u + C_t), so the sum grows with the bits that are on: four bits on read 11 mrad even at 32 µm a unit in the reader's model.
+     - serious
+     - Weight the sum by capacitance or limit each bit's error.
+     - Not adopted: the issue keeps the row as defined. It stands in ``signoff/pending`` as out of reach, with the drawn attempts and the analysis (*The bank cell*, sections Attempts and Phase error).
+   * - B3
+     - The study looks at codes 6 and 24 only.
+     - At 2 µm a unit code 7 reads 23.5 mrad against 15.3 at code 6, and code 23 30.9 against 14.7 at code 24, in the reader's model.
+     - serious
+     - Re-derive the codes for each width and evaluate every code.
+     - In part: the study reads the codes from the README's table, which ``make bank-sizing`` re-derived (unchanged, 6 to 24), and the phase bench judges each corner at its own tuned code. A sweep over every code is not built.
+   * - B4
+     - The tie rule leaves out the off plate's own swing.
+     - With every tie at 0.85 mrad, bit 0 reads −3.97 mrad in the reader's model.
+     - medium
+     - Size tie k on the sum of ω R_k C(k, j) C_k / C_j, or measure each bit at the tuned code.
+     - The drawn bank reads no negative bit error at any corner (smallest 1.82 mrad, bit 3 at ff_cold, C only). The rule stays as the issue gives it.
+   * - B5
+     - β leaves out the OTA's input capacitance.
+     - With 100 fF of OTA input and wiring, β at ss_hot, code 6 and 4 µm a unit falls from 0.60 to 0.47.
+     - medium
+     - Take C_x from the filter's extraction with the OTA's input, and the switches' capacitance by state.
+     - In part: the study takes on and off capacitance by state and says that the OTA's input is left out. C_x with the OTA's input waits for the filter from its extracted cells.
+   * - B6
+     - bank_angle's figure is ambiguous between the admittance seen at ``a`` and the transfer admittance into ``x``.
+     - The driving point reads +18.4 mrad at code 6 against 1.67 mrad for Y21 in the reader's model.
+     - medium
+     - Define the row as Y21 = I(x)/V(a) with ``x`` and ``vcm`` at AC ground.
+     - The phase bench reads the current into ``x`` with ``x`` held, which is Y21, and *The bank cell* says so. A row on the integrator's net excess phase is not built.
+   * - B7
+     - The vcm shields are not complete and add capacitance to ground.
+     - Plate tracks cross other bits' stubs vertically, and in the primitive the shield port can be left floating, which LVS passes.
+     - low
+     - Check the coupling on the extraction, count the shields in β, tie or flag ``sh`` in the primitive.
+     - The extraction shows each plate's coupling fell to a third to a fifth (*The bank cell*, section Shared wiring), and ``cplates_ff`` and ``cx_ff`` hold the shields' capacitance. ``sh`` stays a port with no device, like the switch's well; a user's floating shield is not caught (open).
+   * - B8
+     - The crossing's reason is wrong at L = 0.35 µm.
+     - Ron·W at ss is 10.72 kΩ·µm at 85 °C against 10.83 at −40 °C in the reader's run.
+     - low
+     - Keep the run and correct its reason.
+     - The crossing run reads the same as ss_cold_low_rc, and *The bank cell* gives the reason as the slower amplifier, not a weaker switch.

@@ -79,10 +79,10 @@ Each integrating capacitor (``c1`` from ``v1`` to ``x1``, ``c2`` from ``bp`` to 
 A bank (``xschem/bank.sch``) holds 12 fixed units and bit k's 2^k units, all 2 µm × 2 µm cap_mim_m3_1, 9.245 fF each at tt, and the 34 dummy units of the drawn bank (its ring of 32 and the two spare slots of its 5 × 9 core) with both plates on ``vss``.
 The bottom plates (met3) sit on the amplifier's output ``a``, where the impedance is low, and the top plates face the virtual ground ``x``.
 The fixed units join ``x`` directly.
-Bit k's units join ``x`` through a series switch ``ms<k>``, an nfet_01v8_lvt of L 0.35 µm and 2^k × 4 µm wide in 2 µm fingers, so every bit has the same Ron × C.
-A second switch ``mt<k>`` (W 2 µm, L 0.35 µm) ties an off bit's top plates to vcm, so no node floats.
+Bit k's units join ``x`` through a series switch ``ms<k>``, an nfet_01v8_lvt of L 0.35 µm and 2^k × 2 µm wide in 2 µm fingers, so every bit has the same Ron × C.
+A second switch ``mt<k>`` (3, 4, 4, 7 and 8 fingers of 2 µm for bits 0 to 4, L 0.35 µm) ties an off bit's top plates to vcm, so no node floats.
 Both switches have their body on vcm, the isolated p-well of the bank switch cell (*The bank switch*).
-At ss, -40 °C and 1.62 V with the body at vcm, one µm of width at L 0.35 µm conducts about 8.8 kΩ (a single-device run of this change), so bit 0's switch is about 2.2 kΩ, 1.4 mrad at ωp2 with the low MiM corner.
+Both sizes come from the switch sizing study on the extracted bank (*The bank cell*, section Sizing): at ss and 1.62 V with the body at vcm, one µm of width in 2 µm fingers conducts about 10.8 kΩ, so bit 0's switch is about 5.4 kΩ.
 
 The code arrives on ``b0`` to ``b4`` and drives the series switches of all six banks.
 Five inverters (pfet_01v8 and nfet_01v8, W 1 µm, L 0.15 µm) make ``bn0`` to ``bn4`` for the tie switches.
@@ -151,16 +151,16 @@ Design RC
 ---------
 
 The time constant that the search aims at is fixed once from this schematic at tt.
-``python -m ustena.filter_rc`` (``make filter-rc``) runs the ac bench at tt through ``signoff sim`` and writes ``blocks/filter_rc.toml``: at code 13 the filter's -3 dB frequency was 17.544 MHz, so 25.212 units put it on the 17.40 MHz of H(s), and the design RC is the replica's R (364.01 kΩ) × unit (10.28 fF, the model's 9.245 fF and 1.035 fF of wiring) × 25.212 = 94.34 ns.
+``python -m ustena.filter_rc`` (``make filter-rc``) runs the ac bench at tt through ``signoff sim`` and writes ``blocks/filter_rc.toml``: at code 13 the filter's -3 dB frequency was 17.489 MHz, so 25.133 units put it on the 17.40 MHz of H(s), and the design RC is the replica's R (364.01 kΩ) × unit (10.258 fF, the model's 9.245 fF and 1.013 fF of wiring) × 25.133 = 93.85 ns.
 ``python -m ustena.design`` writes that value into the design table with its source.
-The replica's units carry the wiring that the extracted bank adds to each unit (``blocks/bank_rc.toml``), and the schematic's banks do not, so on the schematic the low MiM corners tune up to 2 % high (ff_hot +1.98 %) and the high ones just low (ss_hot -0.17 %).
+The replica's units carry the wiring that the extracted bank adds to each unit (``blocks/bank_rc.toml``), and the schematic's banks do not, so on the schematic the low MiM corners tune up to 1.5 % high (ff_hot +1.54 %) and the high ones just low (ss_hot -0.52 %).
 The corners land on codes 6 to 24 (README, *Filter synthesis and tuning*), and the temperature study with the card's coefficient on codes 4 to 29 (*Tuning study with the card's temperature coefficient*).
 ``make bank-sizing`` reruns the design table, the schematics, this measurement, the code table and the fault's patch once the wiring changes.
 
 Figures
 -------
 
-``signoff run signoff/filter.toml`` on the schematic, in the working tree of this change (12 fixed units, the replica with 1.035 fF of wiring a unit), gave these figures; every row that the two benches feed is met on the schematic at every corner and stands in ``signoff/pending`` only because the layout is not drawn.
+``signoff run signoff/filter.toml`` on the schematic at commit 5a431b8 (12 fixed units, the series switches of the re-drawn bank, the replica with 1.013 fF of wiring a unit) gave these figures; every row that the two benches feed is met on the schematic at every corner and stands in ``signoff/pending`` only because the layout is not drawn.
 
 .. list-table:: After tuning, at each corner
    :header-rows: 1
@@ -177,75 +177,75 @@ Figures
      - Output CM (mV)
    * - tt
      - 13
-     - -2.024
-     - 29.63
-     - 40.69
-     - 17.544
-     - +0.85
-     - 0.531
+     - -2.035
+     - 29.67
+     - 40.97
+     - 17.489
+     - +0.53
+     - 0.628
      - 1.709
      - +2.4
    * - ss_cold
      - 6
-     - -2.045
-     - 30.52
-     - 39.72
-     - 17.374
-     - -0.13
-     - 0.605
+     - -2.055
+     - 30.51
+     - 39.92
+     - 17.316
+     - -0.47
+     - 0.696
      - 1.600
      - -9.4
    * - ss_hot
      - 6
-     - -2.014
-     - 30.78
-     - 39.01
-     - 17.368
-     - -0.17
-     - 0.493
+     - -2.027
+     - 30.74
+     - 39.40
+     - 17.306
+     - -0.52
+     - 0.612
      - 1.689
      - -6.9
    * - ff_cold
      - 24
-     - -2.021
-     - 28.81
-     - 42.11
-     - 17.682
-     - +1.64
-     - 0.580
+     - -2.032
+     - 28.83
+     - 42.54
+     - 17.625
+     - +1.31
+     - 0.676
      - 1.714
      - +11.4
    * - ff_hot
      - 24
-     - -2.001
-     - 28.73
-     - 41.55
-     - 17.741
-     - +1.98
-     - 0.482
+     - -2.015
+     - 28.78
+     - 42.24
+     - 17.664
+     - +1.54
+     - 0.604
      - 1.784
      - +15.9
    * - ss_cold_low_rc
      - 24
-     - -2.023
-     - 28.80
-     - 42.42
-     - 17.638
-     - +1.39
-     - 0.638
+     - -2.039
+     - 28.82
+     - 42.94
+     - 17.550
+     - +0.88
+     - 0.776
      - 1.599
      - -9.1
 
 The limits are a droop of -3 dB or more, 18 dB at 27 and at 32 MHz, f3db within ±5 % at every corner and ±3 % at tt, codes 1 to 30, 2.5 mA, ±50 mV, and 1 dB against H(s) at tt.
 The error against H(s) is judged at tt only; the other corners are printed for comparison.
-Over 40 mismatch samples at tt the search lands on code 13 (33 samples) or 14 (7), the droop lies between -2.300 dB (sample 27) and -1.835 dB, and the output CM between -14.9 mV and +17.9 mV (sample 33).
+Over 40 mismatch samples at tt the droop lies between -2.310 dB (sample 27) and -1.847 dB (sample 14), and the output CM between -14.9 mV (sample 34) and +17.9 mV (sample 33).
 These moved from the samples before the bank's dummy units were drawn in, although the dummies are shorted, because each dummy draws its own mismatch and shifts the draws of the devices after it; with the dummies left out of the netlist, a run of the ac bench at tt before the re-sizing repeated its 40 samples exactly.
 
 At ss_cold_low_rc (finding 7) the search lands on code 24, bits 3 and 4.
-Each bit's phase error at ωp2 is 1.95 mrad (bit 3) and 1.95 mrad (bit 4), 3.90 mrad for the bank against the budget of 10 mrad, the droop is -2.023 dB and f3db 17.638 MHz (+1.39 %).
-The largest bank phase error is at ss_hot, 6.03 mrad for bits 1 and 2 (3.02 and 3.01 mrad), where the high MiM corner puts more capacitance behind the same switches.
-These figures come from the schematic, which has no wiring.
-The drawn bank cell reads far more at the slow corners (-45.08 mrad at ss_cold and 16.49 mrad at ss_cold_low_rc on its R+C twin), because its off bits' plates, held only by their ties, couple to ``x`` and to each other (*The bank cell*, section Phase error).
+Each bit's phase error at ωp2 is 3.91 mrad (bit 3) and 3.90 mrad (bit 4), 7.81 mrad for the bank, the droop is -2.039 dB and f3db 17.550 MHz (+0.88 %).
+The largest bank phase error is at ss_hot, 12.10 mrad for bits 1 and 2 (6.06 and 6.03 mrad), where the high MiM corner puts more capacitance behind the same switches.
+These figures come from the schematic, which has no wiring, and the narrower series switches of the re-drawn bank doubled them.
+The drawn bank cell reads more at the slow corners (36.14 mrad at ss_hot and 24.63 mrad at ss_cold_low_rc on its R+C twin), because each bit's plate there carries the switch's own capacitance, its tie and its wiring behind the switch (*The bank cell*, section Phase error).
 Note that the probe here divides two node voltages, so it reads ω Ron C of the switch and misses the current that the switch's own capacitance carries past it, which the bank cell's bench includes.
 
 Fault

@@ -36,7 +36,7 @@ A test runs every line of this list as written: the drawing lines and the audit 
 | `ustena dev` | one device, with the generator's own tap ring | d, g, s, b |
 | `ustena pair` | units A and B in the pattern ABBA, ABAB (any even count, AB for two units) or ABBA/BAAB (two rows), dummies at each row end on the ring's net, one psub or nwell ring | da, db, ga, gb, s, and vss (psub) or vdd (nwell) |
 | `ustena mirror` | a diode-connected reference R and up to eight outputs B, C, E, F, G, H, I and J of whole units in one row, grouped or (with `--centroid`) point-symmetric about the row's centre (from Python, `Mirror(..., rows=2)` splits a grouped row in two), dummies at each row end, one ring | ref (common gate and reference drain), db, dc, ..., s, and vss or vdd |
-| `ustena caparray` | a binary-weighted bank of equal cap_mim_m3_1 units: bit k of 2^k units, a fixed part, bit 0 on the core's centre and every other unit paired with its point reflection, a ring of dummy units round the core, and dummy units in any core slots the bits and the fixed part leave spare | com (every unit's bottom plate), fix, b0, b1, ..., vss (the dummies) |
+| `ustena caparray` | a binary-weighted bank of equal cap_mim_m3_1 units: bit k of 2^k units, a fixed part, bit 0 on the core's centre and every other unit paired with its point reflection, a ring of dummy units round the core, and dummy units in any core slots the bits and the fixed part leave spare | com (every unit's bottom plate), fix, b0, b1, ..., vss (the dummies), sh (a shield track between every two plate tracks and a shield bus between every two buses, with no device on it) |
 | `ustena resarray` | equal res_xhigh_po or res_high_po segments (0.35 µm wide) side by side in one row, joined end to end on met1 as a serpentine from a to b, or with `--parallel` each from a to b, dummies at each end with both ends on vss, one psub ring | a, b, t1 to t(N−1) with `--taps` (every joint of a series string), vss |
 | `ustena switch` | one NMOS (nfet_01v8 or nfet_01v8_lvt, L ≥ 0.35 µm) in an isolated p-well, that is a pwell_iso ring, with d, g and s led out past the ring on met2 (s to the left, d to the right, g upwards) | d, g, s, vcm (the p-well, `--body`), vdd (the n-well ring, `--well`) |
 | `ustena ring` | a guard ring alone around a box, of kind psub, nwell or pwell_iso | its net, or for pwell_iso the body and well nets |
@@ -146,11 +146,14 @@ make filter-rc          # blocks/filter_rc.toml, the tuning's design RC from the
 make bank               # build/bank/bank.spice from xschem/bank.sch, build/bank/bank.gds and its record (blocks/bank.py), and the R+C twin bank_rc
 make bank-rc            # blocks/bank_rc.toml, the wiring per unit of the bank cell's C-only extraction at tt
 make bank-sizing        # after blocks/bank_rc.toml changes: design, schematics, filter-rc, design, the code table, the fault patch
+make bank-switches      # doc/bank_sizing.rst, the switch sizing study on the last sign-off run's extraction
+make bank-wiring        # the bank's shared path resistances and plate couplings from the same extractions
+make bank-crossing      # the phase bench once at ss, 85 C and low passives, outside the locked corners
 ```
 
 `make filter` ends with `python -m ustena.filter_netlist`, which compares every resistor's segment count and ends, every bank's unit counts and every amplifier's nets in the netlist with the design table, and fails on any difference. `signoff/filter.toml` judges the schematic until the layout exists. Its two benches are commands in `benches/filter.py`: `op` prints the supply current and the output common-mode error with the inputs at vcm, and `ac` runs the tuning search on the replica, applies the code to b0 to b4 and sweeps from 100 kHz to 100 MHz in the same ngspice session. `ustena.response` turns the sweep into the droop, the attenuation at 27 and 32 MHz, the -3 dB frequency and the largest error against H(s), and the bench prints each bit's phase error. The loop and sndr benches, the filter's layout and area and the model row are not built yet and stand in `signoff/pending`.
 
-The bank is a cell of its own, laid out and signed off beside the filter in `signoff/filter.toml` (see *The bank cell*, `doc/bank.rst`). `blocks/bank.py` places the CapArray right of one wiring channel and the ten switches in a column left of it, over one deep n-well. `ustena check build/bank` audits the CapArray and every switch where the record puts them, then runs DRC and LVS. Its benches in `benches/bank.py` read the C-only extraction: `dnl` gives the capacitance from a to x at every code with the switches driven (row bank_dnl, ±0.5 LSB, the locked caparray_dnl limit), and `phase` tunes the replica at the corner and gives each bit's phase error at ωp2 and their sum over the bits that are on, which the row bank_phase (within ±10 mrad) reads from the R+C twin `bank_rc`. The row is missed at the slow corners and stands in `signoff/pending` (*The bank cell*, section Phase error).
+The bank is a cell of its own, laid out and signed off beside the filter in `signoff/filter.toml` (see *The bank cell*, `doc/bank.rst`). `blocks/bank.py` places the CapArray right of one wiring channel and the ten switches in a column left of it, over one deep n-well, with the CapArray's shields on vcm and a and x labelled at the middle of their columns. The switch sizing study `benches/bank_sizing.py` (*Bank switch sizing*) sizes each tie on its plate's extracted coupling and chooses the series switches' width at the least total excess phase, 2 µm a unit. `ustena check build/bank` audits the CapArray and every switch where the record puts them, then runs DRC and LVS. Its benches in `benches/bank.py` read the extractions: `dnl` gives the capacitance from a to x at every code with the switches driven (row bank_dnl, ±0.5 LSB, the locked caparray_dnl limit), and `phase` tunes the replica at the corner, gives each bit's phase error at ωp2 and their sum over the bits that are on (row bank_phase, within ±10 mrad), the whole bank's angle at the tuned code (row bank_angle, within ±5 mrad), and the capacitance on x, all read on the R+C twin `bank_rc`. Both phase rows are missed at the slow corners and stand in `signoff/pending` (*The bank cell*, section Attempts).
 
 ## Tools
 
