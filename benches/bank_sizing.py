@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from ustena import bank_wiring, cards, design, kit, tune  # noqa: E402
 from ustena.bench import BenchError, value  # noqa: E402
-from ustena.spice import SimulationError, batch  # noqa: E402
+from ustena.spice import SimulationError, batch, keyword  # noqa: E402
 
 PROGRAM = "python benches/bank_sizing.py"
 NETLIST = ROOT / "build" / "signoff" / "filter" / "netlists" / "bank.spice"
@@ -72,7 +72,7 @@ def switch_widths(text, bits, cell=CELL):
     widths = {"series": {}, "tie": {}}
     fingers = set()
     for card in bank_wiring.body(text, cell)[1]:
-        if bank_wiring.keyword(card)[:1] != "x":
+        if keyword(card)[:1] != "x":
             continue
         nodes, model = bank_wiring.instance(card)
         if model != MOS_MODEL:

@@ -9,13 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .spice import cards
+from .spice import keyword, subcircuit, value_of
 
 PROGRAM = "python -m ustena.bank_wiring"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
-SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
 
 
 class WiringError(ValueError):
@@ -34,47 +32,20 @@ class Plate:
 # cards
 
 def number(word, card):
-    found = NUMBER.fullmatch(word)
-    if not found:
+    value = value_of(word)
+    if value is None:
         raise WiringError(f"{word!r} is not a number: {card!r}")
-    value = float(found[1]) * SCALE[(found[2] or "").lower()]
     if not math.isfinite(value) or value <= 0:
         raise WiringError(f"{word!r} is not a positive finite value: {card!r}")
     return value
 
 
-def keyword(card):
-    words = card.split()
-    return words[0].lower() if words else ""
-
-
 def body(text, cell):
     """(ports, cards) of subcircuit cell, comments and nested subcircuits left out."""
-    every = [card for card in cards(text) if card.strip() and not card.lstrip().startswith("*")]
-    starts = [index for index, card in enumerate(every)
-              if keyword(card) == ".subckt" and [word.lower() for word in card.split()[1:2]] == [cell.lower()]]
-    if not starts:
-        raise WiringError(f"the netlist holds no subcircuit {cell}")
-    if len(starts) > 1:
-        raise WiringError(f"the netlist holds subcircuit {cell} {len(starts)} times")
-
-    ports = []
-    for word in every[starts[0]].split()[2:]:
-        if "=" in word or word.lower() == "params:":
-            break
-        ports.append(word.lower())
-
-    inside, depth = [], 1
-    for card in every[starts[0] + 1:]:
-        if keyword(card) == ".subckt":
-            depth += 1
-        elif keyword(card) == ".ends":
-            depth -= 1
-            if depth == 0:
-                return ports, inside
-        elif depth == 1:
-            inside.append(card)
-    raise WiringError(f"subcircuit {cell} has no .ends")
+    try:
+        return subcircuit(text, cell)
+    except ValueError as error:
+        raise WiringError(str(error)) from None
 
 
 def two_terminal(card, kind):

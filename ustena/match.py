@@ -1,13 +1,10 @@
 """Wiring capacitance of a matched cell's twin nets after extraction, side against side."""
 
 import math
-import re
 from dataclasses import dataclass
 
-from .spice import cards
+from .spice import subcircuit, value_of
 
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", re.IGNORECASE)
 
 
 class MatchError(ValueError):
@@ -46,10 +43,9 @@ class Match:
 
 
 def parse_value(word, card):
-    found = VALUE.fullmatch(word)
-    if not found:
+    value = value_of(word)
+    if value is None:
         raise MatchError(f"capacitor value {word!r} is not a number: {card!r}")
-    value = float(found[1]) * SCALE[(found[2] or "").lower()]
     if not math.isfinite(value):
         raise MatchError(f"capacitor value {word!r} is not finite: {card!r}")
     if value < 0:
@@ -57,43 +53,13 @@ def parse_value(word, card):
     return value
 
 
-def keyword(card):
-    words = card.split()
-    return words[0].lower() if words else ""
-
-
-def body(text, cell):
-    """The .subckt card of cell and the cards inside it; a nested subcircuit's cards are left out."""
-    every = cards(text)
-    starts = [index for index, card in enumerate(every)
-              if keyword(card) == ".subckt" and [word.lower() for word in card.split()[1:2]] == [cell.lower()]]
-    if not starts:
-        raise MatchError(f"the netlist holds no subcircuit {cell}")
-    if len(starts) > 1:
-        raise MatchError(f"the netlist holds subcircuit {cell} {len(starts)} times")
-
-    inside = []
-    depth = 1
-    for card in every[starts[0] + 1:]:
-        if keyword(card) == ".subckt":
-            depth += 1
-        elif keyword(card) == ".ends":
-            depth -= 1
-            if depth == 0:
-                return every[starts[0]], inside
-        elif depth == 1:
-            inside.append(card)
-    raise MatchError(f"subcircuit {cell} has no .ends")
-
-
 def capacitances(text, cell):
     """The capacitors of subcircuit cell in a netlist's text, parallel ones summed."""
-    header, inside = body(text, cell)
-    nets = set()
-    for word in header.split()[2:]:
-        if "=" in word or word.lower() == "params:":
-            break
-        nets.add(word.lower())
+    try:
+        ports, inside = subcircuit(text, cell)
+    except ValueError as error:
+        raise MatchError(str(error)) from None
+    nets = set(ports)
 
     between = {}
     for card in inside:

@@ -28,6 +28,54 @@ def cards(text):
     return lines
 
 
+# a value's scale suffixes as SPICE reads them, case aside
+SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+
+
+def value_of(word):
+    """A card's value with its scale suffix, or None for a word that is not one."""
+    found = VALUE.fullmatch(word)
+    if not found:
+        return None
+    return float(found[1]) * SCALE[(found[2] or "").lower()]
+
+
+def keyword(card):
+    words = card.split()
+    return words[0].lower() if words else ""
+
+
+def subcircuit(text, cell):
+    """(ports, cards) of subcircuit cell in a netlist's text, in lower case; comments and a nested subcircuit's cards
+    are left out. ValueError for a cell that is missing, repeated or has no .ends."""
+    every = [card for card in cards(text) if card.strip() and not card.lstrip().startswith("*")]
+    starts = [index for index, card in enumerate(every)
+              if keyword(card) == ".subckt" and [word.lower() for word in card.split()[1:2]] == [cell.lower()]]
+    if not starts:
+        raise ValueError(f"the netlist holds no subcircuit {cell}")
+    if len(starts) > 1:
+        raise ValueError(f"the netlist holds subcircuit {cell} {len(starts)} times")
+
+    ports = []
+    for word in every[starts[0]].split()[2:]:
+        if "=" in word or word.lower() == "params:":
+            break
+        ports.append(word.lower())
+
+    inside, depth = [], 1
+    for card in every[starts[0] + 1:]:
+        if keyword(card) == ".subckt":
+            depth += 1
+        elif keyword(card) == ".ends":
+            depth -= 1
+            if depth == 0:
+                return ports, inside
+        elif depth == 1:
+            inside.append(card)
+    raise ValueError(f"subcircuit {cell} has no .ends")
+
+
 # what ngspice prints from a step of source stepping that it then retries: a singular matrix, or a behavioural
 # source's power overflowing where a resistor's voltage coefficient met volts across one segment
 RETRIED = re.compile(r"(?i)^\s*warning: singular matrix|^\s*error: \S+, \S+ out of range for \^")
