@@ -138,8 +138,7 @@ def phase_deck(header, netlist, names, cell, vdd, vcm, table):
 
     Note that the capacitance from t<k> to AC ground (the switch's channel and junctions) takes current past the
     switch, so the figure is w R (C + Ct), not w R C. The kit's transistors split their channel charge 40/60
-    (xpart = 0), and at Vds = 0 the sign of round-off picks which end takes 60 %, so Ct can differ by a third between
-    two switches of one design.
+    (xpart = 0) by the sign of Vds, so Ct on the plate side moves with the offset's sign.
     """
     bits = table.bank["bits"]
     hertz = table.response["wp2_rad_s"] / (2 * math.pi)
@@ -212,7 +211,8 @@ def bank_phase(errors, code):
 
 
 def bank_angle(total, code):
-    """The whole bank's phase lag at code, Re(Y) / Im(Y); a lead shows as a negative figure."""
+    """How far the whole bank's current at code lags an ideal capacitor's, Re(Y) / Im(Y); a current that leads shows
+    as a negative figure."""
     if not total.imag > 0:
         raise BenchError(f"the bank at code {code} is not capacitive: Y = {total.real:.4g} + j {total.imag:.4g} S")
     return total.real / total.imag
@@ -238,22 +238,18 @@ def one_sign(output, bits, code, sign):
     return errors, bank_phase(errors, code), bank_angle(tuned, code), tuned
 
 
-def worse(first, second):
-    """The one of two figures farther from zero, the first on a tie."""
-    return second if abs(second) > abs(first) else first
-
-
 def phase_figures(output, bits, omega):
     code = read_code(output, bits)
     passes = {sign: one_sign(output, bits, code, sign) for sign in SIGNS}
     sums = {sign: found[1] for sign, found in passes.items()}
     angles = {sign: found[2] for sign, found in passes.items()}
-    # the bits' figures come from the sign whose sum is worse
-    errors = passes["minus" if abs(sums["minus"]) > abs(sums["plus"]) else "plus"][0]
+    # each figure takes the sign farther from zero, plus on a tie, and the bits' figures that of the sum
+    phase_sign = max(SIGNS, key=lambda sign: abs(sums[sign]))
+    angle_sign = max(SIGNS, key=lambda sign: abs(angles[sign]))
     figures = {"code": float(code)}
-    figures.update({f"bit{bit}_phase_mrad": error * 1e3 for bit, error in errors.items()})
-    figures["bank_phase_mrad"] = worse(sums["plus"], sums["minus"]) * 1e3
-    figures["bank_angle_mrad"] = worse(angles["plus"], angles["minus"]) * 1e3
+    figures.update({f"bit{bit}_phase_mrad": error * 1e3 for bit, error in passes[phase_sign][0].items()})
+    figures["bank_phase_mrad"] = sums[phase_sign] * 1e3
+    figures["bank_angle_mrad"] = angles[angle_sign] * 1e3
     for sign in SIGNS:
         figures[f"bank_phase_{sign}_mrad"] = sums[sign] * 1e3
         figures[f"bank_angle_{sign}_mrad"] = angles[sign] * 1e3

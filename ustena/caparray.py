@@ -215,12 +215,17 @@ def check_unit(w, l):
             raise ValueError(f"{name}={value} is off the {kit.GRID} um grid")
 
 
-def via3(drawing, x, y):
-    """via3 with a met3 landing and a met4 pad."""
+def via3(drawing, x, y, across=1, along=1):
+    """A block of via3 cuts, across in x and along in y, with its met3 landing and met4 pad."""
     size = kit.VIA3_SIZE
-    drawing.rect(kit.VIA3, Box.around(x, y, size, size))
-    drawing.rect(kit.MET3, Box.around(x, y, LANDING, LANDING))
-    drawing.rect(kit.MET4, Box.around(x, y, size + 2 * kit.MET4_OVER_VIA3, size + 2 * kit.MET4_OVER_VIA3))
+    for column in range(across):
+        for row in range(along):
+            cut_x = x + (column - (across - 1) / 2) * VIA3_PITCH
+            cut_y = y + (row - (along - 1) / 2) * VIA3_PITCH
+            drawing.rect(kit.VIA3, Box.around(kit.snap(cut_x), kit.snap(cut_y), size, size))
+    width, height = (across - 1) * VIA3_PITCH + size, (along - 1) * VIA3_PITCH + size
+    drawing.rect(kit.MET3, Box.around(x, y, width + LANDING - size, height + LANDING - size))
+    drawing.rect(kit.MET4, Box.around(x, y, width + 2 * kit.MET4_OVER_VIA3, height + 2 * kit.MET4_OVER_VIA3))
 
 
 def overlaps(a, b):
@@ -308,8 +313,8 @@ class Bank:
         span = self.tracks.setdefault((row, net), [stub_x, stub_x])
         span[0], span[1] = min(span[0], stub_x), max(span[1], stub_x)
 
-    def via3(self, x, y):
-        via3(self.drawing, x, y)
+    def via3(self, x, y, across=1, along=1):
+        via3(self.drawing, x, y, across, along)
 
     def shield_tracks(self):
         """(y, right end) of every shield track, each as long as the longest plate track of its row."""
@@ -365,20 +370,10 @@ class Bank:
         for column in columns:
             x = self.strap_x(column)
             self.drawing.rect(kit.MET3, Box(x - STRAP / 2, y - VIA3_PITCH / 2, x + STRAP / 2, plate.y0 + 0.1))
-            self.vias3(x, y, 1, 2)
+            self.via3(x, y, 1, 2)
         self.common = (y, self.strap_x(columns[0]), self.strap_x(columns[-1]))
 
-    def vias3(self, x, y, across, along):
-        """A block of via3 cuts, across in x and along in y, with its met3 landing and met4 pad."""
-        size = kit.VIA3_SIZE
-        for column in range(across):
-            for row in range(along):
-                cut_x = x + (column - (across - 1) / 2) * VIA3_PITCH
-                cut_y = y + (row - (along - 1) / 2) * VIA3_PITCH
-                self.drawing.rect(kit.VIA3, Box.around(kit.snap(cut_x), kit.snap(cut_y), size, size))
-        width, height = (across - 1) * VIA3_PITCH + size, (along - 1) * VIA3_PITCH + size
-        self.drawing.rect(kit.MET3, Box.around(x, y, width + 2 * 0.09, height + 2 * 0.09))
-        self.drawing.rect(kit.MET4, Box.around(x, y, width + 2 * kit.MET4_OVER_VIA3, height + 2 * kit.MET4_OVER_VIA3))
+
 
     def buses(self):
         """A met3 bus a net left of the array, a shield bus between every two, each track run out to its bus;
@@ -415,7 +410,7 @@ class Bank:
                 half = (WIDE if net == self.nets["com"] else kit.MET4_WIDTH) / 2
                 drawing.rect(kit.MET4, Box(x - width / 2, y - half, x_end + 0.2, y + half))
                 if net in shared:
-                    self.vias3(x, y, 2, 2 if net == self.nets["com"] else 1)
+                    self.via3(x, y, 2, 2 if net == self.nets["com"] else 1)
                 else:
                     self.via3(x, y)
             low, high = min(ys) - 0.2, max(ys) + 0.2
