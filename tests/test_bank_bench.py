@@ -496,7 +496,7 @@ def test_schematic_bank_capacitance_at_code_12_is_the_unit_count(schematic, tabl
     code12 = value((tmp_path / "ngspice.log").read_text(), "c_code12")
 
     unit = cards.mim_farad(table.bank["unit_w_um"], table.bank["unit_l_um"])
-    assert code12 == pytest.approx((table.bank["fixed_units"] + 12) * unit, rel=0.15)
+    assert code12 == pytest.approx((table.bank["fixed_units"] + 12) * unit, rel=0.15, abs=0)
     assert abs(figures["dnl_lsb"]) < 0.1
 
 
