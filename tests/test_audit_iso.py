@@ -9,7 +9,7 @@ from ustena import build, kit
 from ustena.audit import RING_GAP_LIMIT, audit
 from ustena.geometry import merged
 from ustena.guardring import GuardRing
-from ustena.pair import RING_CLEARANCE
+from ustena.guardring import RING_CLEARANCE
 from ustena.switch import Switch
 from cellcopy import edited, verdicts
 

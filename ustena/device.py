@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit, magic
-from .guardring import check_kind, draw_ring, well_kind
+from .guardring import RING_CLEARANCE, check_kind, draw_ring, well_kind
 from .layout import Box, Drawing
 
 # A matched unit: L well above the least to cut Vt mismatch, and two fingers
@@ -14,8 +14,6 @@ from .layout import Box, Drawing
 UNIT_W = 2.0
 UNIT_L = 0.5
 UNIT_NF = 2
-# a lone device's own ring keeps the pair's clearance round the wired device
-RING_CLEARANCE = 0.45
 
 
 @dataclass(frozen=True)

@@ -10,6 +10,8 @@ from .layout import Box, Drawing, spread
 KINDS = ("psub", "nwell", "pwell_iso")
 TAP_WIDTH = kit.LICON_SIZE + 2 * kit.TAP_OVER_LICON
 METAL_WIDTH = 0.33
+# from a ring's inside edge to what it encloses
+RING_CLEARANCE = 0.45
 
 
 def well_kind(device):

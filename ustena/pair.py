@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import kit
 from .device import UNIT_L, UNIT_NF, UNIT_W, Device, MosCell, draw_devices, wire
-from .guardring import check_kind, enclose, well_kind
+from .guardring import RING_CLEARANCE, check_kind, enclose, well_kind
 from .layout import Box, Drawing
 from .route import Route
 
@@ -16,7 +16,6 @@ UNIT_GAP = 0.40
 LEAST_PITCH = 0.70
 TRACK_CLEARANCE = 0.55
 ROW_GAP = 0.46
-RING_CLEARANCE = 0.45
 NETS = {"A": ("ga", "da"), "B": ("gb", "db")}
 # a rail inside the band; the pair's keeps each gate one track away from its own drain
 RAIL = None

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit, magic
-from .guardring import check_kind, enclose
+from .guardring import RING_CLEARANCE, check_kind, enclose
 from .layout import Box, Drawing
 from .record import string_joints, string_slots
 from .route import Route
@@ -18,7 +18,6 @@ RING = "psub"
 # 0.35 um bodies 0.48 um apart (poly.9), the generator's own pitch for nx > 1
 PITCH = 0.83
 TRACK_CLEARANCE = 0.30
-RING_CLEARANCE = 0.45
 JOINT_HEIGHT = 0.26
 
 

@@ -5,9 +5,8 @@ from pathlib import Path
 
 from . import kit
 from .device import Device, MosCell, draw_devices, wire
-from .guardring import ISO_BODY, ISO_WELL, ISOLATED, check_isolated_nets, draw_isolated_ring
+from .guardring import ISO_BODY, ISO_WELL, ISOLATED, RING_CLEARANCE, check_isolated_nets, draw_isolated_ring
 from .layout import Box, Drawing
-from .pair import RING_CLEARANCE
 
 # The bank switches take L of 0.35 um or more, where sky130's reverse short-channel effect lowers Vt.
 LEAST_L = 0.35
