@@ -154,13 +154,14 @@ The time constant that the search aims at is fixed once from this schematic at t
 ``python -m ustena.filter_rc`` (``make filter-rc``) runs the ac bench at tt through ``signoff sim`` and writes ``blocks/filter_rc.toml``: at code 13 the filter's -3 dB frequency was 17.489 MHz, so 25.133 units put it on the 17.40 MHz of H(s), and the design RC is the replica's R (364.01 kΩ) × unit (10.258 fF, the model's 9.245 fF and 1.013 fF of wiring) × 25.133 = 93.85 ns.
 ``python -m ustena.design`` writes that value into the design table with its source.
 The replica's units carry the wiring that the extracted bank adds to each unit (``blocks/bank_rc.toml``), and the schematic's banks do not, so on the schematic the low MiM corners tune up to 1.5 % high (ff_hot +1.54 %) and the high ones just low (ss_hot -0.52 %).
+The 25.133 units were counted on the schematic's banks, which lack that wiring, so this design RC suits the schematic and not the drawn bank cell, with which the tuned -3 dB frequency falls low at every corner.
 The corners land on codes 6 to 24 (README, *Filter synthesis and tuning*), and the temperature study with the card's coefficient on codes 4 to 29 (*Tuning study with the card's temperature coefficient*).
 ``make bank-sizing`` reruns the design table, the schematics, this measurement, the code table and the fault's patch once the wiring changes.
 
 Figures
 -------
 
-``signoff run signoff/filter.toml`` on the schematic at commit 5a431b8 (12 fixed units, the series switches of the re-drawn bank, the replica with 1.013 fF of wiring a unit) gave these figures; every row that the two benches feed is met on the schematic at every corner and stands in ``signoff/pending`` only because the layout is not drawn.
+``signoff run signoff/filter.toml`` on the schematic at commit 5a431b8 (12 fixed units, the series switches of the re-drawn bank, the replica with 1.013 fF of wiring a unit) gave these figures; every row that the two benches feed is met on the schematic at every corner and stands in ``signoff/pending`` because the layout is not drawn, and f3db_spread, f3db_error and response_error also because they fail with the drawn bank cells (see section Design RC).
 
 .. list-table:: After tuning, at each corner
    :header-rows: 1

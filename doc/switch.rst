@@ -37,19 +37,8 @@ Why the body sits at vcm
 
 The switches sit on the virtual-ground side of each bank, near vcm = 0.9 V, where an NMOS with its body at vss loses most of its gate drive to body effect.
 With the body at vcm there is no body effect.
-An independent single-device run, not made in this repository, gave these on-resistances at ss, -40 °C and a gate at 1.62 V for W = 2 µm, L = 0.35 µm and two fingers:
-
-.. list-table:: Ron of one switch (independent run)
-   :header-rows: 1
-
-   * - Body
-     - Ron
-   * - vcm
-     - 10.9 kΩ
-   * - vss
-     - 93 kΩ
-
-No bench in this repository repeats these figures yet.
+The switch sizing study reads the device's on-resistance times width as 10.78 kΩ·µm at ss_cold, with the body at vcm and the gate at the corner's supply (*Bank switch sizing*, section Device figures, written by ``make bank-switches``).
+A switch's on-resistance is that figure over its whole width, W times the number of fingers.
 L is held at 0.35 µm or more, where sky130's reverse short-channel effect lowers Vt (*Ustena architecture*, section Impedance level and capacitor banks), so ``ustena switch`` refuses a shorter L and names that reason.
 It also refuses a PMOS.
 

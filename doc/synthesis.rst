@@ -251,39 +251,14 @@ Until the chip's SAR tuner is built, ``ustena.tune`` finds the code at a corner.
 Its replica is a string of 64 of the filter's segments and one bank of the filter's units, each segment and each unit its own instance so that each draws its own mismatch.
 By the kit's mismatch term (4.64 % over the square root of the area in µm²), a single segment of 0.35 µm × 0.51 µm (the first table's length) mismatches by about 11 %, and a replica of one segment moved the code by two steps in a sample (seed 1 gave 14 against 12 in a trial run of the search), so the string averages it to about 1.4 %.
 One ngspice run measures the string's resistance at 0.1 V, then sets each bit from the top in turn, measures the bank at 1 MHz and keeps the bit while R × C stays at or below the design's time constant.
-The replica's fixed part is 13 units and two more in series, half a unit short of the filter's, so that the search lands on the nearest code and not on the floor.
+The replica's fixed part is 11 units and two more in series, half a unit short of the filter's, so that the search lands on the nearest code and not on the floor.
 The code stays in the run's ``tune_code`` vector and the switches stay on it, so the filter's benches can apply it in the same session.
 
-``python -m ustena.tune --corner NAME`` prints these codes, and ``--card-tc`` multiplies the simulated resistance by what the card's body coefficient would add at the corner's temperature:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code
-     - With the card's coefficient
-   * - tt
-     - 12
-     - 12
-   * - ss_cold
-     - 4
-     - 2
-   * - ss_hot
-     - 4
-     - 8
-   * - ff_cold
-     - 23
-     - 18
-   * - ff_hot
-     - 23
-     - 29
-   * - ss_cold_low_rc
-     - 23
-     - 18
-
+``python -m ustena.tune --corner NAME`` prints the code at a corner, and ``--card-tc`` multiplies the simulated resistance by what the card's body coefficient would add at the corner's temperature.
+The codes at every corner, with and without the card's coefficient, are in the README's table (*Filter synthesis and tuning*).
 Each code equals the card formula's prediction rounded, which ``tests/test_tune.py`` checks at every corner.
 With ideal elements in place of the kit's models, the same tests put the time constant just below and just above each step's midpoint (codes 1, 16, 30 and 31) and past both ends of the range, where the search prints 0 and 31 and does not clip them.
-The study with the card's coefficient at -40 °C and 85 °C for every set of passives is in *Tuning study with the card's temperature coefficient*, and every case lands on a code from 2 to 29.
+The study with the card's coefficient at -40 °C and 85 °C for every set of passives is in *Tuning study with the card's temperature coefficient*, with the code that each case lands on.
 
 Note that the filter's own strings mismatch too: ``ra``, 7 segments of 0.8 µm, moves by about 3.3 % (one standard deviation, by the same term) on each side, which the tuner cannot follow.
 The mismatch rows of the filter will show what that costs.
